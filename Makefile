@@ -1,0 +1,43 @@
+# Paitra: benches, sign-off and the generated netlists
+
+PYTHON ?= python3
+CONFIG := signoff/paitra.toml
+GENERATED := cells/core_pair.spice benches/ripple.spice
+
+.PHONY: check unit signoff main bench generated generated-check plots clean
+
+# the test command: unit tests, generated files, whole sign-off
+check: unit generated-check signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# the main job: the whole macro at typical
+main:
+	signoff sim $(CONFIG) main --corner tt
+
+# one bench at one corner while designing: make bench BENCH=psrr CORNER=ss_cold
+BENCH ?= dc
+CORNER ?= tt
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+generated:
+	$(PYTHON) cells/core_pair.py cells/core_pair.spice
+	$(PYTHON) tools/ripple.py benches/ripple.spice
+
+generated-check:
+	mkdir -p build/generated
+	$(PYTHON) cells/core_pair.py build/generated/core_pair.spice
+	$(PYTHON) tools/ripple.py build/generated/ripple.spice
+	cmp build/generated/core_pair.spice cells/core_pair.spice
+	cmp build/generated/ripple.spice benches/ripple.spice
+
+plots:
+	$(PYTHON) tools/plots.py build/signoff/paitra doc/plots
+
+clean:
+	rm -rf build

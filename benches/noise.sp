@@ -1,0 +1,12 @@
+* noise: VREF noise density from 1 Hz to 1 MHz, integrated by the post script
+.include ../cells/paitra.spice
+.include fixtures.spice
+.include static_macro.spice
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(vref) vsupply dec 20 1 1meg
+setplot noise1
+wrdata noise.dat onoise_spectrum
+.endc
+.end

@@ -1,0 +1,15 @@
+* Loop gain by Tian's method: a voltage run and a current run at the probe
+.control
+set wr_singlescale
+set wr_vecnames
+alter @v.{$loop_probe}[acmag]=1
+ac dec 20 1 1g
+let loop_return = v({$loop_return})
+let loop_drive = v({$loop_drive})
+wrdata loop_voltage.dat loop_return loop_drive
+alter @v.{$loop_probe}[acmag]=0
+alter @itian[acmag]=1
+ac dec 20 1 1g
+let i_probe = -i(v.{$loop_probe})
+wrdata loop_current.dat i_probe
+.endc

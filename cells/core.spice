@@ -1,0 +1,106 @@
+* Paitra bandgap core: Brokaw pair, cascoded loads, folded Miller amplifier, start-up
+.include core_pair.spice
+
+.subckt core VDD VSS VBG VPTAT IREF
+
+* Brokaw pair, Q1 16 units, Q2 128 units
+Xpair collector1 collector2 base VPTAT emitter2 VSS core_pair
+XR2 emitter2 VPTAT VSS rppd w=2u l=168u
+XR1 VPTAT VSS VSS rppd w=2u l=645u
+
+* base divider
+XRtop VBG base VSS rppd w=0.5u l=302u
+XRbottom base VSS VSS rppd w=0.5u l=2010u
+
+* collector cascodes
+XMcascode1 sense1 cascode_gate collector1 VSS sg13_hv_nmos w=10u l=2u ng=2
+XMcascode2 sense2 cascode_gate collector2 VSS sg13_hv_nmos w=10u l=2u ng=2
+
+* degenerated diode loads
+XMload1 sense1 sense1 load1 VDD sg13_hv_pmos w=20u l=10u ng=4
+XRload1 VDD load1 VSS rppd w=1u l=308u
+XMload2 sense2 sense2 load2 VDD sg13_hv_pmos w=20u l=10u ng=4
+XRload2 VDD load2 VSS rppd w=1u l=308u
+
+* Tie the sense nodes to VDD above the loop bandwidth, so the PMOS copies keep their VSG under supply ripple.
+* XCsupply1 is larger because sense2 also carries the copies' gates. Both nodes must track VDD
+* equally, or ripple above 300 kHz turns differential at the amplifier input.
+XCsupply1 sense1 VDD cap_cmim w=44.7u l=44.7u
+XCsupply2 sense2 VDD cap_cmim w=36.5u l=36.5u
+
+* Gates of the sources that feed the amplifier and VBG are filtered and tied to VDD, so
+* neither supply ripple nor the sense signal reaches VBG through them.
+XRfilter sense2 pbias VSS rppd w=0.5u l=240u
+XCfilter pbias VDD cap_cmim w=51.6u l=51.6u
+
+* cascode gate, one VGS above the base side
+XMcascode_source cascode_gate pbias cascode_source VDD sg13_hv_pmos w=4u l=10u
+XRcascode_source VDD cascode_source VSS rppd w=0.5u l=770u
+XMcascode_diode cascode_gate cascode_gate cascode_foot VSS sg13_hv_nmos w=2u l=2u
+XRcascode_foot cascode_foot VBG VSS rppd w=0.5u l=192u
+
+* IREF copy
+XMiref IREF sense2 iref_source VDD sg13_hv_pmos w=8u l=10u ng=2
+XRiref VDD iref_source VSS rppd w=1u l=770u
+
+* amplifier bias
+XMbias nbias sense2 bias_source VDD sg13_hv_pmos w=4u l=10u
+XRbias VDD bias_source VSS rppd w=0.5u l=770u
+XMbias_diode nbias nbias VSS VSS sg13_hv_nmos w=4u l=10u
+XMpcascode_sink pcascode nbias VSS VSS sg13_hv_nmos w=2u l=10u
+XMpcascode_diode pcascode pcascode VDD VDD sg13_hv_pmos w=1u l=20u
+XCpcascode pcascode VDD cap_cmim w=25.8u l=25.8u
+
+* input pair and tail
+XMtail tail nbias VSS VSS sg13_hv_nmos w=3.6u l=10u ng=2
+XMinput1 fold_out sense1 tail VSS sg13_hv_nmos w=20u l=10u ng=2
+XMinput2 fold_mirror sense2 tail VSS sg13_hv_nmos w=20u l=10u ng=2
+
+* folding sources and cascodes
+XMfold1 fold_mirror pbias fold_source1 VDD sg13_hv_pmos w=6u l=10u
+XRfold1 VDD fold_source1 VSS rppd w=1u l=1026u
+XMfold2 fold_out pbias fold_source2 VDD sg13_hv_pmos w=6u l=10u
+XRfold2 VDD fold_source2 VSS rppd w=1u l=1026u
+XMfold_cascode1 mirror pcascode fold_mirror VDD sg13_hv_pmos w=4u l=2u
+XMfold_cascode2 high_z pcascode fold_out VDD sg13_hv_pmos w=4u l=2u
+
+* NMOS mirror
+XMmirror1 mirror mirror VSS VSS sg13_hv_nmos w=4u l=10u
+XMmirror2 high_z mirror VSS VSS sg13_hv_nmos w=4u l=10u
+
+* output stage
+XMoutput loopa high_z VSS VSS sg13_hv_nmos w=8u l=2u
+XMoutput_source loopa pbias output_source VDD sg13_hv_pmos w=30u l=10u ng=6
+XRoutput_source VDD output_source VSS rppd w=1u l=308u
+
+* Miller compensation
+XRnull high_z miller VSS rppd w=0.5u l=200u
+XCmiller1 miller loopa cap_cmim w=57.7u l=57.7u
+XCmiller2 miller loopa cap_cmim w=57.7u l=57.7u
+XCmiller3 miller loopa cap_cmim w=57.7u l=57.7u
+XCmiller4 miller loopa cap_cmim w=57.7u l=57.7u
+XCmiller5 miller loopa cap_cmim w=57.7u l=57.7u
+XCmiller6 miller loopa cap_cmim w=57.7u l=57.7u
+
+VLOOP VBG loopa dc 0 ac 0
+
+* start-up
+* A weak chain gated from VSS, because any gate on VBG with a channel at VDD couples supply ripple into VBG.
+XMstart_pullup1 startup_chain1 VSS VDD VDD sg13_hv_pmos w=0.5u l=100u
+XMstart_pullup2 startup_chain2 VSS startup_chain1 VDD sg13_hv_pmos w=0.5u l=100u
+XMstart_pullup3 startup_chain3 VSS startup_chain2 VDD sg13_hv_pmos w=0.5u l=100u
+XMstart_pullup4 startup_gate VSS startup_chain3 VDD sg13_hv_pmos w=0.5u l=100u
+XMstart_detect startup_gate VBG VSS VSS sg13_hv_nmos w=0.5u l=30u
+XMstart_inject sense2 startup_gate VSS VSS sg13_hv_nmos w=0.5u l=20u
+
+* wire loads
+XCWcollector1 collector1 VSS cparasitic c=20f
+XCWcollector2 collector2 VSS cparasitic c=20f
+XCWbase base VSS cparasitic c=30f
+XCWemitter1 VPTAT VSS cparasitic c=20f
+XCWemitter2 emitter2 VSS cparasitic c=20f
+XCWsense1 sense1 VSS cparasitic c=10f
+XCWsense2 sense2 VSS cparasitic c=10f
+XCWoutput VBG VSS cparasitic c=10f
+
+.ends core

@@ -1,0 +1,139 @@
+"""Print a bench's figures as 'name = number' from the vectors its deck wrote in $SIGNOFF_DIR."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .ports import nominal_outputs
+
+SAMPLED_CYCLES = 5
+
+
+def folder():
+    where = os.environ.get("SIGNOFF_DIR")
+    if not where:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    return Path(where)
+
+
+def environment_number(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise measure.MeasureError(f"{name} is not set")
+    return float(text)
+
+
+def main_bench(arguments):
+    time, gate, vref, agnd, refp, refn, tout = measure.read_table(
+        folder() / "main.dat", ["time", "v(phi1_gate)", "v(vref)", "v(agnd)", "v(refp)", "v(refn)", "v(tout)"])
+    temperature, vdd = environment_number("SIGNOFF_TEMP"), environment_number("SIGNOFF_VDD")
+    worst = (0.0, "")
+    windows = [("narrow", 0, arguments.toggle), ("wide", 1, arguments.stop)]
+    for label, wide, stop in windows:
+        start = stop - arguments.window
+        readings = {name: measure.sampled_mean(time, gate, signal, vdd / 2, start, stop, SAMPLED_CYCLES)
+                    for name, signal in (("vref", vref), ("agnd", agnd), ("refp", refp), ("refn", refn), ("tout", tout))}
+        readings["span"] = readings["refp"] - readings["refn"]
+        for name, value in readings.items():
+            print(f"{name}_{label}_v = {value:.6f}")
+        error, name = measure.worst_error_pct(readings, nominal_outputs(wide, temperature))
+        worst = max(worst, (error, f"{name}_{label}"))
+    print(f"# largest error on {worst[1]}")
+    print(f"err_pct = {worst[0]:.4f}")
+
+
+def settle_bench(arguments):
+    time, gate, refp, refn = measure.read_table(folder() / "sampled.dat", ["time", "v(phi1_gate)", "v(refp)", "v(refn)"])
+    vdd, wide = environment_number("SIGNOFF_VDD"), int(environment_number("SIGNOFF_RNG"))
+    span = nominal_outputs(wide, 27)["span"]
+    closings = measure.crossings(time, gate, vdd / 2, "rise")
+    if len(closings) < 2:
+        raise measure.MeasureError("fewer than two sampling kicks in the record")
+    kick, next_kick = closings[-2], closings[-1]
+    openings = measure.crossings(time, gate, vdd / 2, "fall")
+    opening = openings[(openings > kick) & (openings < next_kick)]
+    if len(opening) != 1:
+        raise measure.MeasureError("the sampling switch does not open once between the last two kicks")
+    # settled value: just before the next kick
+    settled_at = next_kick - 1e-9
+    for name, signal in (("refp", refp), ("refn", refn)):
+        print(f"{name}_ns = {measure.settle_time(time, signal, kick, opening[0], settled_at, span / 2048) * 1e9:.2f}")
+
+
+def idd_bench(arguments):
+    time, current = measure.read_table(folder() / "sampled.dat", ["time", "i(vsense)"])
+    start = time[-1] - arguments.window
+    if start < time[0]:
+        raise measure.MeasureError("the record is shorter than the averaging window")
+    inside = time >= start
+    average = np.trapezoid(current[inside], time[inside]) / (time[-1] - time[inside][0])
+    print(f"total_ua = {average * 1e6:.3f}")
+
+
+def psrr_bench(arguments):
+    frequency, refp, supply = measure.read_table(folder() / "psrr.dat", ["frequency", "v(refp)", "v(vdd_pin)"])
+    frequency = frequency.real
+    for label, at in (("10k", 1e4), ("100k", 1e5), ("1m", 1e6)):
+        print(f"refp_{label}_db = {measure.rejection_db(frequency, refp / supply, at):.3f}")
+
+
+def noise_bench(arguments):
+    frequency, density = measure.read_table(folder() / "noise.dat", ["frequency", "onoise_spectrum"])
+    print(f"vref_uv = {measure.rms_noise(frequency, density, 1, 1e6) * 1e6:.3f}")
+
+
+def tc_bench(arguments):
+    temperature, vref = measure.read_table(folder() / "tc.dat", ["temp-sweep", "v(vref)"])
+    print(f"vref_tc_ppm = {measure.box_tc_ppm(temperature, vref):.3f}")
+
+
+def startup_bench(arguments):
+    time, vref, *vce = measure.read_table(folder() / "startup.dat", ["time", "v(vref)", *arguments.vce])
+    ramp_end = environment_number("SIGNOFF_TRAMP") + arguments.delay
+    final = vref[-1]
+    outside = np.nonzero(np.abs(vref - final) > 0.005 * final)[0]
+    last_out = time[outside[-1]] if len(outside) else time[0]
+    if last_out >= time[-1] - arguments.hold:
+        raise measure.MeasureError("VREF was still moving at the end of the record")
+    print(f"t_us = {max(last_out - ramp_end, 0.0) * 1e6:.3f}")
+    print(f"vce_max_v = {max(float(np.max(column)) for column in vce):.4f}")
+
+
+def stab_bench(arguments):
+    frequency, v_return, v_drive = measure.read_table(folder() / "loop_voltage.dat", ["frequency", "loop_return", "loop_drive"])
+    frequency_i, i_probe = measure.read_table(folder() / "loop_current.dat", ["frequency", "i_probe"])
+    if len(frequency_i) != len(frequency) or not np.allclose(frequency_i.real, frequency.real):
+        raise measure.MeasureError("the two loop runs have different frequencies")
+    margin, crossover = measure.phase_margin(frequency.real, measure.tian_loop_gain(v_return, v_drive, i_probe))
+    print(f"crossover_hz = {crossover:.4g}")
+    print(f"pm_deg = {margin:.3f}")
+
+
+BENCHES = {"main": main_bench, "settle": settle_bench, "idd": idd_bench, "psrr": psrr_bench, "noise": noise_bench,
+           "tc": tc_bench, "startup": startup_bench, "stab": stab_bench}
+
+
+def run(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m paitra.post")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--toggle", type=float, help="main: RANGE change (s)")
+    parser.add_argument("--stop", type=float, help="main: end of the run (s)")
+    parser.add_argument("--window", type=float, default=5e-6, help="main, idd: window before each end (s)")
+    parser.add_argument("--delay", type=float, default=0.0, help="startup: start of the supply ramp (s)")
+    parser.add_argument("--hold", type=float, default=5e-6, help="startup: settled stretch needed at the end (s)")
+    parser.add_argument("--vce", nargs="*", default=[], help="startup: collector-emitter vectors")
+    arguments = parser.parse_args(argv)
+    try:
+        BENCHES[arguments.bench](arguments)
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run())

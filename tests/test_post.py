@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from paitra import post
+from paitra.ports import nominal_outputs
+
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+
+
+def sampling_gate(time, vdd):
+    phase = (time % 1e-6) / 1e-6
+    return np.where((phase > 0.01) & (phase < 0.49), vdd, 0.0)
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_RNG", "1")
+    return tmp_path
+
+
+def write_main(folder, vref_scale=1.0, refn_scale_wide=1.0):
+    time = np.linspace(0, 60e-6, 60 * 200 + 1)
+    wide = time >= 30e-6
+    narrow_values, wide_values = nominal_outputs(0, 27), nominal_outputs(1, 27)
+    columns = {name: np.where(wide, wide_values[name], narrow_values[name]) for name in ("vref", "agnd", "refp", "refn", "tout")}
+    columns["vref"] = columns["vref"] * vref_scale
+    columns["refn"] = np.where(wide, columns["refn"] * refn_scale_wide, columns["refn"])
+    names = ["time", "v(phi1_gate)"] + [f"v({name})" for name in columns]
+    write_table(folder / "main.dat", names, [time, sampling_gate(time, 3.3), *columns.values()])
+
+
+def figures(capsys):
+    return {name.strip(): value.strip() for name, value in
+            (line.split("=", 1) for line in capsys.readouterr().out.splitlines() if "=" in line and not line.startswith("#"))}
+
+
+def test_main_reads_nominal_outputs_as_no_error(corner, capsys):
+    write_main(corner)
+    assert post.run(["main", "--toggle", "30e-6", "--stop", "60e-6"]) == 0
+    assert float(figures(capsys)["err_pct"]) == pytest.approx(0, abs=1e-3)
+
+
+def test_main_finds_the_worst_output_in_either_window(corner, capsys):
+    write_main(corner, vref_scale=1.02)
+    post.run(["main", "--toggle", "30e-6", "--stop", "60e-6"])
+    assert float(figures(capsys)["err_pct"]) == pytest.approx(2.0, abs=1e-3)
+    # REFN 4% low in the wide range only: its span then reads 0.02 / 0.8 = 2.5% high
+    write_main(corner, vref_scale=1.01, refn_scale_wide=0.96)
+    post.run(["main", "--toggle", "30e-6", "--stop", "60e-6"])
+    found = figures(capsys)
+    assert float(found["err_pct"]) == pytest.approx(4.0, abs=1e-3)
+    assert float(found["span_wide_v"]) == pytest.approx(0.82, abs=1e-6)
+
+
+def test_main_fails_on_a_missing_or_garbled_record(corner, capsys):
+    assert post.run(["main", "--toggle", "30e-6", "--stop", "60e-6"]) == 1
+    (corner / "main.dat").write_text("time v(phi1_gate)\n0 garbage\n1 2\n")
+    assert post.run(["main", "--toggle", "30e-6", "--stop", "60e-6"]) == 1
+    assert "error:" in capsys.readouterr().err
+
+
+def test_settle_measures_the_last_kick(corner, capsys):
+    time = np.linspace(0, 5e-6, 50001)
+    since = (time % 1e-6) - 10e-9
+    kick = np.where(since >= 0, np.exp(-since / 40e-9), 0.0)
+    refp = 1.3 - 0.3 * kick
+    refn = 0.5 + 0.1 * np.where(since >= 0, np.exp(-since / 80e-9), 0.0)
+    write_table(corner / "sampled.dat", ["time", "v(phi1_gate)", "v(refp)", "v(refn)", "i(vsense)"],
+                [time, sampling_gate(time, 3.3), refp, refn, np.full_like(time, 100e-6)])
+    assert post.run(["settle"]) == 0
+    found = figures(capsys)
+    band = 0.8 / 2048
+    # the gate crosses half supply a little after the 10 ns edge of the sampled square wave
+    assert float(found["refp_ns"]) == pytest.approx(40 * np.log(0.3 / band), abs=1.5)
+    assert float(found["refn_ns"]) == pytest.approx(80 * np.log(0.1 / band), abs=1.5)
+
+
+def test_idd_averages_the_supply_current(corner, capsys):
+    time = np.linspace(0, 30e-6, 30001)
+    current = 100e-6 + 50e-6 * (sampling_gate(time, 1.0) > 0.5)
+    write_table(corner / "sampled.dat", ["time", "i(vsense)"], [time, current])
+    assert post.run(["idd", "--window", "10e-6"]) == 0
+    assert float(figures(capsys)["total_ua"]) == pytest.approx(124.0, abs=0.2)
+
+
+def test_stab_margin_from_two_runs(corner, capsys):
+    frequency = np.logspace(0, 9, 181)
+    loop = 1e4 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e7))
+    # unilateral probe point: the returned voltage is -T times the drive, and no current flows forward
+    write_table(corner / "loop_voltage.dat", ["frequency", "frequency", "loop_return", "loop_return", "loop_drive", "loop_drive"],
+                [frequency, 0 * frequency, (-loop).real, (-loop).imag, np.ones_like(frequency), 0 * frequency])
+    write_table(corner / "loop_current.dat", ["frequency", "frequency", "i_probe", "i_probe"],
+                [frequency, 0 * frequency, np.full_like(frequency, 1e-12), 0 * frequency])
+    assert post.run(["stab"]) == 0
+    crossover = brentq(lambda f: abs(1e4 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e7))) - 1, 1e5, 1e9)
+    expected = 180 - np.degrees(np.arctan(crossover / 1e3) + np.arctan(crossover / 1e7))
+    assert float(figures(capsys)["pm_deg"]) == pytest.approx(expected, abs=0.5)
