@@ -19,8 +19,8 @@ XDUT vdd_pin 0 range vref agnd refp refn tout paitra
 .control
 set wr_singlescale
 set wr_vecnames
-save v(phi1_gate) v(vref) v(agnd) v(refp) v(refn) v(tout)
+save v(phi1_gate) v(phi1_gate_b) v(vref) v(agnd) v(refp) v(refn) v(tout)
 tran 2n 100u 0 10n
-wrdata main.dat v(phi1_gate) v(vref) v(agnd) v(refp) v(refn) v(tout)
+wrdata main.dat v(phi1_gate) v(phi1_gate_b) v(vref) v(agnd) v(refp) v(refn) v(tout)
 .endc
 .end

@@ -19,8 +19,8 @@ XDUT vdd_pin 0 range vref agnd refp refn tout paitra
 .control
 set wr_singlescale
 set wr_vecnames
-save v(phi1_gate) v(refp) v(refn) i(vsense)
+save v(phi1_gate) v(phi1_gate_b) v(refp) v(refn) i(vsense)
 tran 1n 12u 0 5n
-wrdata sampled.dat v(phi1_gate) v(refp) v(refn) i(vsense)
+wrdata sampled.dat v(phi1_gate) v(phi1_gate_b) v(refp) v(refn) i(vsense)
 .endc
 .end

@@ -5,6 +5,37 @@ Each entry is a failure met while the first transistor-level cut was built, with
 the fix that is now in the netlist or bench. Figures are from schematic simulations in the
 block's own bench unless a sign-off run is named.
 
+Bandgap core
+------------
+
+Start-up stalled with VBG at 0.88 V
+   The detector turned the injection off before the core amplifier had taken over, and the
+   loop rested in a second state with VBG near 0.88 V. The detector now trips between 1.0 V and
+   1.1 V, and the output stage sources 1.3 times the current it needs at VBG = 1.2 V.
+
+Supply ripple through the start-up
+   A start-up whose pull-up gate hung from VBG coupled VDD into VBG through the device's
+   channel. The pull-up is a weak chain of PMOS gated from VSS, and only an NMOS gate sits on VBG.
+
+PSRR at 1 MHz
+   The gates of the sources that feed the folding stage and the output stage followed the sense
+   node, which carries the loop signal. They are now filtered (pbias) and tied to VDD by cmim.
+   Both sense nodes carry a capacitor to VDD, sized so that they track VDD equally, because an
+   unequal pair turned ripple above 300 kHz into a differential input.
+
+Noise at 125 C
+   With a small Miller capacitor the loop bandwidth passed 50 kHz and the integrated VREF noise
+   exceeded its budget. The Miller capacitor is 30 pF (six cmim of 57.7 um), which holds the
+   crossover near 18 kHz at tt.
+
+Copies of the branch current
+   IREF and the amplifier bias copy the sense2 side, which carries the PTAT branch current.
+
+Operating point of the npn13G2 at 125 C
+   The VBIC model's self-heating network returned NaN at 125 C and stopped the operating point.
+   Every npn13G2 instance carries selft=0. The pair runs below 3 uA per side, so self-heating is
+   negligible.
+
 Temperature amplifier
 ---------------------
 
@@ -73,6 +104,12 @@ Floating plate in the operating point
    With both switches of a sampled load off, its plate floats and the operating point fell
    back to a transient one. The static benches hold the sampling phase, so every plate is
    driven.
+
+Switch injection read as a settling error
+   The opening of the sampling switch was first taken where its NMOS gate crossed half supply.
+   The PMOS gate, one inverter earlier, had already kicked REFN by 1.8 mV by then, so REFN read
+   999 ns at tt in the 0.4 V range. The opening is now the instant either gate leaves its rail,
+   and the output is read at the last simulated point before it.
 
 Sampling clocks drifting into overlap
    A PWL clock whose last point sat at 0.99 us repeated with a 0.99 us period, so the two

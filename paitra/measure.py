@@ -64,24 +64,50 @@ def crossings(time, signal, level, edge):
     return time[found] + share * (time[found + 1] - time[found])
 
 
-def at_times(time, signal, instants):
-    """The signal at each instant, by linear interpolation."""
+def held_at(time, signal, instants):
+    """The signal at the last record point at or before each instant.
+
+    A switch's charge injection is a spike inside one time step of the record, so interpolating
+    towards the next point would read part of the spike before the switch has moved.
+    """
     instants = np.asarray(instants, dtype=float)
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise MeasureError("an instant lies outside the record")
-    return np.interp(instants, time, signal)
+    return signal[np.searchsorted(time, instants, side="right") - 1]
 
 
-def sampled_mean(time, gate, signal, threshold, start, stop, cycles):
-    """Mean of the signal at the last `cycles` falling edges of the sampling gate inside (start, stop].
+def switch_events(time, gate, gate_b, vdd, event, skew=50e-9):
+    """Instants at which a CMOS sampling switch starts to open or to close.
 
-    The sampling switch opens at the gate's falling edge, so this is the value that a converter holds.
+    The NMOS and PMOS gates move one inverter apart, and the gate overlap couples into the output
+    as soon as either gate leaves its rail, taken as 2% of the supply away from it. Each edge of the
+    NMOS gate is paired with the nearest opposite edge of the PMOS gate, and the earlier of the two
+    is the event.
     """
-    edges = crossings(time, gate, threshold, "fall")
-    edges = edges[(edges > start) & (edges <= stop)]
+    near, far = 0.02 * vdd, 0.98 * vdd
+    if event == "open":
+        nmos, pmos = crossings(time, gate, far, "fall"), crossings(time, gate_b, near, "rise")
+    elif event == "close":
+        nmos, pmos = crossings(time, gate, near, "rise"), crossings(time, gate_b, far, "fall")
+    else:
+        raise MeasureError(f"event must be open or close, not {event}")
+    if len(nmos) == 0 or len(pmos) == 0:
+        raise MeasureError(f"the sampling switch never starts to {event} in the record")
+    nearest = pmos[np.abs(pmos[None, :] - nmos[:, None]).argmin(axis=1)]
+    if np.any(np.abs(nearest - nmos) > skew):
+        raise MeasureError("the two gates of the sampling switch do not move together")
+    return np.minimum(nmos, nearest)
+
+
+def sampled_mean(time, signal, openings, start, stop, cycles):
+    """Mean of the signal held at the last `cycles` switch openings inside (start, stop].
+
+    This is the value that a converter holds on its sampling capacitor.
+    """
+    edges = openings[(openings > start) & (openings <= stop)]
     if len(edges) < cycles:
         raise MeasureError(f"only {len(edges)} sampling edges between {start:g} s and {stop:g} s, {cycles} wanted")
-    return float(np.mean(at_times(time, signal, edges[-cycles:])))
+    return float(np.mean(held_at(time, signal, edges[-cycles:])))
 
 
 def worst_error_pct(readings, nominal):
@@ -106,7 +132,7 @@ def settle_time(time, signal, kick, opening, settled_at, band):
     if not time[0] <= kick < opening < settled_at <= time[-1]:
         raise MeasureError("the kick, the opening and the settling instant must lie in the record, in that order")
     final = float(np.interp(settled_at, time, signal))
-    if abs(float(np.interp(opening, time, signal)) - final) > band:
+    if abs(float(held_at(time, signal, [opening])[0]) - final) > band:
         return float(settled_at - kick)
     inside = (time >= kick) & (time <= opening)
     window_time, window = time[inside], signal[inside]

@@ -13,6 +13,7 @@ from .ports import nominal_outputs
 SAMPLED_CYCLES = 5
 
 
+
 def folder():
     where = os.environ.get("SIGNOFF_DIR")
     if not where:
@@ -28,14 +29,15 @@ def environment_number(name):
 
 
 def main_bench(arguments):
-    time, gate, vref, agnd, refp, refn, tout = measure.read_table(
-        folder() / "main.dat", ["time", "v(phi1_gate)", "v(vref)", "v(agnd)", "v(refp)", "v(refn)", "v(tout)"])
+    time, gate, gate_b, vref, agnd, refp, refn, tout = measure.read_table(
+        folder() / "main.dat", ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(vref)", "v(agnd)", "v(refp)", "v(refn)", "v(tout)"])
     temperature, vdd = environment_number("SIGNOFF_TEMP"), environment_number("SIGNOFF_VDD")
+    openings = measure.switch_events(time, gate, gate_b, vdd, "open")
     worst = (0.0, "")
     windows = [("narrow", 0, arguments.toggle), ("wide", 1, arguments.stop)]
     for label, wide, stop in windows:
         start = stop - arguments.window
-        readings = {name: measure.sampled_mean(time, gate, signal, vdd / 2, start, stop, SAMPLED_CYCLES)
+        readings = {name: measure.sampled_mean(time, signal, openings, start, stop, SAMPLED_CYCLES)
                     for name, signal in (("vref", vref), ("agnd", agnd), ("refp", refp), ("refn", refn), ("tout", tout))}
         readings["span"] = readings["refp"] - readings["refn"]
         for name, value in readings.items():
@@ -47,14 +49,15 @@ def main_bench(arguments):
 
 
 def settle_bench(arguments):
-    time, gate, refp, refn = measure.read_table(folder() / "sampled.dat", ["time", "v(phi1_gate)", "v(refp)", "v(refn)"])
+    time, gate, gate_b, refp, refn = measure.read_table(
+        folder() / "sampled.dat", ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(refp)", "v(refn)"])
     vdd, wide = environment_number("SIGNOFF_VDD"), int(environment_number("SIGNOFF_RNG"))
     span = nominal_outputs(wide, 27)["span"]
-    closings = measure.crossings(time, gate, vdd / 2, "rise")
+    closings = measure.switch_events(time, gate, gate_b, vdd, "close")
     if len(closings) < 2:
         raise measure.MeasureError("fewer than two sampling kicks in the record")
     kick, next_kick = closings[-2], closings[-1]
-    openings = measure.crossings(time, gate, vdd / 2, "fall")
+    openings = measure.switch_events(time, gate, gate_b, vdd, "open")
     opening = openings[(openings > kick) & (openings < next_kick)]
     if len(opening) != 1:
         raise measure.MeasureError("the sampling switch does not open once between the last two kicks")

@@ -52,13 +52,54 @@ def test_crossings_tell_rise_from_fall():
         measure.crossings(time, signal, 0.5, "both")
 
 
-def test_sampled_mean_reads_at_the_falling_edges():
+def ramp_gates(lead_b):
+    """An NMOS gate high from 100 ns to 600 ns with 2 ns edges, and its PMOS gate moving lead_b earlier."""
+    time = np.linspace(0, 1e-6, 100001)
+
+    def pulse(shift):
+        rise = np.clip((time - 100e-9 + shift) / 2e-9, 0, 1)
+        fall = np.clip((602e-9 - shift - time) / 2e-9, 0, 1)
+        return 3.3 * np.minimum(rise, fall)
+
+    return time, pulse(0.0), 3.3 - pulse(lead_b)
+
+
+@pytest.mark.parametrize("lead_b", [0.5e-9, -0.5e-9])
+def test_switch_events_take_the_earlier_gate(lead_b):
+    time, gate, gate_b = ramp_gates(lead_b)
+    earlier = min(0.0, -lead_b)
+    # each gate leaves its rail 2% into its 2 ns edge
+    assert measure.switch_events(time, gate, gate_b, 3.3, "close") == pytest.approx([100.04e-9 + earlier], abs=2e-12)
+    assert measure.switch_events(time, gate, gate_b, 3.3, "open") == pytest.approx([600.04e-9 + earlier], abs=2e-12)
+
+
+def test_switch_events_fail_on_gates_that_do_not_pair():
+    time, gate, _ = ramp_gates(0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.switch_events(time, gate, np.full_like(time, 3.3), 3.3, "open")
+    _, _, late_b = ramp_gates(-200e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.switch_events(time, gate, late_b, 3.3, "open")
+    with pytest.raises(measure.MeasureError):
+        measure.switch_events(time, gate, gate, 3.3, "both")
+
+
+def test_sampled_mean_reads_at_the_openings():
     time, gate = square_gate()
     ramp = time * 1e6  # one volt per microsecond
-    # falling edges at 0.5, 1.5, ... us; the last three before 9 us are 6.5, 7.5, 8.5
-    assert measure.sampled_mean(time, gate, ramp, 1.65, 0, 9e-6, 3) == pytest.approx(7.5, abs=5e-3)
+    openings = measure.switch_events(time, gate, 3.3 - gate, 3.3, "open")
+    # openings at 0.5, 1.5, ... us; the last three before 9 us are 6.5, 7.5, 8.5
+    assert measure.sampled_mean(time, ramp, openings, 0, 9e-6, 3) == pytest.approx(7.5, abs=5e-3)
     with pytest.raises(measure.MeasureError):
-        measure.sampled_mean(time, gate, ramp, 1.65, 0, 2e-6, 3)
+        measure.sampled_mean(time, ramp, openings, 0, 2e-6, 3)
+
+
+def test_held_value_is_the_last_point_before_the_instant():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([10.0, 20.0, 30.0, 40.0])
+    assert list(measure.held_at(time, signal, [1.0, 1.9, 2.5])) == [20.0, 20.0, 30.0]
+    with pytest.raises(measure.MeasureError):
+        measure.held_at(time, signal, [3.5])
 
 
 def test_worst_error_either_order():

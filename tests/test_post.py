@@ -32,8 +32,9 @@ def write_main(folder, vref_scale=1.0, refn_scale_wide=1.0):
     columns = {name: np.where(wide, wide_values[name], narrow_values[name]) for name in ("vref", "agnd", "refp", "refn", "tout")}
     columns["vref"] = columns["vref"] * vref_scale
     columns["refn"] = np.where(wide, columns["refn"] * refn_scale_wide, columns["refn"])
-    names = ["time", "v(phi1_gate)"] + [f"v({name})" for name in columns]
-    write_table(folder / "main.dat", names, [time, sampling_gate(time, 3.3), *columns.values()])
+    names = ["time", "v(phi1_gate)", "v(phi1_gate_b)"] + [f"v({name})" for name in columns]
+    gate = sampling_gate(time, 3.3)
+    write_table(folder / "main.dat", names, [time, gate, 3.3 - gate, *columns.values()])
 
 
 def figures(capsys):
@@ -72,14 +73,31 @@ def test_settle_measures_the_last_kick(corner, capsys):
     kick = np.where(since >= 0, np.exp(-since / 40e-9), 0.0)
     refp = 1.3 - 0.3 * kick
     refn = 0.5 + 0.1 * np.where(since >= 0, np.exp(-since / 80e-9), 0.0)
-    write_table(corner / "sampled.dat", ["time", "v(phi1_gate)", "v(refp)", "v(refn)", "i(vsense)"],
-                [time, sampling_gate(time, 3.3), refp, refn, np.full_like(time, 100e-6)])
+    gate = sampling_gate(time, 3.3)
+    write_table(corner / "sampled.dat", ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(refp)", "v(refn)", "i(vsense)"],
+                [time, gate, 3.3 - gate, refp, refn, np.full_like(time, 100e-6)])
     assert post.run(["settle"]) == 0
     found = figures(capsys)
     band = 0.8 / 2048
     # the gate crosses half supply a little after the 10 ns edge of the sampled square wave
     assert float(found["refp_ns"]) == pytest.approx(40 * np.log(0.3 / band), abs=1.5)
     assert float(found["refn_ns"]) == pytest.approx(80 * np.log(0.1 / band), abs=1.5)
+
+
+def test_settle_ignores_the_switch_injection_after_the_opening(corner, capsys):
+    time = np.linspace(0, 5e-6, 500001)
+    phase = time % 1e-6
+    # gate with a 2 ns fall from 480 ns, and an injection spike that starts as it leaves the rail
+    gate = np.where(phase < 10e-9, 0.0, np.clip(3.3 * (482e-9 - phase) / 2e-9, 0.0, 3.3))
+    since = phase - 10e-9
+    refp = 1.3 - 0.3 * np.where(since >= 0, np.exp(-since / 40e-9), 0.0)
+    refp = refp - 5e-3 * ((phase > 480.3e-9) & (phase < 486e-9))
+    write_table(corner / "sampled.dat", ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(refp)", "v(refn)", "i(vsense)"],
+                [time, gate, 3.3 - gate, refp, np.full_like(time, 0.5), np.full_like(time, 100e-6)])
+    assert post.run(["settle"]) == 0
+    found = figures(capsys)
+    assert float(found["refp_ns"]) == pytest.approx(40 * np.log(0.3 / (0.8 / 2048)), abs=1.5)
+    assert float(found["refn_ns"]) == 0
 
 
 def test_idd_averages_the_supply_current(corner, capsys):

@@ -1,0 +1,76 @@
+"""Write benches/nodeset.spice from the operating point listing of a converged run.
+
+    python3 tools/nodeset.py RUN_LOG VDD benches/nodeset.spice
+
+RUN_LOG is an ngspice log with the 'Node Voltage' table of the whole macro (xdut), run in the
+0.4 V range (rng = 0). Nodes that sit a fixed drop below the supply are written relative to
+{vdd}, and the nodes that RANGE moves carry their shift times {rng}.
+"""
+
+import re
+import sys
+
+# nodes that hang a fixed drop below VDD: PMOS loads, sources and their gates
+SUPPLY_SIDE = {
+    "xdut.xcore.sense1", "xdut.xcore.sense2", "xdut.xcore.load1", "xdut.xcore.load2", "xdut.xcore.pbias",
+    "xdut.xcore.cascode_source", "xdut.xcore.iref_source", "xdut.xcore.bias_source", "xdut.xcore.pcascode",
+    "xdut.xcore.tail", "xdut.xcore.fold_out", "xdut.xcore.fold_mirror", "xdut.xcore.fold_source1",
+    "xdut.xcore.fold_source2", "xdut.xcore.output_source", "xdut.xcore.startup_chain1",
+    "xdut.xcore.startup_chain2", "xdut.xbias.pbias", "xdut.ib_agnd", "xdut.ib_vref", "xdut.ib_refp",
+    "xdut.ib_refn", "xdut.ib_temp", "xdut.xagnd.cascode", "xdut.xagnd.tail_drain",
+}
+
+# volts that each node moves from the 0.4 V range to the 0.8 V range
+RANGE_SHIFT = {"refp": 0.2, "refn": -0.2, "xdut.tapn": -0.2, "xdut.refn_inn": -0.2, "xdut.xrefn.tail": -0.2}
+OUTPUTS = {"vref", "agnd", "refp", "refn", "tout"}
+
+# resistor taps follow their ends, and the RANGE logic follows its input, so they need no guess
+TAPS = re.compile(r"xdut\.(xdivider\.\w+|xtree\.(wide|narrow)\d+|xtree\.range_\w+|xtemp\.(top|bottom)\d+)$")
+NODE = re.compile(r"xdut(\.x[a-z]+)?\.[a-z_][a-z_0-9]*$")
+
+
+def listing(text):
+    """The node voltages of the first 'Node Voltage' table in an ngspice log."""
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.split()[:2] == ["Node", "Voltage"])
+    except StopIteration:
+        raise SystemExit("no 'Node Voltage' table in the log") from None
+    voltages = {}
+    for line in lines[start + 2:]:
+        fields = line.split()
+        if len(fields) != 2:
+            break
+        voltages[fields[0]] = float(fields[1])
+    if not voltages:
+        raise SystemExit("the 'Node Voltage' table is empty")
+    return voltages
+
+
+def main(log_path, vdd, out_path):
+    vdd = float(vdd)
+    voltages = listing(open(log_path).read())
+    missing = (SUPPLY_SIDE | set(RANGE_SHIFT) | OUTPUTS) - set(voltages)
+    if missing:
+        raise SystemExit(f"the listing lacks {', '.join(sorted(missing))}")
+    lines = [
+        "* Starting guesses for the macro's operating point, written by tools/nodeset.py from the",
+        f"* operating point at tt ({vdd:g} V, 27 C). Do not edit by hand.",
+    ]
+    for name, value in voltages.items():
+        if not (NODE.match(name) or name in OUTPUTS) or TAPS.match(name):
+            continue
+        if name in SUPPLY_SIDE:
+            lines.append(f".nodeset v({name})={{vdd-{vdd - value:.3f}}}")
+        elif name in RANGE_SHIFT:
+            lines.append(f".nodeset v({name})={{{value:.3f}{RANGE_SHIFT[name]:+.1f}*rng}}")
+        else:
+            lines.append(f".nodeset v({name})={value:.3f}")
+    lines.append(".nodeset v(xdut.xtree.range_low)={vdd*(1-rng)} v(xdut.xtree.range_high)={vdd*rng}")
+    open(out_path, "w").write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        raise SystemExit(__doc__)
+    main(*sys.argv[1:])
