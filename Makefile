@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/paitra.toml
 GENERATED := cells/core_pair.spice benches/ripple.spice
 
-.PHONY: check unit signoff main bench generated generated-check plots clean
+.PHONY: check unit signoff main bench generated generated-check nodeset plots clean
 
 # the test command: unit tests, generated files, whole sign-off
 check: unit generated-check signoff
@@ -28,6 +28,10 @@ bench:
 generated:
 	$(PYTHON) cells/core_pair.py cells/core_pair.spice
 	$(PYTHON) tools/ripple.py benches/ripple.spice
+
+# after a change that moves the operating point: make nodeset LISTING=<a tt run.log in the 0.4 V range>
+nodeset:
+	$(PYTHON) tools/nodeset.py $(LISTING) 3.3 benches/nodeset.spice
 
 generated-check:
 	mkdir -p build/generated

@@ -2,6 +2,7 @@
 .include ../cells/paitra.spice
 .include fixtures.spice
 .include static_macro.spice
+.include alive.spice
 .control
 op
 let vref_mv = v(vref) * 1000

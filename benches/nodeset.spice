@@ -4,15 +4,11 @@
 .nodeset v(agnd)=0.900
 .nodeset v(refp)={1.100+0.2*rng}
 .nodeset v(refn)={0.700-0.2*rng}
-.nodeset v(tout)=0.950
 .nodeset v(xdut.xcore.collector2)=1.247
 .nodeset v(xdut.xcore.base)=1.040
-.nodeset v(xdut.xcore.emitter2)=0.479
 .nodeset v(xdut.xcore.collector1)=1.247
-.nodeset v(xdut.vptat)=0.424
 .nodeset v(xdut.vbg)=1.200
 .nodeset v(xdut.xcore.sense1)={vdd-1.253}
-.nodeset v(xdut.xcore.cascode_gate)=2.227
 .nodeset v(xdut.xcore.sense2)={vdd-1.254}
 .nodeset v(xdut.xcore.load1)={vdd-0.201}
 .nodeset v(xdut.xcore.load2)={vdd-0.201}
@@ -35,11 +31,8 @@
 .nodeset v(xdut.xcore.output_source)={vdd-0.230}
 .nodeset v(xdut.xcore.miller)=0.640
 .nodeset v(xdut.xcore.startup_chain1)={vdd-0.255}
-.nodeset v(xdut.xcore.startup_chain2)={vdd-0.557}
-.nodeset v(xdut.xcore.startup_chain3)=2.349
 .nodeset v(xdut.xcore.startup_gate)=0.118
 .nodeset v(xdut.xbias.pbias)={vdd-1.026}
-.nodeset v(xdut.xbias.cascode)=1.633
 .nodeset v(xdut.xbias.stack)=0.794
 .nodeset v(xdut.xbias.agnd_source)=0.794
 .nodeset v(xdut.ib_agnd)={vdd-0.904}
@@ -52,7 +45,6 @@
 .nodeset v(xdut.xbias.temp_source)=0.794
 .nodeset v(xdut.ib_temp)={vdd-0.904}
 .nodeset v(xdut.v09)=0.900
-.nodeset v(xdut.xvref.tail)=1.846
 .nodeset v(xdut.xvref.mirror)=0.739
 .nodeset v(xdut.vref_inn)=1.200
 .nodeset v(xdut.xvref.first)=0.738
@@ -60,27 +52,17 @@
 .nodeset v(xdut.xagnd.nbias)=0.799
 .nodeset v(xdut.xagnd.cascode)={vdd-1.452}
 .nodeset v(xdut.xagnd.tail_drain)={vdd-0.450}
-.nodeset v(xdut.xagnd.tail)=1.512
 .nodeset v(xdut.xagnd.mirror)=0.900
 .nodeset v(xdut.agnd_inn)=0.900
-.nodeset v(xdut.xrefp.tail)=1.589
 .nodeset v(xdut.xrefp.mirror)=0.817
 .nodeset v(xdut.fb_inn)=0.900
 .nodeset v(xdut.xrefp.first)=0.801
 .nodeset v(xdut.xrefp.comp)=0.801
 .nodeset v(xdut.fb)=0.900
 .nodeset v(xdut.tapn)={0.700-0.2*rng}
-.nodeset v(xdut.xrefn.tail)={1.389-0.2*rng}
 .nodeset v(xdut.xrefn.mirror)=0.817
 .nodeset v(xdut.refn_inn)={0.700-0.2*rng}
 .nodeset v(xdut.xrefn.first)=0.820
 .nodeset v(xdut.xrefn.comp)=0.820
-.nodeset v(xdut.xtemp.tail)=1.027
 .nodeset v(xdut.xtemp.mirror)=0.717
-.nodeset v(xdut.xtemp.feedback)=0.422
-.nodeset v(xdut.xtemp.stage1)=0.636
-.nodeset v(xdut.xtemp.clampbias)=1.379
-.nodeset v(xdut.xtemp.clampmid)=0.519
-.nodeset v(xdut.xtemp.miller)=0.636
-.nodeset v(xdut.xtemp.loopb)=0.950
 .nodeset v(xdut.xtree.range_low)={vdd*(1-rng)} v(xdut.xtree.range_high)={vdd*rng}

@@ -2,6 +2,7 @@
 .include ../cells/paitra.spice
 .include fixtures.spice
 .include static_macro.spice
+.include alive.spice
 .control
 set wr_singlescale
 set wr_vecnames

@@ -2,6 +2,7 @@
 .include ../cells/paitra.spice
 .include fixtures.spice
 .include static_macro.spice
+.include alive.spice
 ITIAN 0 agnd dc 0 ac 0
 .control
 set loop_probe = xdut.vloopagnd

@@ -51,6 +51,26 @@ def read_table(path, columns):
     return [per_name[name.lower()] for name in columns]
 
 
+def read_row(path, columns):
+    """Named values from a file of one header line and one line of numbers (an operating point)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise MeasureError(f"{path} is not one row of named values")
+    try:
+        values = dict(zip((name.lower() for name in lines[0]), (float(value) for value in lines[1])))
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    missing = [name for name in columns if name.lower() not in values]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    if not all(math.isfinite(values[name.lower()]) for name in columns):
+        raise MeasureError(f"{path} holds a value that is not a number")
+    return [values[name.lower()] for name in columns]
+
+
 def crossings(time, signal, level, edge):
     """Times at which the signal crosses the level, rising or falling, by linear interpolation."""
     if edge not in ("rise", "fall"):

@@ -28,6 +28,14 @@ def environment_number(name):
     return float(text)
 
 
+def check_alive(vbg_nominal=1.2, share=0.1, least_supply_ua=50.0):
+    """Refuse a static run whose operating point is not the powered-up macro."""
+    vbg, supply = measure.read_row(folder() / "alive.dat", ["vbg_v", "supply_ua"])
+    if abs(vbg / vbg_nominal - 1) > share or supply < least_supply_ua:
+        raise measure.MeasureError(f"the operating point is not the powered-up macro (VBG {vbg:.4g} V, "
+                                   f"supply {supply:.4g} uA)")
+
+
 def main_bench(arguments):
     time, gate, gate_b, vref, agnd, refp, refn, tout = measure.read_table(
         folder() / "main.dat", ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(vref)", "v(agnd)", "v(refp)", "v(refn)", "v(tout)"])
@@ -78,6 +86,7 @@ def idd_bench(arguments):
 
 
 def psrr_bench(arguments):
+    check_alive()
     frequency, refp, supply = measure.read_table(folder() / "psrr.dat", ["frequency", "v(refp)", "v(vdd_pin)"])
     frequency = frequency.real
     for label, at in (("10k", 1e4), ("100k", 1e5), ("1m", 1e6)):
@@ -85,8 +94,13 @@ def psrr_bench(arguments):
 
 
 def noise_bench(arguments):
+    check_alive()
     frequency, density = measure.read_table(folder() / "noise.dat", ["frequency", "onoise_spectrum"])
     print(f"vref_uv = {measure.rms_noise(frequency, density, 1, 1e6) * 1e6:.3f}")
+
+
+def dc_bench(arguments):
+    check_alive()
 
 
 def tc_bench(arguments):
@@ -107,6 +121,7 @@ def startup_bench(arguments):
 
 
 def stab_bench(arguments):
+    check_alive()
     frequency, v_return, v_drive = measure.read_table(folder() / "loop_voltage.dat", ["frequency", "loop_return", "loop_drive"])
     frequency_i, i_probe = measure.read_table(folder() / "loop_current.dat", ["frequency", "i_probe"])
     if len(frequency_i) != len(frequency) or not np.allclose(frequency_i.real, frequency.real):
@@ -116,7 +131,7 @@ def stab_bench(arguments):
     print(f"pm_deg = {margin:.3f}")
 
 
-BENCHES = {"main": main_bench, "settle": settle_bench, "idd": idd_bench, "psrr": psrr_bench, "noise": noise_bench,
+BENCHES = {"main": main_bench, "settle": settle_bench, "idd": idd_bench, "psrr": psrr_bench, "noise": noise_bench, "dc": dc_bench,
            "tc": tc_bench, "startup": startup_bench, "stab": stab_bench}
 
 

@@ -22,6 +22,7 @@ def corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_RNG", "1")
+    (tmp_path / "alive.dat").write_text("vbg_v supply_ua\n1.2001 133.6\n")
     return tmp_path
 
 
@@ -120,3 +121,16 @@ def test_stab_margin_from_two_runs(corner, capsys):
     crossover = brentq(lambda f: abs(1e4 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e7))) - 1, 1e5, 1e9)
     expected = 180 - np.degrees(np.arctan(crossover / 1e3) + np.arctan(crossover / 1e7))
     assert float(figures(capsys)["pm_deg"]) == pytest.approx(expected, abs=0.5)
+
+
+@pytest.mark.parametrize("row", ["0.0019 0.0000095", "1.2001 3.1", "0.88 120", "1.2 nan", "1.2"])
+def test_static_benches_refuse_a_dead_operating_point(corner, capsys, row):
+    (corner / "alive.dat").write_text("vbg_v supply_ua\n" + row + "\n")
+    assert post.run(["dc"]) == 1
+    assert "error:" in capsys.readouterr().err
+
+
+def test_static_benches_need_the_operating_point(corner, capsys):
+    assert post.run(["dc"]) == 0
+    (corner / "alive.dat").unlink()
+    assert post.run(["dc"]) == 1

@@ -21,8 +21,17 @@ SUPPLY_SIDE = {
 }
 
 # volts that each node moves from the 0.4 V range to the 0.8 V range
-RANGE_SHIFT = {"refp": 0.2, "refn": -0.2, "xdut.tapn": -0.2, "xdut.refn_inn": -0.2, "xdut.xrefn.tail": -0.2}
+RANGE_SHIFT = {"refp": 0.2, "refn": -0.2, "xdut.tapn": -0.2, "xdut.refn_inn": -0.2}
 OUTPUTS = {"vref", "agnd", "refp", "refn", "tout"}
+
+# Nodes that move with temperature by 0.1 V or more between -40 C and 125 C: a guess from 27 C
+# there stopped Newton at the temperature extremes, where no guess at all let it converge.
+TEMPERATURE_MOVED = {
+    "xdut.vptat", "xdut.xcore.emitter2", "xdut.xcore.cascode_gate", "xdut.xcore.startup_chain2",
+    "xdut.xcore.startup_chain3", "xdut.xbias.cascode", "xdut.xvref.tail", "xdut.xagnd.tail", "xdut.xrefp.tail",
+    "xdut.xrefn.tail", "xdut.xtemp.tail", "xdut.xtemp.feedback", "xdut.xtemp.loopb", "xdut.xtemp.stage1",
+    "xdut.xtemp.miller", "xdut.xtemp.clampbias", "xdut.xtemp.clampmid", "tout",
+}
 
 # resistor taps follow their ends, and the RANGE logic follows its input, so they need no guess
 TAPS = re.compile(r"xdut\.(xdivider\.\w+|xtree\.(wide|narrow)\d+|xtree\.range_\w+|xtemp\.(top|bottom)\d+)$")
@@ -50,7 +59,7 @@ def listing(text):
 def main(log_path, vdd, out_path):
     vdd = float(vdd)
     voltages = listing(open(log_path).read())
-    missing = (SUPPLY_SIDE | set(RANGE_SHIFT) | OUTPUTS) - set(voltages)
+    missing = (SUPPLY_SIDE | set(RANGE_SHIFT) | OUTPUTS | TEMPERATURE_MOVED) - set(voltages)
     if missing:
         raise SystemExit(f"the listing lacks {', '.join(sorted(missing))}")
     lines = [
@@ -58,7 +67,7 @@ def main(log_path, vdd, out_path):
         f"* operating point at tt ({vdd:g} V, 27 C). Do not edit by hand.",
     ]
     for name, value in voltages.items():
-        if not (NODE.match(name) or name in OUTPUTS) or TAPS.match(name):
+        if not (NODE.match(name) or name in OUTPUTS) or TAPS.match(name) or name in TEMPERATURE_MOVED:
             continue
         if name in SUPPLY_SIDE:
             lines.append(f".nodeset v({name})={{vdd-{vdd - value:.3f}}}")
