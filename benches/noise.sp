@@ -3,6 +3,10 @@
 .include fixtures.spice
 .include static_macro.spice
 .include alive.spice
+
+* RANGE does not reach VREF. In the 0.8 V range at 125 C ngspice finds no operating point at tt,
+* so the noise run holds the 0.4 V range.
+.param rng=0
 .control
 set wr_singlescale
 set wr_vecnames
