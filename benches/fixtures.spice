@@ -19,10 +19,11 @@ XI2 middle out vdd vss hv_inverter
 .ends
 
 * 1 MHz non-overlapping sampling clocks, phase 1 samples, phase 2 discharges
-* Phase 2 starts high, so no sampling plate floats in the operating point.
-.subckt sampling_clocks phi1 phi1_b phi2 vdd vss
-VPHI1 phi1_ideal vss PULSE(0 {vdd} 20n 2n 2n 466n 1u)
-VPHI2 phi2_ideal vss PULSE({vdd} 0 0 2n 2n 516n 1u)
+* Phase 2 starts high, so no sampling plate floats in the operating point. Nothing is sampled
+* before start.
+.subckt sampling_clocks phi1 phi1_b phi2 vdd vss start=0
+VPHI1 phi1_ideal vss PULSE(0 {vdd} {start+20n} 2n 2n 466n 1u)
+VPHI2 phi2_ideal vss PULSE({vdd} 0 {start} 2n 2n 516n 1u)
 XI1 phi1_ideal phi1_b vdd vss hv_inverter
 XI2 phi1_b phi1 vdd vss hv_inverter
 XD2 phi2_ideal phi2 vdd vss logic_driver

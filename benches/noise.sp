@@ -3,6 +3,7 @@
 .include fixtures.spice
 .include static_macro.spice
 .include alive.spice
+.include nodeset_125c.spice
 
 * RANGE does not reach VREF. In the 0.8 V range at 125 C ngspice finds no operating point at tt,
 * so the noise run holds the 0.4 V range.

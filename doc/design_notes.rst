@@ -111,6 +111,20 @@ Switch injection read as a settling error
    999 ns at tt in the 0.4 V range. The opening is now the instant either gate leaves its rail,
    and the output is read at the last simulated point before it.
 
+Operating point of the whole macro
+   Newton stopped with NaN in the first iterations at some corners and ranges (ss_cold in the
+   0.8 V range, tt at 125 C), gmin and source stepping failed, and ngspice fell back to a 10 us
+   transient operating point that left the bandgap off: PSRR read 11 dB and the supply current
+   9.5 pA. Starting guesses for about 70 nodes (benches/nodeset.spice, supply-side nodes relative
+   to VDD and the RANGE-moved nodes with their shift) and itl1 = 3000 let Newton converge at the
+   three corners. Guesses from 27 C for the nodes that move with temperature stopped Newton at
+   -40 C and 125 C, so they are left out, and the benches that start at 125 C (tc, noise) take
+   them from a 125 C run. Every static bench now writes VBG and the supply current of its
+   operating point, and its post script refuses a run that is not powered up. The settle and idd
+   benches no longer need an operating point: they ramp the supply from zero and start sampling
+   at 100 us. The noise bench holds the 0.4 V range, because the 0.8 V range at 125 C and tt
+   still gave no operating point, and VREF does not see RANGE.
+
 Sampling clocks drifting into overlap
    A PWL clock whose last point sat at 0.99 us repeated with a 0.99 us period, so the two
    phases drifted together. The macro's benches use PULSE sources with a 1 us period.

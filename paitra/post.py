@@ -11,6 +11,7 @@ from . import measure
 from .ports import nominal_outputs
 
 SAMPLED_CYCLES = 5
+RECENT_PERIODS = 4
 
 
 
@@ -61,6 +62,9 @@ def settle_bench(arguments):
         folder() / "sampled.dat", ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(refp)", "v(refn)"])
     vdd, wide = environment_number("SIGNOFF_VDD"), int(environment_number("SIGNOFF_RNG"))
     span = nominal_outputs(wide, 27)["span"]
+    # the last few periods only: the record may begin with a supply ramp that moves the gates
+    recent = time >= time[-1] - RECENT_PERIODS * 1e-6
+    time, gate, gate_b, refp, refn = (column[recent] for column in (time, gate, gate_b, refp, refn))
     closings = measure.switch_events(time, gate, gate_b, vdd, "close")
     if len(closings) < 2:
         raise measure.MeasureError("fewer than two sampling kicks in the record")
@@ -104,7 +108,12 @@ def dc_bench(arguments):
 
 
 def tc_bench(arguments):
-    temperature, vref = measure.read_table(folder() / "tc.dat", ["temp-sweep", "v(vref)"])
+    temperature, vref, vref_early = measure.read_table(folder() / "tc.dat", ["temperature", "vref", "vref_early"])
+    drift = np.abs(vref - vref_early)
+    if np.any(drift > arguments.drift):
+        worst = int(np.argmax(drift))
+        raise measure.MeasureError(f"VREF still moves {drift[worst] * 1e6:.1f} uV in the last 10 us at "
+                                   f"{temperature[worst]:g} C")
     print(f"vref_tc_ppm = {measure.box_tc_ppm(temperature, vref):.3f}")
 
 
@@ -143,6 +152,7 @@ def run(argv=None):
     parser.add_argument("--window", type=float, default=5e-6, help="main, idd: window before each end (s)")
     parser.add_argument("--delay", type=float, default=0.0, help="startup: start of the supply ramp (s)")
     parser.add_argument("--hold", type=float, default=5e-6, help="startup: settled stretch needed at the end (s)")
+    parser.add_argument("--drift", type=float, default=20e-6, help="tc: largest VREF move at the end of a power-up (V)")
     parser.add_argument("--vce", nargs="*", default=[], help="startup: collector-emitter vectors")
     arguments = parser.parse_args(argv)
     try:

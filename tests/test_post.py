@@ -101,6 +101,20 @@ def test_settle_ignores_the_switch_injection_after_the_opening(corner, capsys):
     assert float(found["refn_ns"]) == 0
 
 
+def test_settle_ignores_the_supply_ramp_before_sampling(corner, capsys):
+    time = np.linspace(0, 10e-6, 100001)
+    since = (time % 1e-6) - 10e-9
+    sampling = time >= 5e-6
+    gate = np.where(sampling, sampling_gate(time, 3.3), 0.0)
+    # before sampling the PMOS gate follows the supply ramp up, with no NMOS edge beside it
+    gate_b = np.where(sampling, 3.3 - gate, np.minimum(3.3, time / 2e-6 * 3.3))
+    refp = 1.3 - 0.3 * np.where(sampling & (since >= 0), np.exp(-since / 40e-9), 0.0)
+    write_table(corner / "sampled.dat", ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(refp)", "v(refn)", "i(vsense)"],
+                [time, gate, gate_b, refp, np.full_like(time, 0.5), np.full_like(time, 100e-6)])
+    assert post.run(["settle"]) == 0
+    assert float(figures(capsys)["refp_ns"]) == pytest.approx(40 * np.log(0.3 / (0.8 / 2048)), abs=1.5)
+
+
 def test_idd_averages_the_supply_current(corner, capsys):
     time = np.linspace(0, 30e-6, 30001)
     current = 100e-6 + 50e-6 * (sampling_gate(time, 1.0) > 0.5)
@@ -134,3 +148,26 @@ def test_static_benches_need_the_operating_point(corner, capsys):
     assert post.run(["dc"]) == 0
     (corner / "alive.dat").unlink()
     assert post.run(["dc"]) == 1
+
+
+def write_tc(folder, temperature, vref, vref_early):
+    write_table(folder / "tc.dat", ["temperature", "vref", "vref_early"], [temperature, vref, vref_early])
+
+
+def test_tc_box_method_from_the_power_ups(corner, capsys):
+    temperature = np.arange(-40.0, 126.0, 15.0)
+    vref = 1.2 + 1.2e-6 * (temperature - 27)  # a straight line of 1 ppm/C
+    write_tc(corner, temperature, vref, vref + 5e-6)
+    assert post.run(["tc"]) == 0
+    assert float(figures(capsys)["vref_tc_ppm"]) == pytest.approx(1.0, rel=0.01)
+
+
+def test_tc_refuses_a_power_up_that_has_not_settled(corner, capsys):
+    temperature = np.arange(-40.0, 126.0, 15.0)
+    vref = np.full_like(temperature, 1.2)
+    early = vref.copy()
+    early[3] -= 50e-6
+    write_tc(corner, temperature, vref, early)
+    assert post.run(["tc"]) == 1
+    (corner / "tc.dat").unlink()
+    assert post.run(["tc"]) == 1

@@ -1,10 +1,13 @@
 """Write benches/nodeset.spice from the operating point listing of a converged run.
 
     python3 tools/nodeset.py RUN_LOG VDD benches/nodeset.spice
+    python3 tools/nodeset.py --hot RUN_LOG VDD benches/nodeset_125c.spice
 
 RUN_LOG is an ngspice log with the 'Node Voltage' table of the whole macro (xdut), run in the
 0.4 V range (rng = 0). Nodes that sit a fixed drop below the supply are written relative to
-{vdd}, and the nodes that RANGE moves carry their shift times {rng}.
+{vdd}, and the nodes that RANGE moves carry their shift times {rng}. The nodes that move with
+temperature are left out, except with --hot, which writes only them, from a run at 125 C, for
+the benches that start at 125 C whatever the corner.
 """
 
 import re
@@ -21,7 +24,7 @@ SUPPLY_SIDE = {
 }
 
 # volts that each node moves from the 0.4 V range to the 0.8 V range
-RANGE_SHIFT = {"refp": 0.2, "refn": -0.2, "xdut.tapn": -0.2, "xdut.refn_inn": -0.2}
+RANGE_SHIFT = {"refp": 0.2, "refn": -0.2, "xdut.tapn": -0.2, "xdut.refn_inn": -0.2, "xdut.xrefn.tail": -0.2}
 OUTPUTS = {"vref", "agnd", "refp", "refn", "tout"}
 
 # Nodes that move with temperature by 0.1 V or more between -40 C and 125 C: a guess from 27 C
@@ -32,6 +35,9 @@ TEMPERATURE_MOVED = {
     "xdut.xrefn.tail", "xdut.xtemp.tail", "xdut.xtemp.feedback", "xdut.xtemp.loopb", "xdut.xtemp.stage1",
     "xdut.xtemp.miller", "xdut.xtemp.clampbias", "xdut.xtemp.clampmid", "tout",
 }
+
+# the start-up chain hangs from VDD as well, so at 125 C it is written relative to {vdd}
+HOT_SUPPLY_SIDE = {"xdut.xcore.startup_chain2", "xdut.xcore.startup_chain3"}
 
 # resistor taps follow their ends, and the RANGE logic follows its input, so they need no guess
 TAPS = re.compile(r"xdut\.(xdivider\.\w+|xtree\.(wide|narrow)\d+|xtree\.range_\w+|xtemp\.(top|bottom)\d+)$")
@@ -56,12 +62,26 @@ def listing(text):
     return voltages
 
 
-def main(log_path, vdd, out_path):
+def main(log_path, vdd, out_path, hot=False):
     vdd = float(vdd)
     voltages = listing(open(log_path).read())
     missing = (SUPPLY_SIDE | set(RANGE_SHIFT) | OUTPUTS | TEMPERATURE_MOVED) - set(voltages)
     if missing:
         raise SystemExit(f"the listing lacks {', '.join(sorted(missing))}")
+    if hot:
+        lines = [
+            "* Starting guesses at 125 C for the nodes that move with temperature, written by",
+            f"* tools/nodeset.py --hot from the operating point at ff_hot ({vdd:g} V, 125 C). Do not edit by hand.",
+        ]
+        for name in sorted(TEMPERATURE_MOVED):
+            if name in HOT_SUPPLY_SIDE:
+                lines.append(f".nodeset v({name})={{vdd-{vdd - voltages[name]:.3f}}}")
+            elif name in RANGE_SHIFT:
+                lines.append(f".nodeset v({name})={{{voltages[name]:.3f}{RANGE_SHIFT[name]:+.1f}*rng}}")
+            else:
+                lines.append(f".nodeset v({name})={voltages[name]:.3f}")
+        open(out_path, "w").write("\n".join(lines) + "\n")
+        return
     lines = [
         "* Starting guesses for the macro's operating point, written by tools/nodeset.py from the",
         f"* operating point at tt ({vdd:g} V, 27 C). Do not edit by hand.",
@@ -80,6 +100,7 @@ def main(log_path, vdd, out_path):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    arguments = [argument for argument in sys.argv[1:] if argument != "--hot"]
+    if len(arguments) != 3:
         raise SystemExit(__doc__)
-    main(*sys.argv[1:])
+    main(*arguments, hot="--hot" in sys.argv[1:])

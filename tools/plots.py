@@ -24,7 +24,7 @@ def runs(spec, bench, data):
 def vref_against_temperature(spec, output, label):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for point, path in runs(spec, "tc", "tc.dat"):
-        temperature, vref = measure.read_table(path, ["temp-sweep", "v(vref)"])
+        temperature, vref = measure.read_table(path, ["temperature", "vref"])
         axes.plot(temperature, vref * 1e3, label=point)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
