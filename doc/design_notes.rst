@@ -125,6 +125,14 @@ Operating point of the whole macro
    at 100 us. The noise bench holds the 0.4 V range, because the 0.8 V range at 125 C and tt
    still gave no operating point, and VREF does not see RANGE.
 
+A 10% slip of R1 left the core wandering at ss_cold
+   The planted fault first drew R1 10% short. At ss_cold, -40 C and 3.63 V the faulted core never
+   settled: VREF moved by about 2 mV with a period near 40 us, so the tc bench refused the run and
+   the fault counted as no catch. The planted slip is now 5% (72 ppm/C at tt, 90 ppm/C at ff_hot,
+   45 ppm/C at ss_cold). The unfaulted core settles at every corner, but the wander shows that the
+   loop has little to spare with VBG near 1.17 V at the cold corner, which the corner work must
+   look at.
+
 Sampling clocks drifting into overlap
    A PWL clock whose last point sat at 0.99 us repeated with a 0.99 us period, so the two
    phases drifted together. The macro's benches use PULSE sources with a 1 us period.
