@@ -40,8 +40,9 @@ generated-check:
 	cmp build/generated/core_pair.spice cells/core_pair.spice
 	cmp build/generated/ripple.spice benches/ripple.spice
 
+# LABEL names the run on each plot, for example LABEL="signoff run of 2026-12-25"
 plots:
-	$(PYTHON) tools/plots.py build/signoff/paitra doc/plots
+	PYTHONPATH=. $(PYTHON) tools/plots.py build/signoff/paitra doc/plots --label "$(LABEL)"
 
 clean:
 	rm -rf build

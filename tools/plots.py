@@ -28,7 +28,7 @@ def vref_against_temperature(spec, output, label):
         axes.plot(temperature, vref * 1e3, label=point)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
-    axes.set_title(f"VREF against temperature, schematic, {label}")
+    axes.set_title(f"VREF against temperature\nschematic, {label}", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -43,7 +43,7 @@ def refp_rejection(spec, output, label):
     axes.axhline(40, color="k", linewidth=0.6, linestyle="--")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("REFP supply rejection (dB)")
-    axes.set_title(f"REFP PSRR, schematic, {label}")
+    axes.set_title(f"REFP supply rejection\nschematic, {label}", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -51,14 +51,17 @@ def refp_rejection(spec, output, label):
 
 
 def main_transient(spec, output, label):
-    point, path = runs(spec, "main", "main.dat")[0]
-    time, *outputs = measure.read_table(path, ["time", "v(vref)", "v(agnd)", "v(refp)", "v(refn)", "v(tout)"])
+    path = spec / "main" / "tt" / "main.dat"
+    names = ("VREF", "AGND", "REFP", "REFN", "TOUT")
+    time, gate, gate_b, *outputs = measure.read_table(
+        path, ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(vref)", "v(agnd)", "v(refp)", "v(refn)", "v(tout)"])
+    openings = measure.switch_events(time, gate, gate_b, 3.3, "open")
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    for name, signal in zip(("VREF", "AGND", "REFP", "REFN", "TOUT"), outputs):
-        axes.plot(time * 1e6, signal, linewidth=0.7, label=name)
+    for name, signal in zip(names, outputs):
+        axes.plot(openings * 1e6, measure.held_at(time, signal, openings), linewidth=0.9, label=name)
     axes.set_xlabel("time (us)")
-    axes.set_ylabel("V")
-    axes.set_title(f"Whole macro, power-up and RANGE change, schematic, {point}, {label}")
+    axes.set_ylabel("V at each sampling instant")
+    axes.set_title(f"Whole macro at tt, power-up and RANGE change\nschematic, {label}", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=5)
     figure.tight_layout()

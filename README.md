@@ -41,7 +41,41 @@ stages whose Miller capacitors also refer to VSS.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic netlists (every block at transistor level with estimated wire loads,
+no layout extracted yet), from `signoff run signoff/paitra.toml` of 2026-12-25. Where a row is run
+at several points (supplies, ranges, ramps), the worst one is given. Corners: tt is 3.3 V and
+27 C, ss_cold 2.97 V and -40 C with slow MOS and worst-case passives and npn13G2, ff_hot 3.63 V and
+125 C with fast MOS and best-case ones.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| main_tt: largest output error at the sampling instants | at most 1% | 0.65% (TOUT) | | | met |
+| main: the same at every corner | at most 3% | 0.65% | 2.52% (VREF) | 1.07% (TOUT) | met |
+| vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 7.4 | 27.8 | 18.4 | met |
+| vref_sigma: 40 mismatch samples | at most 10 mV | 7.66 mV | | | met |
+| refp_psrr_10k | at least 40 dB | 67.1 | 62.1 | 68.8 | met |
+| refp_psrr_100k | at least 26 dB | 56.2 | 54.9 | 56.9 | met |
+| refp_psrr_1m (stretch) | at least 20 dB | 42.9 | 42.5 | 43.4 | met |
+| vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 103.7 | 104.6 | 103.4 | met |
+| refp_settle: to span/2048 after the kick | at most 500 ns | 396 | 468 | 294 | met |
+| refn_settle | at most 500 ns | 363 | 999 (0.4 V range) | 329 | open |
+| idd: sampled loads running | at most 150 uA | 133.7 uA | | | met |
+| startup: VREF within 0.5% after the ramp | at most 200 us | 49.9 | 73.2 | 44.1 | met |
+| npn_vce: largest VCE of any npn13G2 | at most 1.5 V | 0.97 | 1.06 | 0.79 | met |
+| pm_core | at least 45 deg | 84.3 | 72.5 | 89.1 | met |
+| pm_agnd | at least 45 deg | 90.2 | 90.2 | 90.3 | met |
+| pm_vref | at least 45 deg | 64.6 | 64.0 | 64.2 | met |
+| pm_refp, both ranges | at least 45 deg | 67.5 | 66.4 | 67.1 | met |
+| pm_refn, both ranges | at least 45 deg | 63.8 | 63.3 | 63.0 | met |
+| pm_tamp | at least 45 deg | 72.0 | 71.5 | 71.8 | met |
+| model_vref (model against transistors) | at most 1.5 mV | | | | not built |
+| tout_nonlin (model, stretch) | at most 0.5 C | | | | not built |
+
+The run ends in SIGNOFF OPEN: refn_settle misses at ss_cold in the 0.4 V range, and the error
+model does not exist yet. signoff/pending lists both, with the parts not built yet (the core's
+layout, the error model, the second circuit fault and the layout fault, the crossed-corner runs).
+Note that VREF carries most of the ss_cold error of main: its follower runs at half bias and has
+not recovered from the kick when the switch opens (1.230 V read in the 0.4 V range).
 
 ## Cells
 
