@@ -105,6 +105,13 @@ Floating plate in the operating point
    back to a transient one. The static benches hold the sampling phase, so every plate is
    driven.
 
+Main bench too short for the start-up
+   A 60 us main bench with the RANGE change at 30 us read 36.6% of error at tt, because VBG
+   reaches 0.5% of its value about 54 us after a 1 us ramp and the V09 filter adds about 7 us.
+   main now runs 100 us and changes RANGE at 80 us, and reads the last five sampling instants
+   before 80 us and before 100 us. At ss_cold the start-up takes 73 us, so that corner's first
+   window still sits close to it.
+
 Switch injection read as a settling error
    The opening of the sampling switch was first taken where its NMOS gate crossed half supply.
    The PMOS gate, one inverter earlier, had already kicked REFN by 1.8 mV by then, so REFN read

@@ -23,70 +23,70 @@ last column. Where a corner has no figure yet, the row says why, and signoff/pen
        with Q1 as one instance and Q2 as eight, sigma(VREF) is about 25 mV.
      - Q1 and Q2 are 16 and 128 unit instances in a 12 x 12 common centroid (cells/core_pair.spice,
        typed out by cells/core_pair.py).
-     - vref_sigma (dc bench, 40 fixed-seed samples at tt): RESULT_R1
+     - vref_sigma (dc bench, 40 fixed-seed samples at tt): 7.66 mV at tt (limit 10 mV), ``signoff run`` of 2026-12-25.
    * - R2
      - serious
      - pm_core. A degenerated PMOS mirror load makes the Brokaw cell a 40 dB stage with a pole near
        16 kHz ahead of the Miller amplifier, which leaves no phase margin.
      - Both collector loads are diode-connected and degenerated (rppd). The Miller amplifier is the
        only high-gain stage.
-     - pm_core (stab_core, Tian's method): RESULT_R2
+     - pm_core (stab_core, Tian's method): 84.3 deg at tt, 72.5 deg at ss_cold, 89.1 deg at ff_hot (crossover 18 kHz at tt), ``signoff run`` of 2026-12-25.
    * - R3
      - serious
      - main_tt with sampled loads. A one-stage follower delivers the load's average current only
        with an input error of I/Gm, 16 mV on VREF and 12 mV on AGND at 10 uA.
      - VREF is driven by a refamp (two stages). The one-stage AGND buffer runs at about 20 uA.
-     - main_tt and main (main bench): RESULT_R3
+     - main_tt and main (main bench): main_tt 0.65% (VREF reads 1.2010 V and AGND 0.8966 V at tt); main 2.52% at ss_cold, where the VREF follower at half bias has not recovered from the kick when the switch opens (VREF reads 1.2302 V), ``signoff run`` of 2026-12-25.
    * - R4
      - serious
      - main_tt. A time average of REFP, REFN and TOUT counts the dips after each kick, which no
        converter samples; REFP alone would read 4.3% low.
      - main.err_pct reads each output where its sampling switch starts to open (either gate 2% off
        its rail), over the last five cycles before and after the RANGE change.
-     - main_tt (main bench), and the unit tests of paitra/measure.py: RESULT_R4
+     - main_tt (main bench), and the unit tests of paitra/measure.py: main_tt 0.65%; main.err_pct is the largest error at the openings over six quantities, ``signoff run`` of 2026-12-25.
    * - R5
      - serious
      - main at ss_cold. TOUT with no decap and 8 uA collapses at each kick and needs 240 ns to
        570 ns to return; a one-stage tempamp would also carry about 110 mV of DC error.
      - tempamp is a two-stage Miller amplifier with a clamp on its first stage and 4.8 pF of cmim
        on TOUT, as much as its margin allows.
-     - main and pm_tamp: RESULT_R5
+     - main and pm_tamp: TOUT reads 0.7488 V at ss_cold against 0.738 V (1.5%) and 1.2736 V at ff_hot against 1.260 V (1.1%); pm_tamp 71.5 to 72.0 deg, ``signoff run`` of 2026-12-25.
    * - R6
      - serious
      - refp_settle and refn_settle at ss_cold. At 0.71 of typical bias the REFP kick slews for
        255 ns and REFN, which follows REFP's tree, settles later still.
      - The REFP and REFN refamps keep a 30 uA pull-up, with the Miller capacitor at 0.54 pF and a
        13 kohm nulling resistor.
-     - refp_settle and refn_settle (settle bench), both ranges: RESULT_R6
+     - refp_settle and refn_settle (settle bench), both ranges: REFP 396 / 468 / 294 ns and REFN 363 / 999 / 329 ns at tt / ss_cold / ff_hot. REFN at ss_cold in the 0.4 V range is still 0.26 mV off when the switch opens and stands in signoff/pending, ``signoff run`` of 2026-12-25.
    * - R7
      - serious
      - CI time. main at 180 us and a 100 us start-up ramp, with 1 MHz sampling and supply ripple,
        take 0.8 to 7 CPU-hours.
      - main runs 100 us, start-up holds the sampling clock, every bench has a ``minutes`` bound, and
        the CPU time per simulated microsecond of main is measured.
-     - README (CPU time of main, CI wall time): RESULT_R7
+     - README (CPU time of main, CI wall time): main takes 3.2 CPU s per simulated microsecond at tt (100 us in 317 s user time); the CI time is in the README.
    * - R8
      - minor
      - main_tt on TOUT. VPTAT carries nf = 1.018, so a gain set from 2 (R1/R2) VT ln 8 reads 1.8%
        high; the zero-TC base voltage is near 1.16 V, not 1.20 V.
      - The tempamp gain (10 units over 8, G = 2.25) is set from the simulated VPTAT (0.424 V at tt).
        The core amplifier drives a base divider whose top is VBG = 1.20 V.
-     - main_tt (TOUT reading): RESULT_R8
+     - main_tt (TOUT reading): TOUT reads 0.9444 V at tt against 0.950 V (0.59% low), ``signoff run`` of 2026-12-25.
    * - R9
      - minor
      - Area and start-up. A V09 filter for 20 dB at 100 kHz needs about 57,000 um2 of cmim and a
        19 us time constant for 0.8 dB more PSRR.
      - The V09 filter has its pole at or below 27 kHz (32.4 pF, 26.0 kHz at best-case passives).
-     - refp_psrr_100k (psrr bench): RESULT_R9
+     - refp_psrr_100k (psrr bench): 56.2 / 54.9 / 56.9 dB at tt / ss_cold / ff_hot (limit 26 dB), ``signoff run`` of 2026-12-25.
    * - R10
      - minor
      - idd. Stopping the sampling leaves out the current that the outputs deliver, about 10 uA.
      - idd is averaged over the last 8 us of a transient with every output sampled.
-     - idd (idd bench, both ranges): RESULT_R10
+     - idd (idd bench, both ranges): 133.7 uA at tt in both ranges (limit 150 uA), ``signoff run`` of 2026-12-25.
    * - R11
      - minor
      - vref_tc. The TC split counted only the hbt corners, while the rppd corners move IREF by 10%;
        hbt wcs with rppd bcs tilts VREF by about 33 ppm/C.
      - The TC budget carries both. The crossed runs (slow and cold, fast and hot at low supply,
        passives against transistors) are made outside CI before the corners close.
-     - vref_tc (tc bench) at the three corners: RESULT_R11. The crossed runs have not been made yet.
+     - vref_tc (tc bench) at the three corners: 7.4 / 27.8 / 18.4 ppm/C at tt / ss_cold / ff_hot, worst of three supplies, ``signoff run`` of 2026-12-25. The crossed runs have not been made yet.

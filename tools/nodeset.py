@@ -62,6 +62,15 @@ def listing(text):
     return voltages
 
 
+def guess(name, value, vdd, supply_side):
+    """One .nodeset line: relative to {vdd} for a supply-side node, with the RANGE shift where one moves."""
+    if name in supply_side:
+        return f".nodeset v({name})={{vdd-{vdd - value:.3f}}}"
+    if name in RANGE_SHIFT:
+        return f".nodeset v({name})={{{value:.3f}{RANGE_SHIFT[name]:+.1f}*rng}}"
+    return f".nodeset v({name})={value:.3f}"
+
+
 def main(log_path, vdd, out_path, hot=False):
     vdd = float(vdd)
     voltages = listing(open(log_path).read())
@@ -73,29 +82,15 @@ def main(log_path, vdd, out_path, hot=False):
             "* Starting guesses at 125 C for the nodes that move with temperature, written by",
             f"* tools/nodeset.py --hot from the operating point at ff_hot ({vdd:g} V, 125 C). Do not edit by hand.",
         ]
-        for name in sorted(TEMPERATURE_MOVED):
-            if name in HOT_SUPPLY_SIDE:
-                lines.append(f".nodeset v({name})={{vdd-{vdd - voltages[name]:.3f}}}")
-            elif name in RANGE_SHIFT:
-                lines.append(f".nodeset v({name})={{{voltages[name]:.3f}{RANGE_SHIFT[name]:+.1f}*rng}}")
-            else:
-                lines.append(f".nodeset v({name})={voltages[name]:.3f}")
-        open(out_path, "w").write("\n".join(lines) + "\n")
-        return
-    lines = [
-        "* Starting guesses for the macro's operating point, written by tools/nodeset.py from the",
-        f"* operating point at tt ({vdd:g} V, 27 C). Do not edit by hand.",
-    ]
-    for name, value in voltages.items():
-        if not (NODE.match(name) or name in OUTPUTS) or TAPS.match(name) or name in TEMPERATURE_MOVED:
-            continue
-        if name in SUPPLY_SIDE:
-            lines.append(f".nodeset v({name})={{vdd-{vdd - value:.3f}}}")
-        elif name in RANGE_SHIFT:
-            lines.append(f".nodeset v({name})={{{value:.3f}{RANGE_SHIFT[name]:+.1f}*rng}}")
-        else:
-            lines.append(f".nodeset v({name})={value:.3f}")
-    lines.append(".nodeset v(xdut.xtree.range_low)={vdd*(1-rng)} v(xdut.xtree.range_high)={vdd*rng}")
+        lines += [guess(name, voltages[name], vdd, HOT_SUPPLY_SIDE) for name in sorted(TEMPERATURE_MOVED)]
+    else:
+        lines = [
+            "* Starting guesses for the macro's operating point, written by tools/nodeset.py from the",
+            f"* operating point at tt ({vdd:g} V, 27 C). Do not edit by hand.",
+        ]
+        lines += [guess(name, value, vdd, SUPPLY_SIDE) for name, value in voltages.items()
+                  if (NODE.match(name) or name in OUTPUTS) and not TAPS.match(name) and name not in TEMPERATURE_MOVED]
+        lines.append(".nodeset v(xdut.xtree.range_low)={vdd*(1-rng)} v(xdut.xtree.range_high)={vdd*rng}")
     open(out_path, "w").write("\n".join(lines) + "\n")
 
 

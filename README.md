@@ -135,7 +135,10 @@ means that everything that failed stands in signoff/pending, with its reason.
 | `make bench BENCH=psrr CORNER=ss_cold` | one bench at one corner while designing |
 | `make plots` | the datasheet's plots from the last `signoff run` |
 
-.ci/run installs what it uses and calls `make check`. CPU_TIME_NOTE
+.ci/run installs what it uses and calls `make check`. The main bench at tt takes 3.2 CPU seconds
+per simulated microsecond (100 us in 317 s of user time on one thread, measured on 2026-12-24 with
+the same deck). A whole .ci/run on a clean clone took 665 s of wall time and 56 CPU minutes on
+8 cores on 2026-12-25, ending in SIGNOFF OPEN.
 
 ## Documents
 
