@@ -14,7 +14,6 @@ SAMPLED_CYCLES = 5
 RECENT_PERIODS = 4
 
 
-
 def folder():
     where = os.environ.get("SIGNOFF_DIR")
     if not where:
