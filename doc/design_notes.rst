@@ -125,12 +125,22 @@ Operating point of the whole macro
    9.5 pA. Starting guesses for about 70 nodes (benches/nodeset.spice, supply-side nodes relative
    to VDD and the RANGE-moved nodes with their shift) and itl1 = 3000 let Newton converge at the
    three corners. Guesses from 27 C for the nodes that move with temperature stopped Newton at
-   -40 C and 125 C, so they are left out, and the benches that start at 125 C (tc, noise) take
-   them from a 125 C run. Every static bench now writes VBG and the supply current of its
-   operating point, and its post script refuses a run that is not powered up. The settle and idd
-   benches no longer need an operating point: they ramp the supply from zero and start sampling
-   at 100 us. The noise bench holds the 0.4 V range, because the 0.8 V range at 125 C and tt
-   still gave no operating point, and VREF does not see RANGE.
+   -40 C and 125 C, so they are left out, and the noise bench, which runs at 125 C at every
+   corner, takes them from a 125 C run (benches/nodeset_125c.spice). Every static bench now
+   writes VBG and the supply current of its operating point, and its post script refuses a run
+   that is not powered up. The noise bench holds the 0.4 V range, because the 0.8 V range at
+   125 C and tt still gave no operating point, and VREF does not see RANGE.
+
+   Three benches no longer need a powered operating point. The settle and idd benches ramp the
+   supply from zero and start sampling at 100 us. The tc bench replaced its DC sweep of
+   temperature, whose first point still failed at one supply or another of each corner, by a
+   power-up transient of 180 us at each of 12 temperatures. Its post script refuses a
+   temperature where VREF still moves more than 20 uV over the last 10 us.
+
+Ripple PWL with repeated time points
+   The ripple generator printed times with four significant digits, so above 10 us some PWL
+   points fell on the same time and ngspice warned of non-increasing time points. It now prints
+   times in ns with four decimals, and benches/ripple.spice was regenerated.
 
 A 10% slip of R1 left the core wandering at ss_cold
    The planted fault first drew R1 10% short. At ss_cold, -40 C and 3.63 V the faulted core never
