@@ -108,7 +108,7 @@ paitra/measure.py holds the measurements, with unit tests in tests/.
 |---|---|
 | main | power-up, 80 us in the 0.4 V range, RANGE toggled, 20 us in the 0.8 V range; each output read where its sampling switch starts to open, over the last 5 cycles of each range |
 | settle, idd | 12 us of sampling from the operating point; settling of REFP and REFN to span/2048 after the last kick, and the average supply current over the last 8 us |
-| tc | DC sweep of temperature from 125 C down to -40 C, box-method TC of VREF |
+| tc | power-up transient with the clock held at 12 temperatures from -40 C to 125 C, box-method TC of VREF; a temperature where VREF still moves over 20 uV in the last 10 us is refused |
 | dc | operating point, one fixed-seed mismatch sample a run |
 | psrr | AC from the supply source, REFP over the VDD pin |
 | noise | .noise of VREF, 1 Hz to 1 MHz, integrated |
