@@ -107,7 +107,7 @@ paitra/measure.py holds the measurements, with unit tests in tests/.
 | Bench | What it runs |
 |---|---|
 | main | power-up, 80 us in the 0.4 V range, RANGE toggled, 20 us in the 0.8 V range; each output read where its sampling switch starts to open, over the last 5 cycles of each range |
-| settle, idd | 12 us of sampling from the operating point; settling of REFP and REFN to span/2048 after the last kick, and the average supply current over the last 8 us |
+| settle, idd | power-up with the clock held, then 12 us of sampling from 100 us; settling of REFP and REFN to span/2048 after the last kick, and the average supply current over the last 8 us |
 | tc | power-up transient with the clock held at 12 temperatures from -40 C to 125 C, box-method TC of VREF; a temperature where VREF still moves over 20 uV in the last 10 us is refused |
 | dc | operating point, one fixed-seed mismatch sample a run |
 | psrr | AC from the supply source, REFP over the VDD pin |
