@@ -137,7 +137,7 @@ means that everything that failed stands in signoff/pending, with its reason.
 
 .ci/run installs what it uses and calls `make check`. The main bench at tt takes 3.2 CPU seconds
 per simulated microsecond (100 us in 317 s of user time on one thread, measured on 2026-12-24 with
-the same deck). A whole .ci/run on a clean clone took 665 s of wall time and 56 CPU minutes on
+the same deck). A whole .ci/run on a clean clone took 688 s of wall time and 57 CPU minutes on
 8 cores on 2026-12-25, ending in SIGNOFF OPEN.
 
 ## Documents
