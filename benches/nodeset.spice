@@ -27,7 +27,6 @@
 .nodeset v(xdut.xcore.fold_source2)={vdd-0.189}
 .nodeset v(xdut.xcore.mirror)=0.727
 .nodeset v(xdut.xcore.high_z)=0.640
-.nodeset v(xdut.xcore.loopa)=1.200
 .nodeset v(xdut.xcore.output_source)={vdd-0.230}
 .nodeset v(xdut.xcore.miller)=0.640
 .nodeset v(xdut.xcore.startup_chain1)={vdd-0.255}

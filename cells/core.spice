@@ -1,15 +1,15 @@
 * Paitra bandgap core: Brokaw pair, cascoded loads, folded Miller amplifier, start-up
 .include core_pair.spice
 
-.subckt core VDD VSS VBG VPTAT IREF
+.subckt core VDD VSS VBG VSENSE VPTAT IREF
 
 * Brokaw pair, Q1 16 units, Q2 128 units
 Xpair collector1 collector2 base VPTAT emitter2 VSS core_pair
 XR2 emitter2 VPTAT VSS rppd w=2u l=168u
 XR1 VPTAT VSS VSS rppd w=2u l=645u
 
-* base divider
-XRtop VBG base VSS rppd w=0.5u l=302u
+* base divider, fed from VSENSE, which the macro joins to VBG
+XRtop VSENSE base VSS rppd w=0.5u l=302u
 XRbottom base VSS VSS rppd w=0.5u l=2010u
 
 * collector cascodes
@@ -69,20 +69,18 @@ XMmirror1 mirror mirror VSS VSS sg13_hv_nmos w=4u l=10u
 XMmirror2 high_z mirror VSS VSS sg13_hv_nmos w=4u l=10u
 
 * output stage
-XMoutput loopa high_z VSS VSS sg13_hv_nmos w=8u l=2u
-XMoutput_source loopa pbias output_source VDD sg13_hv_pmos w=30u l=10u ng=6
+XMoutput VBG high_z VSS VSS sg13_hv_nmos w=8u l=2u
+XMoutput_source VBG pbias output_source VDD sg13_hv_pmos w=30u l=10u ng=6
 XRoutput_source VDD output_source VSS rppd w=1u l=308u
 
 * Miller compensation
 XRnull high_z miller VSS rppd w=0.5u l=200u
-XCmiller1 miller loopa cap_cmim w=57.7u l=57.7u
-XCmiller2 miller loopa cap_cmim w=57.7u l=57.7u
-XCmiller3 miller loopa cap_cmim w=57.7u l=57.7u
-XCmiller4 miller loopa cap_cmim w=57.7u l=57.7u
-XCmiller5 miller loopa cap_cmim w=57.7u l=57.7u
-XCmiller6 miller loopa cap_cmim w=57.7u l=57.7u
-
-VLOOP VBG loopa dc 0 ac 0
+XCmiller1 miller VBG cap_cmim w=57.7u l=57.7u
+XCmiller2 miller VBG cap_cmim w=57.7u l=57.7u
+XCmiller3 miller VBG cap_cmim w=57.7u l=57.7u
+XCmiller4 miller VBG cap_cmim w=57.7u l=57.7u
+XCmiller5 miller VBG cap_cmim w=57.7u l=57.7u
+XCmiller6 miller VBG cap_cmim w=57.7u l=57.7u
 
 * start-up
 * A weak chain gated from VSS, because any gate on VBG with a channel at VDD couples supply ripple into VBG.
@@ -102,5 +100,6 @@ XCWemitter2 emitter2 VSS cparasitic c=20f
 XCWsense1 sense1 VSS cparasitic c=10f
 XCWsense2 sense2 VSS cparasitic c=10f
 XCWoutput VBG VSS cparasitic c=10f
+XCWsense VSENSE VSS cparasitic c=10f
 
 .ends core

@@ -10,7 +10,7 @@
 .subckt paitra VDD VSS RANGE VREF AGND REFP REFN TOUT
 
 * bandgap and its bias
-XCORE VDD VSS VBG VPTAT IREF core
+XCORE VDD VSS VBG VBG VPTAT IREF core
 XBIAS VDD VSS IREF IB_AGND IB_VREF IB_REFP IB_REFN IB_TEMP bias
 XDIVIDER VBG V09 VSS divider
 
