@@ -1,13 +1,20 @@
-* stab_agnd: phase margin of the AGND buffer
+* stab_agnd: phase margin of the AGND buffer, opened at its INN pin
 .include ../cells/paitra.spice
 .include fixtures.spice
 .include static_macro.spice
 .include alive.spice
-ITIAN 0 agnd dc 0 ac 0
+
+* the macro with this one loop opened by Tian's probe
+.subckt paitra_open VDD VSS RANGE VREF AGND REFP REFN TOUT
+XBLOCKS VDD VSS RANGE VREF AGND REFP REFN TOUT VBG VBG VREF DRIVE FB FB REFN TOUT paitra_blocks
+VPROBE DRIVE AGND dc 0 ac 0
+ITIAN VSS AGND dc 0 ac 0
+.ends
+XDUT vdd_pin 0 range vref agnd refp refn tout paitra_open
+
 .control
-set loop_probe = xdut.vloopagnd
 set loop_return = agnd
-set loop_drive = xdut.agnd_inn
+set loop_drive = xdut.drive
 .endc
 .include tian.spice
 .end

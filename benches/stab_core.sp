@@ -1,13 +1,20 @@
-* stab_core: phase margin of the core loop, probe between the core amplifier and VBG
+* stab_core: phase margin of the core loop, opened between the core amplifier (VBG) and its VSENSE pin
 .include ../cells/paitra.spice
 .include fixtures.spice
 .include static_macro.spice
 .include alive.spice
-ITIAN 0 xdut.xcore.loopa dc 0 ac 0
+
+* the macro with this one loop opened by Tian's probe
+.subckt paitra_open VDD VSS RANGE VREF AGND REFP REFN TOUT
+XBLOCKS VDD VSS RANGE VREF AGND REFP REFN TOUT VBG DRIVE VREF AGND FB FB REFN TOUT paitra_blocks
+VPROBE DRIVE VBG dc 0 ac 0
+ITIAN VSS VBG dc 0 ac 0
+.ends
+XDUT vdd_pin 0 range vref agnd refp refn tout paitra_open
+
 .control
-set loop_probe = xdut.xcore.vloop
-set loop_return = xdut.xcore.loopa
-set loop_drive = xdut.vbg
+set loop_return = xdut.vbg
+set loop_drive = xdut.drive
 .endc
 .include tian.spice
 .end

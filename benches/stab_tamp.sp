@@ -1,13 +1,20 @@
-* stab_tamp: phase margin of the temperature amplifier, probe in its feedback path
+* stab_tamp: phase margin of the temperature amplifier, opened at its feedback pin
 .include ../cells/paitra.spice
 .include fixtures.spice
 .include static_macro.spice
 .include alive.spice
-ITIAN 0 tout dc 0 ac 0
+
+* the macro with this one loop opened by Tian's probe
+.subckt paitra_open VDD VSS RANGE VREF AGND REFP REFN TOUT
+XBLOCKS VDD VSS RANGE VREF AGND REFP REFN TOUT VBG VBG VREF AGND FB FB REFN DRIVE paitra_blocks
+VPROBE DRIVE TOUT dc 0 ac 0
+ITIAN VSS TOUT dc 0 ac 0
+.ends
+XDUT vdd_pin 0 range vref agnd refp refn tout paitra_open
+
 .control
-set loop_probe = xdut.xtemp.vloop
 set loop_return = tout
-set loop_drive = xdut.xtemp.loopb
+set loop_drive = xdut.drive
 .endc
 .include tian.spice
 .end

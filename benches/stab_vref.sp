@@ -1,13 +1,20 @@
-* stab_vref: phase margin of the VREF follower
+* stab_vref: phase margin of the VREF follower, opened at its INN pin
 .include ../cells/paitra.spice
 .include fixtures.spice
 .include static_macro.spice
 .include alive.spice
-ITIAN 0 vref dc 0 ac 0
+
+* the macro with this one loop opened by Tian's probe
+.subckt paitra_open VDD VSS RANGE VREF AGND REFP REFN TOUT
+XBLOCKS VDD VSS RANGE VREF AGND REFP REFN TOUT VBG VBG DRIVE AGND FB FB REFN TOUT paitra_blocks
+VPROBE DRIVE VREF dc 0 ac 0
+ITIAN VSS VREF dc 0 ac 0
+.ends
+XDUT vdd_pin 0 range vref agnd refp refn tout paitra_open
+
 .control
-set loop_probe = xdut.vloopvref
 set loop_return = vref
-set loop_drive = xdut.vref_inn
+set loop_drive = xdut.drive
 .endc
 .include tian.spice
 .end

@@ -10,10 +10,10 @@ VSUPPLY supply_src 0 PWL(0 0 1u 0 {1u+tramp} {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(xdut.xcore.collector1) v(xdut.xcore.collector2) v(xdut.vptat) v(xdut.xcore.emitter2)
+save v(vref) v(xdut.xblocks.xcore.collector1) v(xdut.xblocks.xcore.collector2) v(xdut.xblocks.vptat) v(xdut.xblocks.xcore.emitter2)
 run
-let vce_q1 = v(xdut.xcore.collector1) - v(xdut.vptat)
-let vce_q2 = v(xdut.xcore.collector2) - v(xdut.xcore.emitter2)
+let vce_q1 = v(xdut.xblocks.xcore.collector1) - v(xdut.xblocks.vptat)
+let vce_q2 = v(xdut.xblocks.xcore.collector2) - v(xdut.xblocks.xcore.emitter2)
 wrdata startup.dat v(vref) vce_q1 vce_q2
 .endc
 .end

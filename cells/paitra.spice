@@ -7,10 +7,13 @@
 .include agndbuf.spice
 .include tempamp.spice
 
-.subckt paitra VDD VSS RANGE VREF AGND REFP REFN TOUT
+* The blocks, with each feedback loop's two ends on a pair of pins. The stability benches open one
+* pair in a bench-level copy of the macro; paitra below joins every pair.
+.subckt paitra_blocks VDD VSS RANGE VREF AGND REFP REFN TOUT VBG VSENSE VREF_INN AGND_INN FB FB_INN
++ REFN_INN TOUT_SENSE
 
 * bandgap and its bias
-XCORE VDD VSS VBG VBG VPTAT IREF core
+XCORE VDD VSS VBG VSENSE VPTAT IREF core
 XBIAS VDD VSS IREF IB_AGND IB_VREF IB_REFP IB_REFN IB_TEMP bias
 XDIVIDER VBG V09 VSS divider
 
@@ -20,13 +23,7 @@ XAGND VDD VSS V09 AGND_INN AGND IB_AGND agndbuf
 XREFP VDD VSS V09 FB_INN REFP IB_REFP refamp
 XTREE VDD VSS REFP RANGE FB TAPN reftree
 XREFN VDD VSS TAPN REFN_INN REFN IB_REFN refamp
-
-* loop probes for Tian's method, zero volts in operation
-VLOOPVREF VREF_INN VREF dc 0 ac 0
-VLOOPAGND AGND_INN AGND dc 0 ac 0
-VLOOPREFP FB_INN FB dc 0 ac 0
-VLOOPREFN REFN_INN REFN dc 0 ac 0
-XTEMP VDD VSS VPTAT TOUT IB_TEMP tempamp
+XTEMP VDD VSS VPTAT TOUT TOUT_SENSE IB_TEMP tempamp
 
 * VBG decap, 20 pF
 XCVBG1 VBG VSS cap_cmim w=57.7u l=57.7u
@@ -52,4 +49,8 @@ XCWREFP REFP VSS cparasitic c=50f
 XCWFB FB VSS cparasitic c=20f
 XCWTAPN TAPN VSS cparasitic c=20f
 XCWIREF IREF VSS cparasitic c=20f
-.ends
+.ends paitra_blocks
+
+.subckt paitra VDD VSS RANGE VREF AGND REFP REFN TOUT
+XBLOCKS VDD VSS RANGE VREF AGND REFP REFN TOUT VBG VBG VREF AGND FB FB REFN TOUT paitra_blocks
+.ends paitra

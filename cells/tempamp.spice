@@ -1,5 +1,5 @@
 * temperature amplifier, TOUT = 18/8 x VPTAT
-.subckt tempamp VDD VSS VPTAT TOUT IB
+.subckt tempamp VDD VSS VPTAT TOUT SENSE IB
 
 * bias input, 1 uA
 XPBIAS IB IB VDD VDD sg13_hv_pmos w=2u l=2u
@@ -30,14 +30,11 @@ XNCLAMP VDD clampbias stage1 VSS sg13_hv_nmos w=1u l=8u
 XCC TOUT miller cap_cmim w=16u l=16u
 XRZ miller stage1 VSS rppd w=0.5u l=100u
 
-* loop probe
-VLOOP loopb TOUT dc 0 ac 0
-
-* gain network, 10 units over 8, G = 2.25 for VPTAT of 0.424 V at 27 C
+* gain network from SENSE, which the macro joins to TOUT, 10 units over 8, G = 2.25 for VPTAT of 0.424 V at 27 C
 * The feedforward cap cancels the pole of the 440 kohm tap with the pair and
 * the poly's own capacitance, which cost about 30 degrees of margin.
-XCFF loopb feedback cap_cmim w=16u l=16u
-XRF1 loopb top1 VSS rppd w=0.5u l=197u
+XCFF SENSE feedback cap_cmim w=16u l=16u
+XRF1 SENSE top1 VSS rppd w=0.5u l=197u
 XRF2 top1 top2 VSS rppd w=0.5u l=197u
 XRF3 top2 top3 VSS rppd w=0.5u l=197u
 XRF4 top3 top4 VSS rppd w=0.5u l=197u

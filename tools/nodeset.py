@@ -15,33 +15,33 @@ import sys
 
 # nodes that hang a fixed drop below VDD: PMOS loads, sources and their gates
 SUPPLY_SIDE = {
-    "xdut.xcore.sense1", "xdut.xcore.sense2", "xdut.xcore.load1", "xdut.xcore.load2", "xdut.xcore.pbias",
-    "xdut.xcore.cascode_source", "xdut.xcore.iref_source", "xdut.xcore.bias_source", "xdut.xcore.pcascode",
-    "xdut.xcore.tail", "xdut.xcore.fold_out", "xdut.xcore.fold_mirror", "xdut.xcore.fold_source1",
-    "xdut.xcore.fold_source2", "xdut.xcore.output_source", "xdut.xcore.startup_chain1",
-    "xdut.xcore.startup_chain2", "xdut.xbias.pbias", "xdut.ib_agnd", "xdut.ib_vref", "xdut.ib_refp",
-    "xdut.ib_refn", "xdut.ib_temp", "xdut.xagnd.cascode", "xdut.xagnd.tail_drain",
+    "xdut.xblocks.xcore.sense1", "xdut.xblocks.xcore.sense2", "xdut.xblocks.xcore.load1", "xdut.xblocks.xcore.load2", "xdut.xblocks.xcore.pbias",
+    "xdut.xblocks.xcore.cascode_source", "xdut.xblocks.xcore.iref_source", "xdut.xblocks.xcore.bias_source", "xdut.xblocks.xcore.pcascode",
+    "xdut.xblocks.xcore.tail", "xdut.xblocks.xcore.fold_out", "xdut.xblocks.xcore.fold_mirror", "xdut.xblocks.xcore.fold_source1",
+    "xdut.xblocks.xcore.fold_source2", "xdut.xblocks.xcore.output_source", "xdut.xblocks.xcore.startup_chain1",
+    "xdut.xblocks.xcore.startup_chain2", "xdut.xblocks.xbias.pbias", "xdut.xblocks.ib_agnd", "xdut.xblocks.ib_vref", "xdut.xblocks.ib_refp",
+    "xdut.xblocks.ib_refn", "xdut.xblocks.ib_temp", "xdut.xblocks.xagnd.cascode", "xdut.xblocks.xagnd.tail_drain",
 }
 
 # volts that each node moves from the 0.4 V range to the 0.8 V range
-RANGE_SHIFT = {"refp": 0.2, "refn": -0.2, "xdut.tapn": -0.2, "xdut.refn_inn": -0.2, "xdut.xrefn.tail": -0.2}
+RANGE_SHIFT = {"refp": 0.2, "refn": -0.2, "xdut.xblocks.tapn": -0.2, "xdut.xblocks.xrefn.tail": -0.2}
 OUTPUTS = {"vref", "agnd", "refp", "refn", "tout"}
 
 # Nodes that move with temperature by 0.1 V or more between -40 C and 125 C: a guess from 27 C
 # there stopped Newton at the temperature extremes, where no guess at all let it converge.
 TEMPERATURE_MOVED = {
-    "xdut.vptat", "xdut.xcore.emitter2", "xdut.xcore.cascode_gate", "xdut.xcore.startup_chain2",
-    "xdut.xcore.startup_chain3", "xdut.xbias.cascode", "xdut.xvref.tail", "xdut.xagnd.tail", "xdut.xrefp.tail",
-    "xdut.xrefn.tail", "xdut.xtemp.tail", "xdut.xtemp.feedback", "xdut.xtemp.loopb", "xdut.xtemp.stage1",
-    "xdut.xtemp.miller", "xdut.xtemp.clampbias", "xdut.xtemp.clampmid", "tout",
+    "xdut.xblocks.vptat", "xdut.xblocks.xcore.emitter2", "xdut.xblocks.xcore.cascode_gate", "xdut.xblocks.xcore.startup_chain2",
+    "xdut.xblocks.xcore.startup_chain3", "xdut.xblocks.xbias.cascode", "xdut.xblocks.xvref.tail", "xdut.xblocks.xagnd.tail", "xdut.xblocks.xrefp.tail",
+    "xdut.xblocks.xrefn.tail", "xdut.xblocks.xtemp.tail", "xdut.xblocks.xtemp.feedback", "xdut.xblocks.xtemp.stage1",
+    "xdut.xblocks.xtemp.miller", "xdut.xblocks.xtemp.clampbias", "xdut.xblocks.xtemp.clampmid", "tout",
 }
 
 # the start-up chain hangs from VDD as well, so at 125 C it is written relative to {vdd}
-HOT_SUPPLY_SIDE = {"xdut.xcore.startup_chain2", "xdut.xcore.startup_chain3"}
+HOT_SUPPLY_SIDE = {"xdut.xblocks.xcore.startup_chain2", "xdut.xblocks.xcore.startup_chain3"}
 
 # resistor taps follow their ends, and the RANGE logic follows its input, so they need no guess
-TAPS = re.compile(r"xdut\.(xdivider\.\w+|xtree\.(wide|narrow)\d+|xtree\.range_\w+|xtemp\.(top|bottom)\d+)$")
-NODE = re.compile(r"xdut(\.x[a-z]+)?\.[a-z_][a-z_0-9]*$")
+TAPS = re.compile(r"xdut\.xblocks\.(xdivider\.\w+|xtree\.(wide|narrow)\d+|xtree\.range_\w+|xtemp\.(top|bottom)\d+)$")
+NODE = re.compile(r"xdut(\.xblocks)?(\.x[a-z]+)?\.[a-z_][a-z_0-9]*$")
 
 
 def listing(text):
@@ -90,7 +90,7 @@ def main(log_path, vdd, out_path, hot=False):
         ]
         lines += [guess(name, value, vdd, SUPPLY_SIDE) for name, value in voltages.items()
                   if (NODE.match(name) or name in OUTPUTS) and not TAPS.match(name) and name not in TEMPERATURE_MOVED]
-        lines.append(".nodeset v(xdut.xtree.range_low)={vdd*(1-rng)} v(xdut.xtree.range_high)={vdd*rng}")
+        lines.append(".nodeset v(xdut.xblocks.xtree.range_low)={vdd*(1-rng)} v(xdut.xblocks.xtree.range_high)={vdd*rng}")
     open(out_path, "w").write("\n".join(lines) + "\n")
 
 
