@@ -91,15 +91,4 @@ XMstart_pullup4 startup_gate VSS startup_chain3 VDD sg13_hv_pmos w=0.5u l=100u
 XMstart_detect startup_gate VBG VSS VSS sg13_hv_nmos w=0.5u l=30u
 XMstart_inject sense2 startup_gate VSS VSS sg13_hv_nmos w=0.5u l=20u
 
-* wire loads
-XCWcollector1 collector1 VSS cparasitic c=20f
-XCWcollector2 collector2 VSS cparasitic c=20f
-XCWbase base VSS cparasitic c=30f
-XCWemitter1 VPTAT VSS cparasitic c=20f
-XCWemitter2 emitter2 VSS cparasitic c=20f
-XCWsense1 sense1 VSS cparasitic c=10f
-XCWsense2 sense2 VSS cparasitic c=10f
-XCWoutput VBG VSS cparasitic c=10f
-XCWsense VSENSE VSS cparasitic c=10f
-
 .ends core
