@@ -23,5 +23,13 @@ set wr_vecnames
 save v(phi1_gate) v(phi1_gate_b) v(refp) v(refn) i(vsense)
 tran 1n 112u 0 20n
 wrdata sampled.dat v(phi1_gate) v(phi1_gate_b) v(refp) v(refn) i(vsense)
+
+* supply current through the last full kick, which starts as phase 1 closes at 110.02 us
+meas tran kick_peak max i(vsense) from=110.02u to=111.02u
+meas tran kick_avg avg i(vsense) from=110.02u to=111.02u
+let kick_peak_ua = kick_peak * 1e6
+let kick_avg_ua = kick_avg * 1e6
+echo "kick_peak_ua = $&kick_peak_ua"
+echo "kick_avg_ua = $&kick_avg_ua"
 .endc
 .end

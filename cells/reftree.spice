@@ -50,10 +50,4 @@ XTAP TAPN range_low wide5 VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XTBN TAPN range_low narrow7 VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XTBP TAPN range_high narrow7 VDD sg13_hv_pmos w=2u l=0.5u ng=1
 
-* wire loads
-XCW1 REFP VSS cparasitic c=50f
-XCW2 FB VSS cparasitic c=20f
-XCW3 TAPN VSS cparasitic c=20f
-XCW4 wide9 VSS cparasitic c=10f
-XCW5 narrow9 VSS cparasitic c=10f
 .ends reftree
