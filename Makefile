@@ -1,18 +1,31 @@
 # Paitra: benches, sign-off and the generated netlists
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/paitra.toml
 GENERATED := cells/core_pair.spice benches/ripple.spice
 
-.PHONY: check unit signoff main bench generated generated-check nodeset plots clean
+.PHONY: check unit gds layout-rules signoff main bench generated generated-check nodeset plots clean
 
-# the test command: unit tests, generated files, whole sign-off
-check: unit generated-check signoff
+# the test command: unit tests, generated files, the drawn core, whole sign-off
+check: unit generated-check gds layout-rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the core's layout is built, never committed
+gds: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/core.py $@
+
+layout-rules: build/gds/core.gds
+	$(PYTHON_EXE) tools/layout_rules.py build/gds/core.gds
+
+# the core alone (DRC, LVS, extraction, its own row), then the macro on the extracted core
+signoff: build/gds/core.gds
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 # the main job: the whole macro at typical

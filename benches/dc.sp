@@ -1,14 +1,26 @@
-* dc: operating point of the macro, one mismatch sample a run
+* dc: VREF of the powered-up macro, one mismatch sample a run
+* The operating point comes from a power-up transient: Newton from the nodesets found none in some
+* mismatch samples at ngspice's default gmin, where the start-up always settles.
 .include ../cells/paitra.spice
 .include fixtures.spice
-.include static_macro.spice
-XDUT vdd_pin 0 range vref agnd refp refn tout paitra
-.include alive.spice
+
+VSUPPLY supply_src 0 PWL(0 0 1u 0 2u {vdd})
+.include held_macro.spice
+
 .control
-op
-let vref_mv = v(vref) * 1000
-let supply_ua = i(vsense) * 1e6
+save v(vref) v(xdut.vbg) i(vsense)
+tran 1n 180u 0 100n
+meas tran vref_early find v(vref) at=170u
+meas tran vref_late find v(vref) at=180u
+meas tran vbg_v find v(xdut.vbg) at=180u
+meas tran supply_a find i(vsense) at=180u
+let vref_mv = vref_late * 1000
+let supply_ua = supply_a * 1e6
 print vref_mv
 print supply_ua
+echo "vbg_v supply_ua" > alive.dat
+echo "$&vbg_v $&supply_ua" >> alive.dat
+echo "vref_early vref_late" > dc.dat
+echo "$&vref_early $&vref_late" >> dc.dat
 .endc
 .end

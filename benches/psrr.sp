@@ -2,6 +2,7 @@
 .include ../cells/paitra.spice
 .include fixtures.spice
 .include static_macro.spice
+.include nodeset.spice
 XDUT vdd_pin 0 range vref agnd refp refn tout paitra
 .include alive.spice
 .control

@@ -2,6 +2,7 @@
 .include ../cells/paitra.spice
 .include fixtures.spice
 .include static_macro.spice
+.include nodeset.spice
 .include alive.spice
 
 * the macro with this one loop opened by Tian's probe

@@ -104,6 +104,9 @@ def noise_bench(arguments):
 
 def dc_bench(arguments):
     check_alive()
+    vref_early, vref_late = measure.read_row(folder() / "dc.dat", ["vref_early", "vref_late"])
+    if abs(vref_late - vref_early) > arguments.drift:
+        raise measure.MeasureError(f"VREF still moves {abs(vref_late - vref_early) * 1e6:.1f} uV in the last 10 us")
 
 
 def tc_bench(arguments):
@@ -151,7 +154,7 @@ def run(argv=None):
     parser.add_argument("--window", type=float, default=5e-6, help="main, idd: window before each end (s)")
     parser.add_argument("--delay", type=float, default=0.0, help="startup: start of the supply ramp (s)")
     parser.add_argument("--hold", type=float, default=5e-6, help="startup: settled stretch needed at the end (s)")
-    parser.add_argument("--drift", type=float, default=20e-6, help="tc: largest VREF move at the end of a power-up (V)")
+    parser.add_argument("--drift", type=float, default=20e-6, help="tc, dc: largest VREF move at the end of a power-up (V)")
     parser.add_argument("--vce", nargs="*", default=[], help="startup: collector-emitter vectors")
     arguments = parser.parse_args(argv)
     try:

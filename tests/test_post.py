@@ -23,6 +23,7 @@ def corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_RNG", "1")
     (tmp_path / "alive.dat").write_text("vbg_v supply_ua\n1.2001 133.6\n")
+    (tmp_path / "dc.dat").write_text("vref_early vref_late\n1.19801 1.19800\n")
     return tmp_path
 
 
@@ -147,6 +148,28 @@ def test_static_benches_refuse_a_dead_operating_point(corner, capsys, row):
 def test_static_benches_need_the_operating_point(corner, capsys):
     assert post.run(["dc"]) == 0
     (corner / "alive.dat").unlink()
+    assert post.run(["dc"]) == 1
+
+
+@pytest.mark.parametrize("early, late", [(1.19800, 1.19803), (1.19803, 1.19800)])
+def test_dc_refuses_a_power_up_still_moving(corner, capsys, early, late):
+    (corner / "dc.dat").write_text(f"vref_early vref_late\n{early} {late}\n")
+    assert post.run(["dc"]) == 1
+    assert "30.0 uV" in capsys.readouterr().err
+
+
+def test_dc_accepts_a_settled_power_up(corner):
+    (corner / "dc.dat").write_text("vref_early vref_late\n1.198015 1.198000\n")
+    assert post.run(["dc"]) == 0
+
+
+@pytest.mark.parametrize("text", [None, "vref_early vref_late\n1.198\n", "vref_early vref_late\n1.198 nan\n"])
+def test_dc_needs_both_readings(corner, text):
+    path = corner / "dc.dat"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
     assert post.run(["dc"]) == 1
 
 
