@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/paitra.toml
 GENERATED := cells/core_pair.spice benches/ripple.spice
 
-.PHONY: check unit signoff main bench generated generated-check nodeset plots clean
+.PHONY: check unit signoff main bench generated generated-check nodeset plots clean powerup load-margin mismatch-cold crossings
 
 # the test command: unit tests, generated files, whole sign-off
 check: unit generated-check signoff
@@ -43,6 +43,36 @@ generated-check:
 # LABEL names the run on each plot, for example LABEL="signoff run of 2026-12-25"
 plots:
 	PYTHONPATH=. $(PYTHON) tools/plots.py build/signoff/paitra doc/plots --label "$(LABEL)"
+
+# VREF from a supply that starts at 0 V and one that starts at -0.1 V, at the three corners
+powerup:
+	signoff sim $(CONFIG) powerup --corner tt,ss_cold,ff_hot -j 2 --out build/powerup
+
+# main with every sampled load at 4 pF; each corner must stay within main's 3%
+LOAD_CORNERS := tt ss_cold ff_hot
+load-margin:
+	-signoff sim $(CONFIG) main_4pf --corner tt,ss_cold,ff_hot -j 2 --out build/load_margin
+	@status=0; for corner in $(LOAD_CORNERS); do \
+	    value=$$(sed -n 's/^err_pct = //p' build/load_margin/spec/main_4pf/$$corner/post.log 2>/dev/null); \
+	    if [ -z "$$value" ]; then echo "load-margin $$corner: failed to run, see build/load_margin/spec/main_4pf/$$corner"; status=1; \
+	    elif awk -v value="$$value" 'BEGIN { exit !(value <= 3.0) }'; then echo "load-margin $$corner: $$value % with 4 pF, within 3%"; \
+	    else echo "load-margin $$corner: $$value % with 4 pF, over 3%"; status=1; fi; \
+	done; exit $$status
+
+# 20 mismatch samples of the operating point at ss_cold; a sample that does not converge fails the run
+mismatch-cold:
+	signoff sim $(CONFIG) dc --corner ss_cold --samples 20 --seed 1 -j 2 --out build/mismatch_cold
+
+# each block's shortest bench at the crossed corners, two simulations at a time, then the record
+CROSSINGS := ss_high_cold ff_low_hot sf fs res_wcs_hbt_bcs res_bcs_hbt_wcs
+CROSSING_BENCHES := dc tc psrr stab_core stab_agnd stab_vref stab_refp stab_refn stab_tamp settle startup
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner \
+	        | tee build/crossings/$$corner.log; \
+	done
+	$(PYTHON) tools/crossings.py build/crossings doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -29,20 +29,21 @@ XI2 phi1_b phi1 vdd vss hv_inverter
 XD2 phi2_ideal phi2 vdd vss logic_driver
 .ends
 
-* the converter's 2 pF sampling capacitor on one reference output
+* the converter's sampling capacitor on one reference output, 2 pF unless cload says otherwise
 * A CMOS switch: an NMOS alone injected millivolts into the output as it opened.
-.subckt sampled_load out phi1 phi1_b phi2 vss vdd
+* The plate stays square and scales from the 36.5 um one of 2 pF, so the default is unchanged.
+.subckt sampled_load out phi1 phi1_b phi2 vss vdd cload=2p
 XMSAMPLEN out phi1 plate vss sg13_hv_nmos w=1u l=0.5u
 XMSAMPLEP out phi1_b plate vdd sg13_hv_pmos w=2u l=0.5u
 XMRESET plate phi2 vss vss sg13_hv_nmos w=4u l=0.45u
-XCSAMPLE plate vss cap_cmim w=36.5u l=36.5u
+XCSAMPLE plate vss cap_cmim w={36.5u*sqrt(cload/2p)} l={36.5u*sqrt(cload/2p)}
 .ends
 
 * every output of the macro sampled
-.subckt sampled_outputs vref agnd refp refn tout phi1 phi1_b phi2 vss vdd
-XLVREF vref phi1 phi1_b phi2 vss vdd sampled_load
-XLAGND agnd phi1 phi1_b phi2 vss vdd sampled_load
-XLREFP refp phi1 phi1_b phi2 vss vdd sampled_load
-XLREFN refn phi1 phi1_b phi2 vss vdd sampled_load
-XLTOUT tout phi1 phi1_b phi2 vss vdd sampled_load
+.subckt sampled_outputs vref agnd refp refn tout phi1 phi1_b phi2 vss vdd cload=2p
+XLVREF vref phi1 phi1_b phi2 vss vdd sampled_load cload={cload}
+XLAGND agnd phi1 phi1_b phi2 vss vdd sampled_load cload={cload}
+XLREFP refp phi1 phi1_b phi2 vss vdd sampled_load cload={cload}
+XLREFN refn phi1 phi1_b phi2 vss vdd sampled_load cload={cload}
+XLTOUT tout phi1 phi1_b phi2 vss vdd sampled_load cload={cload}
 .ends

@@ -128,6 +128,31 @@ def startup_bench(arguments):
     print(f"vce_max_v = {max(float(np.max(column)) for column in vce):.4f}")
 
 
+def powerup_bench(arguments):
+    """VREF at the end of the two power-ups, and its shift from the one at 0 V to the one from below."""
+    vref_at, lines = {}, []
+    for label, start in (("zero", arguments.starts[0]), ("below", arguments.starts[1])):
+        time, supply, vbg, vref, current = measure.read_table(
+            folder() / f"powerup_{label}.dat", ["time", "v(supply_src)", "v(xdut.vbg)", "v(vref)", "i(vsense)"])
+        # a run that began from an operating point at full supply is no power-up
+        if abs(supply[0] - start) > 1e-3:
+            raise measure.MeasureError(f"the {label} run starts its supply at {supply[0]:.4g} V, not {start:g} V")
+        if not time[0] <= arguments.at - arguments.hold < arguments.at <= time[-1]:
+            raise measure.MeasureError(f"the {label} run does not cover {arguments.at:g} s")
+        at = [arguments.at - arguments.hold, arguments.at]
+        early, late = np.interp(at, time, vref)
+        vbg_late, current_late = (float(np.interp(arguments.at, time, signal)) for signal in (vbg, current))
+        # two dead macros agree as well as two live ones
+        if abs(vbg_late / 1.2 - 1) > 0.1 or current_late < 50e-6:
+            raise measure.MeasureError(f"the {label} run has not powered up the macro (VBG {vbg_late:.4g} V, "
+                                       f"supply {current_late * 1e6:.4g} uA)")
+        vref_at[label] = late
+        lines += [f"vref_{label}_mv = {late * 1e3:.4f}", f"drift_{label}_mv = {(late - early) * 1e3:.4f}"]
+    shift = vref_at["below"] - vref_at["zero"]
+    lines += [f"vref_shift_mv = {shift * 1e3:.4f}", f"vref_diff_mv = {abs(shift) * 1e3:.4f}"]
+    print("\n".join(lines))
+
+
 def stab_bench(arguments):
     check_alive()
     frequency, v_return, v_drive = measure.read_table(folder() / "loop_voltage.dat", ["frequency", "loop_return", "loop_drive"])
@@ -140,7 +165,7 @@ def stab_bench(arguments):
 
 
 BENCHES = {"main": main_bench, "settle": settle_bench, "idd": idd_bench, "psrr": psrr_bench, "noise": noise_bench, "dc": dc_bench,
-           "tc": tc_bench, "startup": startup_bench, "stab": stab_bench}
+           "tc": tc_bench, "startup": startup_bench, "stab": stab_bench, "powerup": powerup_bench}
 
 
 def run(argv=None):
@@ -150,9 +175,11 @@ def run(argv=None):
     parser.add_argument("--stop", type=float, help="main: end of the run (s)")
     parser.add_argument("--window", type=float, default=5e-6, help="main, idd: window before each end (s)")
     parser.add_argument("--delay", type=float, default=0.0, help="startup: start of the supply ramp (s)")
-    parser.add_argument("--hold", type=float, default=5e-6, help="startup: settled stretch needed at the end (s)")
+    parser.add_argument("--hold", type=float, default=5e-6, help="startup: settled stretch needed at the end; powerup: stretch over which the drift is read (s)")
     parser.add_argument("--drift", type=float, default=20e-6, help="tc: largest VREF move at the end of a power-up (V)")
     parser.add_argument("--vce", nargs="*", default=[], help="startup: collector-emitter vectors")
+    parser.add_argument("--at", type=float, default=80e-6, help="powerup: instant at which VREF is compared (s)")
+    parser.add_argument("--starts", type=float, nargs=2, default=[0.0, -0.1], help="powerup: supply at the start of each run (V)")
     arguments = parser.parse_args(argv)
     try:
         BENCHES[arguments.bench](arguments)

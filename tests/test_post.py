@@ -171,3 +171,77 @@ def test_tc_refuses_a_power_up_that_has_not_settled(corner, capsys):
     assert post.run(["tc"]) == 1
     (corner / "tc.dat").unlink()
     assert post.run(["tc"]) == 1
+
+
+def write_powerup(folder, label, start, vref_end, vbg_end=1.2, current=120e-6):
+    time = np.linspace(0, 80e-6, 8001)
+    supply = np.clip(start + (3.3 - start) * time / 2e-6, None, 3.3)
+    # a start-up that has finished by 40 us and then creeps 0.1 mV in the last 5 us
+    rising = np.clip((time - 5e-6) / 35e-6, 0, 1)
+    vref = vref_end * rising + 1e-4 * (time - 80e-6) / 5e-6
+    vbg = vbg_end * rising
+    write_table(folder / f"powerup_{label}.dat", ["time", "v(supply_src)", "v(xdut.vbg)", "v(vref)", "i(vsense)"],
+                [time, supply, vbg, vref, current * rising])
+
+
+def test_powerup_compares_the_two_starts(corner, capsys):
+    write_powerup(corner, "zero", 0.0, 1.2000)
+    write_powerup(corner, "below", -0.1, 1.2145)
+    assert post.run(["powerup"]) == 0
+    found = figures(capsys)
+    assert float(found["vref_zero_mv"]) == pytest.approx(1200.0, abs=1e-3)
+    assert float(found["vref_below_mv"]) == pytest.approx(1214.5, abs=1e-3)
+    assert float(found["vref_shift_mv"]) == pytest.approx(14.5, abs=1e-3)
+    assert float(found["vref_diff_mv"]) == pytest.approx(14.5, abs=1e-3)
+    assert float(found["drift_zero_mv"]) == pytest.approx(0.1, abs=1e-3)
+
+
+def test_powerup_shift_keeps_its_sign_and_the_figure_its_size(corner, capsys):
+    write_powerup(corner, "zero", 0.0, 1.2003)
+    write_powerup(corner, "below", -0.1, 1.2000)
+    assert post.run(["powerup"]) == 0
+    found = figures(capsys)
+    assert float(found["vref_shift_mv"]) == pytest.approx(-0.3, abs=1e-4)
+    assert float(found["vref_diff_mv"]) == pytest.approx(0.3, abs=1e-4)
+
+
+def test_powerup_refuses_swapped_starts(corner, capsys):
+    write_powerup(corner, "zero", -0.1, 1.2)
+    write_powerup(corner, "below", 0.0, 1.2)
+    assert post.run(["powerup"]) == 1
+    captured = capsys.readouterr()
+    assert "error:" in captured.err and "=" not in captured.out
+
+
+def test_powerup_refuses_a_run_from_full_supply(corner, capsys):
+    write_powerup(corner, "zero", 0.0, 1.2)
+    write_powerup(corner, "below", 3.3, 1.2)
+    assert post.run(["powerup"]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_powerup_refuses_two_dead_macros_that_agree(corner, capsys):
+    write_powerup(corner, "zero", 0.0, 0.0, vbg_end=0.0, current=0.0)
+    write_powerup(corner, "below", -0.1, 0.0, vbg_end=0.0, current=0.0)
+    assert post.run(["powerup"]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_powerup_refuses_a_short_run(corner, capsys):
+    write_powerup(corner, "zero", 0.0, 1.2)
+    write_powerup(corner, "below", -0.1, 1.2)
+    assert post.run(["powerup", "--at", "90e-6"]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "column"])
+def test_powerup_fails_on_a_missing_or_garbled_record(corner, capsys, damage):
+    write_powerup(corner, "zero", 0.0, 1.2)
+    below = corner / "powerup_below.dat"
+    if damage == "garbled":
+        below.write_text("time v(supply_src) v(xdut.vbg) v(vref) i(vsense)\n0 -0.1 0 0 x\n1e-6 1 0 0 0\n")
+    elif damage == "column":
+        write_table(below, ["time", "v(supply_src)", "v(vref)"], [np.linspace(0, 80e-6, 11), np.zeros(11), np.ones(11)])
+    assert post.run(["powerup"]) == 1
+    captured = capsys.readouterr()
+    assert "error:" in captured.err and "=" not in captured.out
