@@ -93,6 +93,9 @@ def write(config_path, runs, output):
         table.append([f"{row['name']}: ``{row['figure']}``" + " (stretch)" * row.get("stretch", False), limit_text(row), *entries])
 
     names = list(logs)
+    marks = [entry for entries in table for entry in entries[2:]]
+    passed, missed = (sum(entry.endswith(f" {mark}") for entry in marks) for mark in ("pass", "miss"))
+    failed = sum(entry.startswith("failed to run") for entry in marks)
     corner_rows = [[corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
                     corner.get("res", "typ"), corner.get("cap", "typ"), corner.get("hbt", "typ")] for corner in corners]
     lines = [
@@ -116,7 +119,10 @@ def write(config_path, runs, output):
         "parentheses, then signoff's verdict against the limit (pass or miss). A bench that gave no figure",
         "is marked as failed to run, with signoff's message below. signoff judges a row only when all of its",
         "points ran, so the figures of the points that did run are then given without a verdict.",
-        "`make crossings` reruns every crossing and writes this page again.",
+        "The TC row is run at the crossing's own supply. `make crossings` reruns every crossing and writes",
+        "this page again.",
+        "",
+        f"In this run {passed} entries pass, {missed} miss and {failed} failed to run.",
         "",
         *list_table(["Row and figure", "Limit", *names], table, [26, 14, *[12] * len(names)]),
         "",
