@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/paitra.toml
 GENERATED := cells/core_pair.spice benches/ripple.spice
 
-.PHONY: check unit gds layout-rules signoff main bench generated generated-check nodeset plots clean powerup load-margin mismatch-cold crossings
+.PHONY: check unit gds layout-rules signoff main bench generated generated-check nodeset plots clean powerup load-margin mismatch-cold crossings extracted-rows
 
 # the test command: unit tests, generated files, the drawn core, whole sign-off
 check: unit generated-check gds layout-rules signoff
@@ -42,9 +42,32 @@ generated:
 	$(PYTHON) cells/core_pair.py cells/core_pair.spice
 	$(PYTHON) tools/ripple.py benches/ripple.spice
 
-# after a change that moves the operating point: make nodeset LISTING=<a tt run.log in the 0.4 V range>
-nodeset:
-	$(PYTHON) tools/nodeset.py $(LISTING) 3.3 benches/nodeset.spice
+# the project's configuration with the benches that no row uses: the power-up listing and main at 4 pF
+EXTRA_CONFIG := build/extra.toml
+$(EXTRA_CONFIG): $(CONFIG)
+	mkdir -p build
+	cp $(CONFIG) $@
+	printf '\n[[bench]]\nname = "listing"\ndeck = "benches/listing.sp"\nminutes = 20\n' >> $@
+	printf '\n[[bench]]\nname = "main_4pf"\ndeck = "benches/main_4pf.sp"\npost = "python3 -m paitra.post main --toggle 80e-6 --stop 100e-6"\nminutes = 90\n' >> $@
+
+# the rows the specification asks for on the extracted core, outside the sign-off: the macro's
+# benches simulate the core's schematic there (see signoff/pending)
+EXTRACTED_CONFIG := build/extracted.toml
+$(EXTRACTED_CONFIG): $(CONFIG)
+	mkdir -p build
+	cp $(CONFIG) $@
+	printf '\n[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n' >> $@
+
+extracted-rows: $(EXTRACTED_CONFIG) build/gds/core.gds
+	signoff sim $(EXTRACTED_CONFIG) tc psrr --corner tt,ss_cold,ff_hot --out build/extracted_rows
+
+# after a change that moves the operating point: the static benches' nodesets from a power-up at each corner
+nodeset: $(EXTRA_CONFIG) build/gds/core.gds
+	signoff sim $(EXTRA_CONFIG) listing --corner tt,ss_cold,ff_hot --at rng=0,1 -j 6 --out build/nodeset/corner
+	signoff sim $(EXTRA_CONFIG) listing --corner tt,ss_cold,ff_hot --at temp=125 --at rng=0,1 -j 6 --out build/nodeset/hot
+	$(PYTHON) tools/nodeset.py build/nodeset/corner benches/nodeset.spice
+	$(PYTHON) tools/nodeset.py --thermal build/nodeset/corner benches/nodeset_thermal.spice
+	$(PYTHON) tools/nodeset.py build/nodeset/hot benches/nodeset_125c.spice
 
 generated-check:
 	mkdir -p build/generated
@@ -58,13 +81,13 @@ plots:
 	PYTHONPATH=. $(PYTHON) tools/plots.py build/signoff/paitra doc/plots --label "$(LABEL)"
 
 # VREF from a supply that starts at 0 V and one that starts at -0.1 V, at the three corners
-powerup:
+powerup: build/gds/core.gds
 	signoff sim $(CONFIG) powerup --corner tt,ss_cold,ff_hot -j 2 --out build/powerup
 
 # main with every sampled load at 4 pF; each corner must stay within main's 3%
 LOAD_CORNERS := tt ss_cold ff_hot
-load-margin:
-	-signoff sim $(CONFIG) main_4pf --corner tt,ss_cold,ff_hot -j 2 --out build/load_margin
+load-margin: $(EXTRA_CONFIG) build/gds/core.gds
+	-signoff sim $(EXTRA_CONFIG) main_4pf --corner tt,ss_cold,ff_hot -j 2 --out build/load_margin
 	@status=0; for corner in $(LOAD_CORNERS); do \
 	    value=$$(sed -n 's/^err_pct = //p' build/load_margin/spec/main_4pf/$$corner/post.log 2>/dev/null); \
 	    if [ -z "$$value" ]; then echo "load-margin $$corner: failed to run, see build/load_margin/spec/main_4pf/$$corner"; status=1; \
@@ -73,13 +96,13 @@ load-margin:
 	done; exit $$status
 
 # 20 mismatch samples of the operating point at ss_cold; a sample that does not converge fails the run
-mismatch-cold:
+mismatch-cold: build/gds/core.gds
 	signoff sim $(CONFIG) dc --corner ss_cold --samples 20 --seed 1 -j 2 --out build/mismatch_cold
 
 # each block's shortest bench at the crossed corners, two simulations at a time, then the record
 CROSSINGS := ss_high_cold ff_low_hot sf fs res_wcs_hbt_bcs res_bcs_hbt_wcs
 CROSSING_BENCHES := dc tc psrr stab_core stab_agnd stab_vref stab_refp stab_refn stab_tamp settle startup
-crossings:
+crossings: build/gds/core.gds
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	    signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner \

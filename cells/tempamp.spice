@@ -30,7 +30,9 @@ XNCLAMP VDD clampbias stage1 VSS sg13_hv_nmos w=1u l=8u
 XCC TOUT miller cap_cmim w=16u l=16u
 XRZ miller stage1 VSS rppd w=0.5u l=100u
 
-* gain network from SENSE, which the macro joins to TOUT, 10 units over 8, G = 2.25 for VPTAT of 0.424 V at 27 C
+* gain network from SENSE, which the macro joins to TOUT, 10 units over 8 slightly shorter ones, G = 2.2635
+* The bottom units are 1.1% shorter than the top ones. That lifts G 0.6% above 2.25 and centres TOUT,
+* read at the sampling instants, over the corners: it read 1.1% low at tt and 0.7% high at ff_hot.
 * The feedforward cap cancels the pole of the 440 kohm tap with the pair and
 * the poly's own capacitance, which cost about 30 degrees of margin.
 XCFF SENSE feedback cap_cmim w=16u l=16u
@@ -44,13 +46,13 @@ XRF7 top6 top7 VSS rppd w=0.5u l=197u
 XRF8 top7 top8 VSS rppd w=0.5u l=197u
 XRF9 top8 top9 VSS rppd w=0.5u l=197u
 XRF10 top9 feedback VSS rppd w=0.5u l=197u
-XRG1 feedback bottom1 VSS rppd w=0.5u l=197u
-XRG2 bottom1 bottom2 VSS rppd w=0.5u l=197u
-XRG3 bottom2 bottom3 VSS rppd w=0.5u l=197u
-XRG4 bottom3 bottom4 VSS rppd w=0.5u l=197u
-XRG5 bottom4 bottom5 VSS rppd w=0.5u l=197u
-XRG6 bottom5 bottom6 VSS rppd w=0.5u l=197u
-XRG7 bottom6 bottom7 VSS rppd w=0.5u l=197u
-XRG8 bottom7 VSS VSS rppd w=0.5u l=197u
+XRG1 feedback bottom1 VSS rppd w=0.5u l=194.9u
+XRG2 bottom1 bottom2 VSS rppd w=0.5u l=194.9u
+XRG3 bottom2 bottom3 VSS rppd w=0.5u l=194.9u
+XRG4 bottom3 bottom4 VSS rppd w=0.5u l=194.9u
+XRG5 bottom4 bottom5 VSS rppd w=0.5u l=194.9u
+XRG6 bottom5 bottom6 VSS rppd w=0.5u l=194.9u
+XRG7 bottom6 bottom7 VSS rppd w=0.5u l=194.9u
+XRG8 bottom7 VSS VSS rppd w=0.5u l=194.9u
 
 .ends tempamp

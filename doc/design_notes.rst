@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level cut was built, with its cause and
-the fix that is now in the netlist or bench. Figures are from schematic simulations in the
-block's own bench unless a sign-off run is named.
+Each entry is a failure met while the circuit was built, with its cause and the fix that is now
+in the netlist or bench. Figures are from schematic simulations in the block's own bench unless a
+sign-off run is named. The entries under "Operating point at the default gmin", "Class-AB
+reference buffer" and "Core layout" come from the second cut (2026-12-25).
 
 Bandgap core
 ------------
@@ -91,6 +92,116 @@ Divider
 Filter capacitance
    26 pF meets the 27 kHz pole only at typical passives. The lowest resistance and capacitance
    come together at ff_hot, so the filter carries 32.4 pF (pole 26.0 kHz there, 21.5 kHz at tt).
+
+Class-AB reference buffer
+-------------------------
+
+Systematic offset of the class-AB control
+   The first class-AB refamp took its 1 uA control current from a separate NMOS sink of 0.5 um
+   length. Its narrow-width and short-channel errors against the PMOS sources gave REFN an offset
+   of 10.6 mV and REFP 1.1% high at ss_cold. The control now returns its current into the
+   first-stage node through a 5:7 NMOS mirror fed from the same bias diode as the tail, and every
+   PMOS source is made of 1u/2u fingers. The offset is below 1 mV at tt.
+
+Quiescent current of the output stage
+   With the floating devices at 0.5 um the outputs ran 14 uA to 19 uA instead of about 8 uA,
+   because those devices sit at about 2 V more VDS than their diode copies. At 1 um length the
+   quiescent current is about 10 uA at tt.
+
+Output gates driven out of the control's range by the kick
+   The empty 2 pF pulls REFP from 1.105 V to about 0.21 V within 3 ns at ss_cold. Without help the
+   floating control then drags the PMOS output gate to the first-stage node, and only its 1 uA
+   brings it back. An NMOS diode from VDD now holds that gate within about 1.1 V of VDD (its
+   leakage at rest is pA), and the Miller capacitor is 0.29 pF with 15.6 kohm. refp_settle is
+   148 ns and 220 ns at ss_cold in the two ranges, and refn_settle 217 ns and 147 ns (settle bench,
+   schematic, against 468 ns and 999 ns for the class-A buffer).
+
+Load margin of TOUT
+   With every sampled load doubled to 4 pF (make load-margin, schematic, 2026-12-25) the refamp
+   outputs hold: main reads 1.32% at tt and 2.22% at ff_hot. At ss_cold it reads 7.88%, all of it
+   on TOUT (0.685 V against 0.738 V). The temperature amplifier keeps its class-A output with a
+   9 uA pull-up, which a 4 pF kick at 0.71 of typical bias drives into slewing. This is not
+   mended yet.
+
+Operating point at the default gmin
+-----------------------------------
+
+A larger gmin made a second state
+   Every bench ran with gmin = 1e-10 S, which puts about 126 pA across each npn13G2 unit. Against
+   20 nA in a Q2 unit that skewed the pair, moved VBG by 4 mV and made a second stable state
+   14.5 mV higher, reached from a supply that starts at -0.1 V. gmin is gone from the [spice]
+   options, with itl1 = 3000, and every bench runs at ngspice's default of 1e-12 S. VREF at tt moved
+   from 1200.3 mV to 1196.1 mV (dc bench, schematic).
+
+Mismatch samples without an operating point
+   At the default gmin, Newton from the nodesets failed in samples 28 and 35 of the 40 at tt
+   ('temperature limiting function received NaN' in the npn13G2 self-heating network), and gmin
+   stepping, source stepping and ngspice's own 10 us transient operating point all failed after
+   it. The dc bench now reads VREF at the end of a 180 us power-up from 0 V, as tc does, and its
+   post script refuses a run where VREF still moves more than 20 uV in the last 10 us. Sample 28
+   then settles in 12 s.
+
+A nodeset on VBG stopped the stability benches
+   stab_core and stab_vref at tt found no operating point, even from nodesets copied from a
+   converged run of the same circuit. With the nodeset on VBG removed, Newton converged in 4.7 s.
+   A guess on a loop's output holds the amplifier against its own feedback while the other nodes
+   are held. VBG and the five buffer outputs are left free, because the outputs did the same at
+   ff_hot in the 0.4 V range.
+
+No operating point at ss_cold with the class-AB buffers
+   With the class-AB refamp, psrr and the stab benches found no operating point at ss_cold from
+   the nodesets taken at tt, nor from none at all. Nodesets taken at the end of a power-up at
+   ss_cold itself let Newton converge there in 3.5 s. benches/listing.sp powers the static benches'
+   macro up at each corner and range, and tools/nodeset.py writes benches/nodeset.spice (corner
+   temperatures) and benches/nodeset_125c.spice (125 C, for the noise bench) from those runs. The
+   locked corners differ in supply, so each file picks its set by {vdd}. At ff_hot Newton still
+   needs ngspice's dynamic gmin stepping, which ends at the default gmin.
+
+ngspice's transient operating point
+   Where every other step failed, ngspice's 10 us transient operating point returned a state with
+   VBG at 0.11 V and the supply current at -0.1 uA (psrr at ff_hot in the 0.4 V range). The static
+   benches' check of VBG and supply current refused it. Its supply ramping option left every
+   source at zero, so it is not used.
+
+Power-up from -0.1 V
+   An operating point at a supply of -0.1 V stopped Newton at ss_cold in the npn13G2 self-heating
+   network. Both runs of the powerup bench now start from rest (uic) and hold their start for
+   1 us before the 2 us ramp. At ss_cold the two runs then differ by 0.004 mV at 80 us after the
+   ramp starts (schematic).
+
+TOUT low at tt
+   Without the larger gmin, VPTAT fell and TOUT read 0.9398 V at tt against 0.950 V, so main read
+   1.13% against main_tt's 1% (schematic, 2026-12-25). TOUT is read at the sampling instants,
+   where it reads 0.72% high at ss_cold and 0.67% high at ff_hot. The eight bottom units of the
+   tempamp's gain network are now 1.1% shorter than the ten top ones, which lifts the gain from
+   2.25 to 2.2635 and centres TOUT over the corners (first attempt on main_tt).
+
+Core layout
+-----------
+
+Via pads under the minimum metal area
+   Via pads of 0.3 um gave M2.d, M3.d and M4.d errors. They are 0.4 um.
+
+Long PMOS with one well tie
+   A 21 um PMOS with an ntap at one end gave LU.a. Every PMOS row carries an ntap rail.
+
+NWell enclosure of the ntap rail and SalBlock space
+   NW.e1 (0.5 um to 0.6 um against 0.62 um) and 141 Sal.b errors (0.40 um between the SalBlocks of
+   neighbouring resistor units against 0.42 um). The NWell reaches 0.8 um beyond the rail, and the
+   resistor pitch is w + 0.9 um.
+
+Wide-line check that saw nothing
+   The first tools/layout_rules.py checked the wide parts of a layer against the whole layer, and
+   the wide part overlaps its own layer, so it never found a pair and 7 of its tests failed. It
+   now runs a space check on the whole layer and keeps the pairs with an edge on a wide part.
+
+Extracted core five times slower
+   signoff's extraction writes the body of every rppd unit as a node of its own, tied to ground
+   only by 1e15 ohm and carrying about 7 fF of coupling capacitance (155 such nodes in the core).
+   A single rppd PCell with nothing else gives one too, so no drawing error makes them. A 200 us
+   power-up of the macro takes 47 s with the extracted core against 9 s with those nodes and their
+   capacitors removed, and main at ss_cold, 11 minutes on the schematic, would exceed its bound.
+   The macro's benches therefore still simulate the core's schematic, and signoff/pending says so.
 
 Benches
 -------

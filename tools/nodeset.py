@@ -1,11 +1,13 @@
 """Write the static benches' nodesets from the power-ups that benches/listing.sp ran at each corner.
 
     python3 tools/nodeset.py RUNS OUT.spice
+    python3 tools/nodeset.py --thermal RUNS OUT.spice
 
 RUNS holds one listing run per corner and range (its run.sp and listing.dat), all at one
 temperature setting: the corners' own (benches/nodeset.spice) or 125 C (benches/nodeset_125c.spice).
 Each node gets its value at the end of the power-up in the 0.4 V range, plus its move to the
 0.8 V range times {rng}. The locked corners differ in supply, so the file picks its set by {vdd}.
+The self-heating nodes are left out, and --thermal writes them alone, for the benches that need them.
 """
 
 import math
@@ -18,6 +20,10 @@ from pathlib import Path
 # at the buffer outputs at ff_hot in the 0.4 V range.
 OUTPUTS = {"vref", "agnd", "refp", "refn", "tout"}
 FREE = {"xdut.vbg"} | OUTPUTS
+# The self-heating nodes of the npn13G2 (t) and rppd (dt) instances get a file of their own. At
+# ff_hot, Newton stopped with NaN in the npn13G2 temperature limiter with them held in psrr, noise
+# and stab_refn, and without them in stab_core and stab_tamp.
+THERMAL = re.compile(r"\.d?t$")
 RANGE_MOVE = 1e-3
 # supply bands that tell the locked corners apart: ss_cold 2.97 V, tt 3.3 V, ff_hot 3.63 V
 BANDS = (("vdd < 3.1", 2.97), ("vdd > 3.5", 3.63), (None, 3.3))
@@ -68,10 +74,10 @@ def collect(runs):
     return table
 
 
-def guesses(narrow, wide):
+def guesses(narrow, wide, thermal=False):
     lines = []
     for name in sorted(narrow):
-        if name in FREE or name not in wide:
+        if name in FREE or bool(THERMAL.search(name)) != thermal or name not in wide:
             continue
         move = wide[name] - narrow[name]
         if abs(move) > RANGE_MOVE:
@@ -81,9 +87,10 @@ def guesses(narrow, wide):
     return lines
 
 
-def main(runs, out_path):
+def main(runs, out_path, thermal=False):
     table = collect(runs)
-    lines = ["* Starting guesses for the static benches, written by tools/nodeset.py from power-ups of",
+    what = "self-heating nodes" if thermal else "static benches"
+    lines = [f"* Starting guesses for the {what}, written by tools/nodeset.py from power-ups of",
              "* benches/listing.sp at each corner. Do not edit by hand."]
     for index, (condition, vdd) in enumerate(BANDS):
         temperature, narrow = table[(vdd, 0)]
@@ -91,12 +98,13 @@ def main(runs, out_path):
         keyword = ".if" if index == 0 else ".elseif" if condition else ".else"
         lines.append(f"{keyword} ({condition})" if condition else keyword)
         lines.append(f"* {vdd:g} V, {temperature:g} C")
-        lines += guesses(narrow, wide)
+        lines += guesses(narrow, wide, thermal)
     lines.append(".endif")
     Path(out_path).write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    arguments = [argument for argument in sys.argv[1:] if argument != "--thermal"]
+    if len(arguments) != 2:
         raise SystemExit(__doc__)
-    main(*sys.argv[1:])
+    main(*arguments, thermal="--thermal" in sys.argv[1:])
