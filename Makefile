@@ -51,11 +51,12 @@ $(EXTRA_CONFIG): $(CONFIG)
 	printf '\n[[bench]]\nname = "main_4pf"\ndeck = "benches/main_4pf.sp"\npost = "python3 -m paitra.post main --toggle 80e-6 --stop 100e-6"\nminutes = 90\n' >> $@
 
 # the rows the specification asks for on the extracted core, outside the sign-off: the macro's
-# benches simulate the core's schematic there (see signoff/pending)
+# benches simulate the core's schematic there (see signoff/pending), and the extracted core's
+# transients take about five times longer, so every bench gets 90 minutes
 EXTRACTED_CONFIG := build/extracted.toml
 $(EXTRACTED_CONFIG): $(CONFIG)
 	mkdir -p build
-	cp $(CONFIG) $@
+	sed 's/^minutes = [0-9]*$$/minutes = 90/' $(CONFIG) > $@
 	printf '\n[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n' >> $@
 
 extracted-rows: $(EXTRACTED_CONFIG) build/gds/core.gds

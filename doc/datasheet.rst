@@ -10,6 +10,11 @@ Every figure on this page comes from the schematic (every block at transistor le
 estimated wire loads, no layout yet), from the run named under each table. No figure comes from the
 error model or an extracted layout yet.
 
+Note that the tables and plots below are those of the first cut (class-A reference buffers,
+simulated with gmin = 1e-10 S) and have not been redrawn for the class-AB buffers and the default
+gmin. The README's results table holds the current figures; this page is rebuilt with the error
+model.
+
 Pins
 ----
 

@@ -131,7 +131,7 @@ A larger gmin made a second state
    20 nA in a Q2 unit that skewed the pair, moved VBG by 4 mV and made a second stable state
    14.5 mV higher, reached from a supply that starts at -0.1 V. gmin is gone from the [spice]
    options, with itl1 = 3000, and every bench runs at ngspice's default of 1e-12 S. VREF at tt moved
-   from 1200.3 mV to 1196.1 mV (dc bench, schematic).
+   from 1200.3 mV to 1195.5 mV (dc bench at tt without mismatch, schematic).
 
 Mismatch samples without an operating point
    At the default gmin, Newton from the nodesets failed in samples 28 and 35 of the 40 at tt
@@ -157,6 +157,13 @@ No operating point at ss_cold with the class-AB buffers
    locked corners differ in supply, so each file picks its set by {vdd}. At ff_hot Newton still
    needs ngspice's dynamic gmin stepping, which ends at the default gmin.
 
+Self-heating nodes at ff_hot
+   With guesses on every node, psrr and noise at ff_hot (0.4 V range) stopped with NaN in the
+   npn13G2 temperature limiter, and with the self-heating nodes (npn13G2 t, rppd dt) left free,
+   stab_core and stab_tamp at ff_hot did. Both sets converge at tt and ss_cold. The self-heating
+   guesses now sit in benches/nodeset_thermal.spice, which only stab_core and stab_tamp include.
+   This is an empirical choice, and a change of circuit can move it.
+
 ngspice's transient operating point
    Where every other step failed, ngspice's 10 us transient operating point returned a state with
    VBG at 0.11 V and the supply current at -0.1 uA (psrr at ff_hot in the 0.4 V range). The static
@@ -174,7 +181,8 @@ TOUT low at tt
    1.13% against main_tt's 1% (schematic, 2026-12-25). TOUT is read at the sampling instants,
    where it reads 0.72% high at ss_cold and 0.67% high at ff_hot. The eight bottom units of the
    tempamp's gain network are now 1.1% shorter than the ten top ones, which lifts the gain from
-   2.25 to 2.2635 and centres TOUT over the corners (first attempt on main_tt).
+   2.25 to 2.2635 and centres TOUT over the corners. main_tt then read 0.72% (AGND) and TOUT
+   0.9447 V at tt, 0.7477 V at ss_cold and 1.2758 V at ff_hot (``signoff run`` of 2026-12-25).
 
 Core layout
 -----------

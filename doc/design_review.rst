@@ -4,9 +4,10 @@ Design review
 Before any circuit was drawn, the plan was given with the specification to three reviewers who had
 no part in it. They worked concrete cases through it by hand: ordinary operation, limits and mode
 changes, and the budgets. The table keeps each finding with its failing case, its severity, the fix
-taken into the plan, and the bench or run that now covers it. Figures are from the schematic
-(first transistor cut, every block at transistor level); the run that made them is named in the
-last column. Where a corner has no figure yet, the row says why, and signoff/pending lists it.
+taken into the plan, and the bench or run that now covers it. Rows R1 to R11 come from the review
+of the plan, rows R12 to R20 from the review of the first transistor cut. Figures are from the
+schematic (every block at transistor level, ngspice's default gmin); the run that made them is named
+in the last column. Where a corner has no figure yet, the row says why, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -90,3 +91,67 @@ last column. Where a corner has no figure yet, the row says why, and signoff/pen
      - The TC budget carries both. The crossed runs (slow and cold, fast and hot at low supply,
        passives against transistors) are made outside CI before the corners close.
      - vref_tc (tc bench) at the three corners: 7.4 / 27.8 / 18.4 ppm/C at tt / ss_cold / ff_hot, worst of three supplies, ``signoff run`` of 2026-12-25. The crossed runs have not been made yet.
+   * - R12
+     - serious
+     - Power-up history at tt. With gmin = 1e-10 S VREF settled at 1200.3 mV from a supply that
+       starts at 0 V and at 1214.8 mV from one that starts at -0.1 V: the larger gmin skewed the
+       16:128 pair (126 pA across each unit) and made a second state.
+     - gmin is gone from the [spice] options. Operating points come from nodesets taken at each
+       corner's power-up, from power-ups (dc, tc, settle, idd, main, startup) and from ngspice's
+       gmin stepping down to the default. A powerup bench compares the two supply histories.
+     - powerup row (the project's, at most 0.5 mV): 0.0003 / 0.0035 / 0.0001 mV at tt / ss_cold /
+       ff_hot; every row re-run at the default gmin; dc and psrr at tt unchanged within 0.04 mV and
+       0.001 dB with gmin 1e-13 S or reltol 1e-5, ``signoff run`` and ``signoff sim`` of 2026-12-25.
+   * - R13
+     - serious
+     - Operating point at the corners: none at ss, 3.63 V, -40 C, and none in 7 of 20 mismatch
+       samples at ss_cold.
+     - dc reads VREF after a 180 us power-up; the static benches take their nodesets from a
+       power-up at their own corner. The crossings run by ``make crossings``.
+     - ``make mismatch-cold``: all 20 samples converge, sigma 8.00 mV, worst sample 1215.64 mV.
+       The crossed corners are recorded in doc/crossings.rst with the cases that still fail, which
+       signoff/pending lists.
+   * - R14
+     - serious
+     - refn_settle at ss_cold, 0.4 V range: 999 ns. The class-A pull-up alone recharged the kick.
+     - Class-AB refamp output with a PMOS gate clamp; 0.29 pF Miller capacitor with 15.6 kohm.
+     - refp_settle 188 / 220 / 173 ns and refn_settle 205 / 224 / 204 ns at tt / ss_cold / ff_hot,
+       worst of both ranges, ``signoff run`` of 2026-12-25.
+   * - R15
+     - serious
+     - Load margin: a class-A pull-up has no current to spare above its quiescent one.
+     - Class AB as in R14.
+     - ``make load-margin`` (4 pF loads): 1.32% at tt and 2.22% at ff_hot; 7.88% at ss_cold, all on
+       TOUT, whose temperature amplifier is still class A. Open, in doc/design_notes.rst.
+   * - R16
+     - moderate
+     - Ideal elements inside the IP: 0 V loop probes in paitra, core and tempamp.
+     - Loops open at pins (core VSENSE, tempamp SENSE, refamp and agndbuf INN) in bench-level copies.
+     - stab benches (pm rows met at every corner); LVS of the core in signoff/core.toml matches.
+   * - R17
+     - moderate
+     - VREF at the sampling instants at ss_cold read 1.2302 V (2.52% of main's 3%).
+     - Class-AB VREF follower as in R14.
+     - main: VREF reads 1.2050 V at ss_cold; main 1.32% there (TOUT), ``signoff run`` of 2026-12-25.
+       vref_noise is 137.6 uV at ss_cold and 125 C (limit 150 uV), more than the first cut's 104.6 uV,
+       because the class-AB follower's input pair is smaller.
+   * - R18
+     - serious
+     - Self-heating after extraction: the extracted npn13G2 keep the kit's default self-heating.
+     - The schematic has no selft=0 either, and the operating point holds with self-heating at every
+       corner.
+     - every row at the default self-heating; core_vbg on the extracted core in signoff/core.toml
+       (1196.0 / 1200.3 / 1189.2 mV). The macro's benches do not simulate the extracted core yet
+       (signoff/pending, core_in_macro).
+   * - R19
+     - moderate
+     - The kick overdrives a class-AB control: REFP falls to 0.21 V within 3 ns at ss_cold.
+     - An NMOS diode from VDD clamps the PMOS output gate; the settle bench prints the supply current
+       through the kick.
+     - settle at ss_cold: peak supply current 873 uA, 78.5 uA averaged over the kick's cycle; REFP
+       and REFN settle in 197 ns and 224 ns in the 0.4 V range, ``signoff run`` of 2026-12-25.
+   * - R20
+     - minor
+     - Supply budget of the class-AB buffers.
+     - 15 uA per refamp branch by branch, 106 uA at typical.
+     - idd: 109.0 uA at tt (limit 150 uA), ``signoff run`` of 2026-12-25.

@@ -41,41 +41,55 @@ stages whose Miller capacitors also refer to VSS.
 
 ## Results
 
-Figures from the schematic netlists (every block at transistor level with estimated wire loads,
-no layout extracted yet), from `signoff run signoff/paitra.toml` of 2026-12-25. Where a row is run
-at several points (supplies, ranges, ramps), the worst one is given. Corners: tt is 3.3 V and
-27 C, ss_cold 2.97 V and -40 C with slow MOS and worst-case passives and npn13G2, ff_hot 3.63 V and
-125 C with fast MOS and best-case ones.
+Every row of the specification at the three corners. Where a row runs at several points
+(supplies, ranges, ramps), the worst one is given. Corners: tt is 3.3 V and 27 C, ss_cold 2.97 V and
+-40 C with slow MOS and worst-case passives and npn13G2, ff_hot 3.63 V and 125 C with fast MOS and
+best-case ones. Every figure comes from the schematic netlists at ngspice's default gmin (the core's
+extraction is not yet simulated in the macro's benches, see signoff/pending), from runs of
+2026-12-25: `signoff run signoff/paitra.toml` (run A) and, for the static benches at ff_hot after
+their nodesets were last regenerated, `signoff sim signoff/paitra.toml` of psrr, noise and the stab
+benches (run B). The last clean-clone CI run repeats all of them.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| main_tt: largest output error at the sampling instants | at most 1% | 0.65% (TOUT) | | | met |
-| main: the same at every corner | at most 3% | 0.65% | 2.52% (VREF) | 1.07% (TOUT) | met |
-| vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 7.4 | 27.8 | 18.4 | met |
-| vref_sigma: 40 mismatch samples | at most 10 mV | 7.66 mV | | | met |
-| refp_psrr_10k | at least 40 dB | 67.1 | 62.1 | 68.8 | met |
-| refp_psrr_100k | at least 26 dB | 56.2 | 54.9 | 56.9 | met |
-| refp_psrr_1m (stretch) | at least 20 dB | 42.9 | 42.5 | 43.4 | met |
-| vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 103.7 | 104.6 | 103.4 | met |
-| refp_settle: to span/2048 after the kick | at most 500 ns | 396 | 468 | 294 | met |
-| refn_settle | at most 500 ns | 363 | 999 (0.4 V range) | 329 | open |
-| idd: sampled loads running | at most 150 uA | 133.7 uA | | | met |
-| startup: VREF within 0.5% after the ramp | at most 200 us | 49.9 | 73.2 | 44.1 | met |
-| npn_vce: largest VCE of any npn13G2 | at most 1.5 V | 0.97 | 1.06 | 0.79 | met |
-| pm_core | at least 45 deg | 84.3 | 72.5 | 89.1 | met |
-| pm_agnd | at least 45 deg | 90.2 | 90.2 | 90.3 | met |
-| pm_vref | at least 45 deg | 64.6 | 64.0 | 64.2 | met |
-| pm_refp, both ranges | at least 45 deg | 67.5 | 66.4 | 67.1 | met |
-| pm_refn, both ranges | at least 45 deg | 63.8 | 63.3 | 63.0 | met |
-| pm_tamp | at least 45 deg | 72.0 | 71.5 | 71.8 | met |
-| model_vref (model against transistors) | at most 1.5 mV | | | | not built |
-| tout_nonlin (model, stretch) | at most 0.5 C | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Run | Status |
+|---|---|---|---|---|---|---|---|
+| main_tt: largest output error at the sampling instants | at most 1% | 0.72% (AGND) | | | schematic | A | met |
+| main: the same at every corner | at most 3% | 0.72% | 1.32% (TOUT) | 1.26% (REFN) | schematic | A | met |
+| vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 6.6 | 30.1 | 17.6 | schematic | A | met |
+| vref_sigma: 40 mismatch samples | at most 10 mV | 8.68 mV | | | schematic | A | met |
+| refp_psrr_10k, both ranges | at least 40 dB | 62.3 | 60.1 | 60.0 | schematic | A, B | met |
+| refp_psrr_100k | at least 26 dB | 57.6 | 56.9 | 56.8 | schematic | A, B | met |
+| refp_psrr_1m (stretch) | at least 20 dB | 45.5 | 44.8 | 46.8 | schematic | A, B | met |
+| vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 135.1 | 137.6 | 133.0 | schematic | A, B | met |
+| refp_settle: to span/2048 after the kick, both ranges | at most 500 ns | 188 | 220 | 173 | schematic | A | met |
+| refn_settle | at most 500 ns | 205 | 224 | 204 | schematic | A | met |
+| idd: sampled loads running | at most 150 uA | 109.0 uA | | | schematic | A | met |
+| startup: VREF within 0.5% after the ramp | at most 200 us | 49.8 | 68.5 | 44.1 | schematic | A | met |
+| npn_vce: largest VCE of any npn13G2 | at most 1.5 V | 0.97 | 1.06 | 0.79 | schematic | A | met |
+| pm_core | at least 45 deg | 84.0 | 72.4 | 88.9 | schematic | A, B | met |
+| pm_agnd | at least 45 deg | 90.2 | 90.2 | 90.3 | schematic | A, B | met |
+| pm_vref | at least 45 deg | 62.6 | 64.2 | 60.4 | schematic | A, B | met |
+| pm_refp, both ranges | at least 45 deg | 70.9 | 73.0 | 68.2 | schematic | A, B | met |
+| pm_refn, both ranges | at least 45 deg | 59.1 | 59.8 | 57.2 | schematic | A, B | met |
+| pm_tamp | at least 45 deg | 72.1 | 71.5 | 71.9 | schematic | A, B | met |
+| powerup (the project's row): VREF from -0.1 V against 0 V | at most 0.5 mV | 0.0003 | 0.0035 | 0.0001 | schematic | A | met |
+| model_vref (model against transistors) | at most 1.5 mV | | | | | | not built |
+| tout_nonlin (model, stretch) | at most 0.5 C | | | | | | not built |
 
-The run ends in SIGNOFF OPEN: refn_settle misses at ss_cold in the 0.4 V range, and the error
-model does not exist yet. signoff/pending lists both, with the parts not built yet (the core's
-layout, the error model, the second circuit fault and the layout fault, the crossed-corner runs).
-Note that VREF carries most of the ss_cold error of main: its follower runs at half bias and has
-not recovered from the kick when the switch opens (1.230 V read in the 0.4 V range).
+Outside the sign-off, on the same day and from the schematic unless said otherwise:
+
+| Run | Command | Result |
+|---|---|---|
+| mismatch at ss_cold | `make mismatch-cold` (dc, 20 samples, seed 1) | every sample converged; sigma 8.00 mV, mean 1199.38 mV, worst sample 10019 at 1215.64 mV |
+| load margin | `make load-margin` (main with every sampled load at 4 pF) | tt 1.32%, ff_hot 2.22%, ss_cold 7.88% on TOUT (0.685 V against 0.738 V): missed, run before the tempamp gain was trimmed by 0.6% |
+| gmin and reltol | dc and psrr at tt with gmin 1e-13 S, and with reltol 1e-5 | VREF 1195.518 mV, 1195.482 mV and 1195.518 mV; REFP PSRR at 10 kHz 62.301, 62.302 and 62.301 dB |
+| crossed corners | `make crossings` | doc/crossings.rst |
+| extracted core | `make extracted-rows` (vref_tc and the PSRR rows with the extracted core) | first run, cut short: at ss_cold REFP PSRR 55.5 dB at 10 kHz, 50.7 dB at 100 kHz and 44.5 dB at 1 MHz (worst range, 4 to 7 dB below the schematic); psrr at tt and ff_hot found no operating point from the schematic's nodesets, and tc passed its 10-minute bound after 6 of 12 temperatures, so the target now gives every bench 90 minutes |
+
+The sign-off ends in SIGNOFF OPEN as long as signoff/pending lists what is still missing: the error
+model with its rows and fault, the extracted core inside the macro's benches (the extraction
+writes every rppd body as a node of its own, which makes the macro's transients five times
+slower), and the cases that fail at the crossed corners. The load margin of TOUT at ss_cold is
+not a row of the specification and is recorded in doc/design_notes.rst.
 
 ## Cells
 
@@ -84,16 +98,28 @@ not recovered from the kick when the switch opens (1.230 V read in the 0.4 V ran
 | core | cells/core.spice, cells/core_pair.spice | Brokaw pair (16 and 128 unit npn13G2 in a 12 x 12 common centroid), rppd R1, R2 and base divider, degenerated diode loads, NMOS cascodes, folded Miller amplifier, start-up, IREF copy |
 | bias | cells/bias.spice | cascoded NMOS mirrors of IREF for each amplifier |
 | divider | cells/divider.spice | rppd divider from VBG to V09 = 0.90 V, 32.4 pF cmim filter (pole 21.5 kHz at tt) |
-| refamp | cells/refamp.spice | two-stage Miller amplifier, PMOS input, NMOS second stage with a 30 uA pull-up; used for VREF, REFP and REFN |
+| refamp | cells/refamp.spice | two-stage Miller amplifier, PMOS input, class-AB output (NMOS and PMOS common-source devices under a floating control, about 10 uA quiescent), PMOS gate clamp; used for VREF, REFP and REFN |
 | reftree | cells/reftree.spice | 13-unit and 11-unit rppd trees from REFP, RANGE inverter, transmission gates into the refamp inputs |
 | agndbuf | cells/agndbuf.spice | one-stage PMOS-input OTA at about 20 uA |
-| tempamp | cells/tempamp.spice | two-stage PMOS-input Miller amplifier, TOUT = 2.25 x VPTAT, with 4.8 pF on TOUT |
-| paitra | cells/paitra.spice | the macro, with cmim decaps on VBG, AGND and TOUT and the estimated wire loads |
+| tempamp | cells/tempamp.spice | two-stage PMOS-input Miller amplifier, TOUT = 2.2635 x VPTAT, with 4.8 pF on TOUT |
+| paitra | cells/paitra.spice | the macro, with cmim decaps on VBG, AGND and TOUT and the estimated wire loads between blocks |
 
 cells/core_pair.spice is typed out by cells/core_pair.py, and benches/ripple.spice by
-tools/ripple.py; `make generated-check` compares both with their generators. benches/nodeset.spice
-holds starting guesses for the operating point, written by tools/nodeset.py from a tt run. Every
-other netlist is written by hand.
+tools/ripple.py; `make generated-check` compares both with their generators. benches/nodeset.spice,
+nodeset_thermal.spice and nodeset_125c.spice hold the static benches' starting guesses, written by
+tools/nodeset.py (`make nodeset`) from power-ups of benches/listing.sp at each corner. Every other
+netlist is written by hand.
+
+## Layout
+
+The core is drawn by layout/core.py, a KLayout script that places the kit's npn13G2 cell and the
+SG13_dev PCells on a grid with straight wires: the 12 x 12 npn map of core_pair with a ring of 52
+dummies, R1 and R2 as interleaved 2 um units, the PMOS loads and the input pair as common-centroid
+quads, cmim arrays, and a substrate tie on every unit. `make gds` writes build/gds/core.gds, which
+is never committed. signoff/core.toml signs the core off alone: DRC in the kit's deck, LVS, the
+extraction (capacitance only) and one row, core_vbg, from benches/core_alone.sp on the extracted
+core. tools/layout_rules.py measures LU.b and the wide-line spacing rules on the GDS as well
+(`make layout-rules`). doc/core_layout.png shows the drawn core (323 um x 472 um).
 
 ## Benches
 
@@ -109,16 +135,19 @@ paitra/measure.py holds the measurements, with unit tests in tests/.
 | main | power-up, 80 us in the 0.4 V range, RANGE toggled, 20 us in the 0.8 V range; each output read where its sampling switch starts to open, over the last 5 cycles of each range |
 | settle, idd | power-up with the clock held, then 12 us of sampling from 100 us; settling of REFP and REFN to span/2048 after the last kick, and the average supply current over the last 8 us |
 | tc | power-up transient with the clock held at 12 temperatures from -40 C to 125 C, box-method TC of VREF; a temperature where VREF still moves over 20 uV in the last 10 us is refused |
-| dc | operating point, one fixed-seed mismatch sample a run |
+| dc | VREF 180 us after a power-up from 0 V, one fixed-seed mismatch sample a run |
+| powerup | two power-ups, from rest at 0 V and at -0.1 V, with a 2 us ramp; the difference of VREF 80 us after the ramp starts |
 | psrr | AC from the supply source, REFP over the VDD pin |
 | noise | .noise of VREF, 1 Hz to 1 MHz, integrated |
 | startup | supply ramps of 1 us and 100 us with the sampling clock held; VREF within 0.5% and the largest npn13G2 VCE |
 | stab_* | loop gain by Tian's method at each feedback loop with its real load |
 
 ngspice has no periodic noise analysis, so vref_noise is an estimate from .noise at the operating
-point. The static benches refuse a run whose operating point is not the powered-up macro (VBG off by
-more than 10% or less than 50 uA of supply current), since ngspice falls back to a transient
-operating point when Newton fails.
+point. Every bench runs at ngspice's default gmin (1e-12 S). The static benches (psrr, noise, stab)
+start Newton from nodesets taken at the end of a power-up at their own corner, and at ff_hot
+ngspice's dynamic gmin stepping, which ends at the default gmin, completes it. They refuse a run
+whose operating point is not the powered-up macro (VBG off by more than 10% or less than 50 uA of
+supply current), since ngspice falls back to a transient operating point when Newton fails.
 
 ## Sign-off and commands
 
@@ -131,9 +160,14 @@ means that everything that failed stands in signoff/pending, with its reason.
 | Command | What it does |
 |---|---|
 | `make main` | the main job: the whole macro at typical (main bench, tt) |
-| `make check` | the tests: unit tests, generated-file check and the whole `signoff run` |
+| `make check` | the tests: unit tests, generated-file check, the core's GDS and rule check, `signoff run` of the core and of the macro |
 | `make bench BENCH=psrr CORNER=ss_cold` | one bench at one corner while designing |
 | `make plots` | the datasheet's plots from the last `signoff run` |
+| `make gds`, `make layout-rules` | the core's GDS, and our own check of LU.b and wide-line spacing on it |
+| `make powerup`, `make mismatch-cold`, `make load-margin` | the powerup bench at the corners, dc with 20 samples at ss_cold, main with 4 pF loads |
+| `make crossings` | each block's shortest bench at the crossed corners, written to doc/crossings.rst |
+| `make extracted-rows` | vref_tc and the PSRR rows with the extracted core |
+| `make nodeset` | the static benches' nodesets from a power-up at each corner |
 
 .ci/run installs what it uses and calls `make check`. The main bench at tt takes 3.2 CPU seconds
 per simulated microsecond (100 us in 317 s of user time on one thread, measured on 2026-12-24 with
