@@ -48,7 +48,7 @@ best-case ones. Every figure comes from the schematic netlists at ngspice's defa
 extraction is not yet simulated in the macro's benches, see signoff/pending), from runs of
 2026-12-25: `signoff run signoff/paitra.toml` (run A) and, for the static benches at ff_hot after
 their nodesets were last regenerated, `signoff sim signoff/paitra.toml` of psrr, noise and the stab
-benches (run B). The last clean-clone CI run repeats all of them.
+benches (run B). The clean-clone CI run of the same day gave the same worst figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -171,8 +171,9 @@ means that everything that failed stands in signoff/pending, with its reason.
 
 .ci/run installs what it uses and calls `make check`. The main bench at tt takes 3.2 CPU seconds
 per simulated microsecond (100 us in 317 s of user time on one thread, measured on 2026-12-24 with
-the same deck). A whole .ci/run on a clean clone took 688 s of wall time and 57 CPU minutes on
-8 cores on 2026-12-25, ending in SIGNOFF OPEN.
+the same deck). A whole .ci/run on a clean clone took 1165 s of wall time and 85 CPU minutes on
+8 cores on 2026-12-25 (commit "Pending, review rows R12 to R20, design notes and results of the
+second cut"), ending in SIGNOFF PASS for the core alone and SIGNOFF OPEN for the macro.
 
 ## Documents
 
