@@ -83,7 +83,7 @@ Outside the sign-off, on the same day and from the schematic unless said otherwi
 | load margin | `make load-margin` (main with every sampled load at 4 pF) | tt 1.32%, ff_hot 2.22%, ss_cold 7.88% on TOUT (0.685 V against 0.738 V): missed, run before the tempamp gain was trimmed by 0.6% |
 | gmin and reltol | dc and psrr at tt with gmin 1e-13 S, and with reltol 1e-5 | VREF 1195.518 mV, 1195.482 mV and 1195.518 mV; REFP PSRR at 10 kHz 62.301, 62.302 and 62.301 dB |
 | crossed corners | `make crossings` | doc/crossings.rst |
-| extracted core | `make extracted-rows` (vref_tc and the PSRR rows with the extracted core) | first run, cut short: at ss_cold REFP PSRR 55.5 dB at 10 kHz, 50.7 dB at 100 kHz and 44.5 dB at 1 MHz (worst range, 4 to 7 dB below the schematic); psrr at tt and ff_hot found no operating point from the schematic's nodesets, and tc passed its 10-minute bound after 6 of 12 temperatures, so the target now gives every bench 90 minutes |
+| extracted core | `make extracted-rows` (vref_tc and the PSRR rows with the extracted core, the other blocks from their schematics) | vref_tc 6.1 / 30.9 / 16.9 ppm/C at tt / ss_cold / ff_hot, worst of three supplies (schematic 6.6 / 30.1 / 17.6), `signoff sim` of tc with 90-minute bounds, 2026-12-25, about 20 minutes a run. REFP PSRR at ss_cold 55.5 dB at 10 kHz, 50.7 dB at 100 kHz and 44.5 dB at 1 MHz (worst range, 4 to 7 dB below the schematic), from a first run; psrr at tt and ff_hot found no operating point from the schematic's nodesets, so those are not measured |
 
 The sign-off ends in SIGNOFF OPEN as long as signoff/pending lists what is still missing: the error
 model with its rows and fault, the extracted core inside the macro's benches (the extraction
