@@ -23,7 +23,8 @@ build/gds/core.gds: layout/core.py
 layout-rules: build/gds/core.gds
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/core.gds
 
-# the core alone (DRC, LVS, extraction, its own row), then the macro on the extracted core
+# the core alone (DRC, LVS, extraction, its own row), then the macro, which still simulates the
+# core's schematic (signoff/pending)
 signoff: build/gds/core.gds
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
@@ -63,7 +64,7 @@ extracted-rows: $(EXTRACTED_CONFIG) build/gds/core.gds
 	signoff sim $(EXTRACTED_CONFIG) tc psrr --corner tt,ss_cold,ff_hot --out build/extracted_rows
 
 # after a change that moves the operating point: the static benches' nodesets from a power-up at each corner
-nodeset: $(EXTRA_CONFIG) build/gds/core.gds
+nodeset: $(EXTRA_CONFIG)
 	signoff sim $(EXTRA_CONFIG) listing --corner tt,ss_cold,ff_hot --at rng=0,1 -j 6 --out build/nodeset/corner
 	signoff sim $(EXTRA_CONFIG) listing --corner tt,ss_cold,ff_hot --at temp=125 --at rng=0,1 -j 6 --out build/nodeset/hot
 	$(PYTHON) tools/nodeset.py build/nodeset/corner benches/nodeset.spice
@@ -82,12 +83,12 @@ plots:
 	PYTHONPATH=. $(PYTHON) tools/plots.py build/signoff/paitra doc/plots --label "$(LABEL)"
 
 # VREF from a supply that starts at 0 V and one that starts at -0.1 V, at the three corners
-powerup: build/gds/core.gds
+powerup:
 	signoff sim $(CONFIG) powerup --corner tt,ss_cold,ff_hot -j 2 --out build/powerup
 
 # main with every sampled load at 4 pF; each corner must stay within main's 3%
 LOAD_CORNERS := tt ss_cold ff_hot
-load-margin: $(EXTRA_CONFIG) build/gds/core.gds
+load-margin: $(EXTRA_CONFIG)
 	-signoff sim $(EXTRA_CONFIG) main_4pf --corner tt,ss_cold,ff_hot -j 2 --out build/load_margin
 	@status=0; for corner in $(LOAD_CORNERS); do \
 	    value=$$(sed -n 's/^err_pct = //p' build/load_margin/spec/main_4pf/$$corner/post.log 2>/dev/null); \
@@ -97,13 +98,13 @@ load-margin: $(EXTRA_CONFIG) build/gds/core.gds
 	done; exit $$status
 
 # 20 mismatch samples of the operating point at ss_cold; a sample that does not converge fails the run
-mismatch-cold: build/gds/core.gds
+mismatch-cold:
 	signoff sim $(CONFIG) dc --corner ss_cold --samples 20 --seed 1 -j 2 --out build/mismatch_cold
 
 # each block's shortest bench at the crossed corners, two simulations at a time, then the record
 CROSSINGS := ss_high_cold ff_low_hot sf fs res_wcs_hbt_bcs res_bcs_hbt_wcs
 CROSSING_BENCHES := dc tc psrr stab_core stab_agnd stab_vref stab_refp stab_refn stab_tamp settle startup
-crossings: build/gds/core.gds
+crossings:
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	    signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner \

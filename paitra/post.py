@@ -28,10 +28,15 @@ def environment_number(name):
     return float(text)
 
 
-def check_alive(vbg_nominal=1.2, share=0.1, least_supply_ua=50.0):
+def powered(vbg, supply_ua, vbg_nominal=1.2, share=0.1, least_supply_ua=50.0):
+    """Whether VBG and the supply current are those of the powered-up macro."""
+    return abs(vbg / vbg_nominal - 1) <= share and supply_ua >= least_supply_ua
+
+
+def check_alive():
     """Refuse a static run whose operating point is not the powered-up macro."""
     vbg, supply = measure.read_row(folder() / "alive.dat", ["vbg_v", "supply_ua"])
-    if abs(vbg / vbg_nominal - 1) > share or supply < least_supply_ua:
+    if not powered(vbg, supply):
         raise measure.MeasureError(f"the operating point is not the powered-up macro (VBG {vbg:.4g} V, "
                                    f"supply {supply:.4g} uA)")
 
@@ -146,7 +151,7 @@ def powerup_bench(arguments):
         early, late = np.interp(at, time, vref)
         vbg_late, current_late = (float(np.interp(arguments.at, time, signal)) for signal in (vbg, current))
         # two dead macros agree as well as two live ones
-        if abs(vbg_late / 1.2 - 1) > 0.1 or current_late < 50e-6:
+        if not powered(vbg_late, current_late * 1e6):
             raise measure.MeasureError(f"the {label} run has not powered up the macro (VBG {vbg_late:.4g} V, "
                                        f"supply {current_late * 1e6:.4g} uA)")
         vref_at[label] = late
