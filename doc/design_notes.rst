@@ -214,6 +214,11 @@ Extracted core five times slower
 Benches
 -------
 
+Crossings record hid points that ran
+   The first tools/crossings.py printed nothing for a row where one point had failed, because
+   signoff judges a row only whole. That hid refp_settle's 999 ns at ff_low_hot in the 0.8 V
+   range. The record now lists the figures of the points that ran, without a verdict.
+
 Charge injection of the bench's sampling switch
    A single hv NMOS switch put 1 mV to 5 mV onto REFP as it opened, which alone held the
    settling figure near 500 ns. The benches use a CMOS switch, and the settling time is read
