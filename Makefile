@@ -1,6 +1,9 @@
 # Paitra: benches, sign-off and the generated netlists
 
 PYTHON ?= python3
+comma := ,
+empty :=
+space := $(empty) $(empty)
 PYTHON_EXE ?= python3
 CONFIG := signoff/paitra.toml
 GENERATED := cells/core_pair.spice benches/ripple.spice
@@ -63,12 +66,22 @@ $(EXTRACTED_CONFIG): $(CONFIG)
 extracted-rows: $(EXTRACTED_CONFIG) build/gds/core.gds
 	signoff sim $(EXTRACTED_CONFIG) tc psrr --corner tt,ss_cold,ff_hot --out build/extracted_rows
 
-# after a change that moves the operating point: the static benches' nodesets from a power-up at each corner
-nodeset: $(EXTRA_CONFIG)
+# the crossed corners with the power-up listing
+CROSSINGS_EXTRA := build/crossings_extra.toml
+$(CROSSINGS_EXTRA): signoff/crossings.toml
+	mkdir -p build
+	cp signoff/crossings.toml $@
+	printf '\n[[bench]]\nname = "listing"\ndeck = "benches/listing.sp"\nminutes = 20\n' >> $@
+
+# after a change that moves the operating point: the static benches' nodesets from a power-up at
+# each locked corner and each crossing
+nodeset: $(EXTRA_CONFIG) $(CROSSINGS_EXTRA)
+	rm -rf build/nodeset
 	signoff sim $(EXTRA_CONFIG) listing --corner tt,ss_cold,ff_hot --at rng=0,1 -j 6 --out build/nodeset/corner
 	signoff sim $(EXTRA_CONFIG) listing --corner tt,ss_cold,ff_hot --at temp=125 --at rng=0,1 -j 6 --out build/nodeset/hot
-	$(PYTHON) tools/nodeset.py build/nodeset/corner benches/nodeset.spice
-	$(PYTHON) tools/nodeset.py --thermal build/nodeset/corner benches/nodeset_thermal.spice
+	signoff sim $(CROSSINGS_EXTRA) listing --corner $(subst $(space),$(comma),$(CROSSINGS)) --at rng=0,1 -j 6 --out build/nodeset/crossings
+	$(PYTHON) tools/nodeset.py build/nodeset/corner build/nodeset/crossings benches/nodeset.spice
+	$(PYTHON) tools/nodeset.py --thermal build/nodeset/corner build/nodeset/crossings benches/nodeset_thermal.spice
 	$(PYTHON) tools/nodeset.py build/nodeset/hot benches/nodeset_125c.spice
 
 generated-check:
@@ -101,13 +114,14 @@ load-margin: $(EXTRA_CONFIG)
 mismatch-cold:
 	signoff sim $(CONFIG) dc --corner ss_cold --samples 20 --seed 1 -j 2 --out build/mismatch_cold
 
-# each block's shortest bench at the crossed corners, two simulations at a time, then the record
+# each block's shortest bench at the crossed corners, JOBS simulations at a time, then the record
+JOBS ?= 2
 CROSSINGS := ss_high_cold ff_low_hot sf fs res_wcs_hbt_bcs res_bcs_hbt_wcs
 CROSSING_BENCHES := dc tc psrr stab_core stab_agnd stab_vref stab_refp stab_refn stab_tamp settle startup
 crossings:
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
-	    signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner \
+	    signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) --out build/crossings/$$corner \
 	        | tee build/crossings/$$corner.log; \
 	done
 	$(PYTHON) tools/crossings.py build/crossings doc/crossings.rst

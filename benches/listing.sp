@@ -7,7 +7,7 @@ XDUT vdd_pin 0 range vref agnd refp refn tout paitra
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 200u 199u 200n
+tran 1n 200u 199u 100n
 wrdata listing.dat all
 let vref_mv = v(vref)[length(time) - 1] * 1000
 print vref_mv

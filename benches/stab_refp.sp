@@ -3,6 +3,7 @@
 .include fixtures.spice
 .include static_macro.spice
 .include nodeset.spice
+.include nodeset_thermal.spice
 .include alive.spice
 
 * the macro with this one loop opened by Tian's probe

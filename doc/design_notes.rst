@@ -162,7 +162,11 @@ Self-heating nodes at ff_hot
    npn13G2 temperature limiter, and with the self-heating nodes (npn13G2 t, rppd dt) left free,
    stab_core and stab_tamp at ff_hot did. Both sets converge at tt and ss_cold. The self-heating
    guesses now sit in benches/nodeset_thermal.spice, which only stab_core and stab_tamp include.
-   This is an empirical choice, and a change of circuit can move it.
+   This is an empirical choice, and a change of circuit can move it. It did at ff, 2.97 V and
+   125 C (a crossing): stab_refp in the 0.8 V range hit the same NaN without the self-heating
+   guesses, and gmin stepping, source stepping and the transient operating point all failed. With
+   them it converges there (73.4 deg) and gives the same margins as before at the three locked
+   corners (70.9 / 73.0 / 68.2 deg worst), so stab_refp now includes them too.
 
 ngspice's transient operating point
    Where every other step failed, ngspice's 10 us transient operating point returned a state with
@@ -241,6 +245,28 @@ Switch injection read as a settling error
    The PMOS gate, one inverter earlier, had already kicked REFN by 1.8 mV by then, so REFN read
    999 ns at tt in the 0.4 V range. The opening is now the instant either gate leaves its rail,
    and the output is read at the last simulated point before it.
+
+Gate coupling before the 2% crossing
+   The opening was later taken where either gate crossed 2% of the supply from its rail. At ff,
+   2.97 V and 125 C (a crossing) the PMOS gate edge is fast enough that REFP had already taken
+   0.45 mV through the switch's gate overlap by then, above the 0.39 mV band of the 0.8 V range, so
+   refp_settle read 999 ns. At the locked corners the same coupling put 0.06 mV to 0.29 mV into
+   the held value. Each edge is still found at the 2% crossing, and the event is now the last
+   point before the gate leaves its level of 5 ns earlier by 0.1% of the supply. Read again from
+   the same records, refp_settle at that crossing is 92.7 ns and every other settling figure is
+   0.5 ns to 0.7 ns longer, since the kick now starts at its first movement too.
+
+Nodesets picked by supply at the crossings
+   The static benches picked their nodesets by supply, which tells the locked corners apart but
+   gave ss at 3.63 V and -40 C the guesses of ff_hot. There psrr found no operating point and
+   four stability benches ran out of time. Each crossing now carries a parameter (opset) that
+   picks a set of its own, written by tools/nodeset.py from a power-up at that crossing.
+
+Power-up listing stopped at ss, 3.63 V, -40 C
+   The listing's power-up with a 200 ns largest step stopped at 8.6 us in the 0.8 V range with
+   a time step too small in an npn13G2 of the core, after the VBIC temperature limiter received
+   NaN. With the 100 ns largest step of the dc bench it completes in both ranges (VREF
+   1200.1 mV), so the listing now uses that step.
 
 Operating point of the whole macro
    Newton stopped with NaN in the first iterations at some corners and ranges (ss_cold in the

@@ -96,13 +96,30 @@ def held_at(time, signal, instants):
     return signal[np.searchsorted(time, instants, side="right") - 1]
 
 
+def departure(time, gate, edges, tolerance, lookback=5e-9):
+    """The last record point before each edge at which the gate still sits at its earlier level.
+
+    The level is the gate's value `lookback` before the edge, so supply ripple on a gate's rail is
+    not taken for its edge.
+    """
+    found = []
+    for edge in edges:
+        level = np.interp(edge - lookback, time, gate)
+        window = np.nonzero((time >= edge - lookback) & (time <= edge))[0]
+        moved = np.abs(gate[window] - level) > tolerance
+        first = window[np.argmax(moved)] if moved.any() else window[-1]
+        found.append(time[max(first - 1, 0)])
+    return np.array(found)
+
+
 def switch_events(time, gate, gate_b, vdd, event, skew=50e-9):
     """Instants at which a CMOS sampling switch starts to open or to close.
 
-    The NMOS and PMOS gates move one inverter apart, and the gate overlap couples into the output
-    as soon as either gate leaves its rail, taken as 2% of the supply away from it. Each edge of the
-    NMOS gate is paired with the nearest opposite edge of the PMOS gate, and the earlier of the two
-    is the event.
+    The NMOS and PMOS gates move one inverter apart. Each edge is found where its gate crosses 2% of
+    the supply from its rail, and paired with the nearest opposite edge of the other gate. The event
+    is the earlier gate's departure from its rail (0.1% of the supply), because the gate overlap
+    couples into the output from there on: at the 2% crossing a fast PMOS edge at ff, 2.97 V had
+    already lifted REFP by 0.45 mV, more than the settling band of the 0.8 V range.
     """
     near, far = 0.02 * vdd, 0.98 * vdd
     if event == "open":
@@ -116,7 +133,8 @@ def switch_events(time, gate, gate_b, vdd, event, skew=50e-9):
     nearest = pmos[np.abs(pmos[None, :] - nmos[:, None]).argmin(axis=1)]
     if np.any(np.abs(nearest - nmos) > skew):
         raise MeasureError("the two gates of the sampling switch do not move together")
-    return np.minimum(nmos, nearest)
+    tolerance = 1e-3 * vdd
+    return np.minimum(departure(time, gate, nmos, tolerance), departure(time, gate_b, nearest, tolerance))
 
 
 def sampled_mean(time, signal, openings, start, stop, cycles):

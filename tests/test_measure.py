@@ -68,9 +68,21 @@ def ramp_gates(lead_b):
 def test_switch_events_take_the_earlier_gate(lead_b):
     time, gate, gate_b = ramp_gates(lead_b)
     earlier = min(0.0, -lead_b)
-    # each gate leaves its rail 2% into its 2 ns edge
-    assert measure.switch_events(time, gate, gate_b, 3.3, "close") == pytest.approx([100.04e-9 + earlier], abs=2e-12)
-    assert measure.switch_events(time, gate, gate_b, 3.3, "open") == pytest.approx([600.04e-9 + earlier], abs=2e-12)
+    # the earlier gate leaves its rail at the start of its edge, to the record's 10 ps step
+    assert measure.switch_events(time, gate, gate_b, 3.3, "close") == pytest.approx([100e-9 + earlier], abs=1.1e-11)
+    assert measure.switch_events(time, gate, gate_b, 3.3, "open") == pytest.approx([600e-9 + earlier], abs=1.1e-11)
+
+
+@pytest.mark.parametrize("lead_b", [0.5e-9, -0.5e-9])
+def test_held_value_leaves_out_the_gate_coupling(lead_b):
+    # the output takes 1.3% of both gates' edges through the switch overlap, as REFP did at ff, 2.97 V
+    time, gate, gate_b = ramp_gates(lead_b)
+    output = 1.0 + 0.013 * (gate_b - gate) / 2
+    coupled_at_rest = 1.0 + 0.013 * (0.0 - 3.3) / 2
+    opening = measure.switch_events(time, gate, gate_b, 3.3, "open")
+    assert measure.held_at(time, output, opening)[0] == pytest.approx(coupled_at_rest, abs=1e-5)
+    # at the 2% crossing the held value would have been 0.43 mV off
+    assert abs(output[np.searchsorted(time, 600.04e-9 - max(lead_b, 0))] - coupled_at_rest) > 4e-4
 
 
 def test_switch_events_fail_on_gates_that_do_not_pair():

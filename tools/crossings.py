@@ -20,6 +20,8 @@ def read_run(log):
             verdicts[found[1]] = (found[2], found[3])
         elif (found := POINT.match(line)) and found[1] != "row":
             points.setdefault(found[1], []).append((found[3].strip(), found[4]))
+    if not verdicts:
+        raise SystemExit(f"crossings: {log} holds no row verdict, so its run did not finish")
     return verdicts, points
 
 

@@ -1,13 +1,16 @@
 """Write the static benches' nodesets from the power-ups that benches/listing.sp ran at each corner.
 
-    python3 tools/nodeset.py RUNS OUT.spice
-    python3 tools/nodeset.py --thermal RUNS OUT.spice
+    python3 tools/nodeset.py RUNS [RUNS ...] OUT.spice
+    python3 tools/nodeset.py --thermal RUNS [RUNS ...] OUT.spice
 
-RUNS holds one listing run per corner and range (its run.sp and listing.dat), all at one
-temperature setting: the corners' own (benches/nodeset.spice) or 125 C (benches/nodeset_125c.spice).
+Each RUNS folder holds listing runs (their run.sp and listing.dat), one per corner and range, all
+at one temperature setting: the corners' own (benches/nodeset.spice) or 125 C (benches/nodeset_125c.spice).
 Each node gets its value at the end of the power-up in the 0.4 V range, plus its move to the
-0.8 V range times {rng}. The locked corners differ in supply, so the file picks its set by {vdd}.
-The self-heating nodes are left out, and --thermal writes them alone, for the benches that need them.
+0.8 V range times {rng}. The locked corners differ in supply, so their sets are picked by {vdd}.
+A corner that carries the parameter opset (the crossed corners of signoff/crossings.toml) gets a
+set of its own, picked by that number; the file defaults opset to 0, and signoff places a corner's
+parameters after the deck, so they override the default. The self-heating nodes are left out, and
+--thermal writes them alone, for the benches that need them.
 """
 
 import math
@@ -22,7 +25,7 @@ OUTPUTS = {"vref", "agnd", "refp", "refn", "tout"}
 FREE = {"xdut.vbg"} | OUTPUTS
 # The self-heating nodes of the npn13G2 (t) and rppd (dt) instances get a file of their own. At
 # ff_hot, Newton stopped with NaN in the npn13G2 temperature limiter with them held in psrr, noise
-# and stab_refn, and without them in stab_core and stab_tamp.
+# and stab_refn, and without them in stab_core and stab_tamp (and in stab_refp at ff, 2.97 V).
 THERMAL = re.compile(r"\.d?t$")
 RANGE_MOVE = 1e-3
 # supply bands that tell the locked corners apart: ss_cold 2.97 V, tt 3.3 V, ff_hot 3.63 V
@@ -30,7 +33,7 @@ BANDS = (("vdd < 3.1", 2.97), ("vdd > 3.5", 3.63), (None, 3.3))
 
 
 def settings(run_sp):
-    """Supply, temperature and range of one run, from the header that signoff wrote."""
+    """Supply, temperature, range and guess set of one run, from the header that signoff wrote."""
     text = Path(run_sp).read_text()
     found = {}
     for name, pattern in (("vdd", r"^\.param vdd=(\S+)"), ("rng", r"^\.param rng=(\S+)"), ("temp", r"^\.temp (\S+)")):
@@ -38,6 +41,10 @@ def settings(run_sp):
         if not values:
             raise SystemExit(f"{run_sp}: no {name}")
         found[name] = float(values[-1])
+    sets = re.findall(r"^\.param opset=(\S+)", text, re.M)
+    found["opset"] = int(float(sets[-1])) if sets else 0
+    first = text.splitlines()[0] if text else ""
+    found["corner"] = first[len("* run at "):] if first.startswith("* run at ") else ""
     return found
 
 
@@ -59,18 +66,23 @@ def final_voltages(listing):
     return values
 
 
-def collect(runs):
-    """Node voltages by supply and range."""
+def collect(folders):
+    """Node voltages by set and range: a locked corner's set is its supply, a crossing's its opset."""
     table = {}
-    for run_sp in sorted(Path(runs).glob("**/run.sp")):
-        setting = settings(run_sp)
-        key = (setting["vdd"], int(setting["rng"]))
-        if key in table:
-            raise SystemExit(f"two runs at {key[0]} V, rng={key[1]} in {runs}")
-        table[key] = (setting["temp"], final_voltages(run_sp.parent / "listing.dat"))
-    missing = [(vdd, rng) for _, vdd in BANDS for rng in (0, 1) if (vdd, rng) not in table]
+    for runs in folders:
+        found = sorted(Path(runs).glob("**/run.sp"))
+        if not found:
+            raise SystemExit(f"{runs} holds no run")
+        for run_sp in found:
+            setting = settings(run_sp)
+            key = (("opset", setting["opset"]) if setting["opset"] else ("vdd", setting["vdd"]), int(setting["rng"]))
+            if key in table:
+                raise SystemExit(f"two runs of set {key[0]}, rng={key[1]} in {', '.join(map(str, folders))}")
+            table[key] = (setting, final_voltages(run_sp.parent / "listing.dat"))
+    missing = [(vdd, rng) for _, vdd in BANDS for rng in (0, 1) if (("vdd", vdd), rng) not in table]
+    missing += [(key, rng) for key, _ in table for rng in (0, 1) if key[0] == "opset" and (key, rng) not in table]
     if missing:
-        raise SystemExit(f"{runs} lacks the runs at {missing}")
+        raise SystemExit(f"the runs at {missing} are missing")
     return table
 
 
@@ -87,17 +99,24 @@ def guesses(narrow, wide, thermal=False):
     return lines
 
 
-def main(runs, out_path, thermal=False):
-    table = collect(runs)
+def label(setting):
+    """The corner as the run's header names it, or its supply and temperature."""
+    return setting["corner"] or f"{setting['vdd']:g} V, {setting['temp']:g} C"
+
+
+def main(folders, out_path, thermal=False):
+    table = collect(folders)
     what = "self-heating nodes" if thermal else "static benches"
     lines = [f"* Starting guesses for the {what}, written by tools/nodeset.py from power-ups of",
-             "* benches/listing.sp at each corner. Do not edit by hand."]
-    for index, (condition, vdd) in enumerate(BANDS):
-        temperature, narrow = table[(vdd, 0)]
-        _, wide = table[(vdd, 1)]
-        keyword = ".if" if index == 0 else ".elseif" if condition else ".else"
-        lines.append(f"{keyword} ({condition})" if condition else keyword)
-        lines.append(f"* {vdd:g} V, {temperature:g} C")
+             "* benches/listing.sp at each corner. Do not edit by hand.",
+             ".param opset=0"]
+    sections = [(f"opset == 0 && {condition}" if condition else "opset == 0", ("vdd", vdd)) for condition, vdd in BANDS]
+    sections += [(f"opset == {key[1]}", key) for key, rng in sorted(table) if key[0] == "opset" and rng == 0]
+    for index, (condition, key) in enumerate(sections):
+        setting, narrow = table[(key, 0)]
+        _, wide = table[(key, 1)]
+        lines.append(f"{'.if' if index == 0 else '.elseif'} ({condition})")
+        lines.append(f"* {label(setting)}")
         lines += guesses(narrow, wide, thermal)
     lines.append(".endif")
     Path(out_path).write_text("\n".join(lines) + "\n")
@@ -105,6 +124,6 @@ def main(runs, out_path, thermal=False):
 
 if __name__ == "__main__":
     arguments = [argument for argument in sys.argv[1:] if argument != "--thermal"]
-    if len(arguments) != 2:
+    if len(arguments) < 2:
         raise SystemExit(__doc__)
-    main(*arguments, thermal="--thermal" in sys.argv[1:])
+    main(arguments[:-1], arguments[-1], thermal="--thermal" in sys.argv[1:])
