@@ -215,6 +215,16 @@ Extracted core five times slower
    capacitors removed, and main at ss_cold, 11 minutes on the schematic, would exceed its bound.
    The macro's benches therefore still simulate the core's schematic, and signoff/pending says so.
 
+No operating point for psrr with the extracted core at tt and ff_hot
+   With the extracted core, psrr finds its operating point only at ss_cold. The extraction keeps
+   most of the core's net names, but the rppd chains get new ones, which the schematic's nodesets
+   do not cover. We wrote guesses for those nets too, from a power-up of the macro with the
+   extracted core at each corner (the macro's VREF came to 1195.7, 1200.0 and 1188.6 mV). Newton
+   still received NaN from the npn13G2 temperature limiter at tt and ff_hot, and gmin stepping,
+   source stepping and the transient operating point failed. With the self-heating guesses added
+   as well, the operating point at tt was the unpowered macro (VBG 0 V). Those guesses are not
+   kept. vref_tc, which runs as power-ups, has extracted figures at all three corners.
+
 Benches
 -------
 
