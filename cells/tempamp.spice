@@ -1,38 +1,57 @@
-* temperature amplifier, TOUT = 18/8 x VPTAT
+* temperature amplifier, two-stage Miller with class-AB output, TOUT = G x VPTAT
 .subckt tempamp VDD VSS VPTAT TOUT SENSE IB
 
 * bias input, 1 uA
-XPBIAS IB IB VDD VDD sg13_hv_pmos w=2u l=2u
+* Every PMOS source copies 1u/2u fingers of the bias diode.
+XPBIAS IB IB VDD VDD sg13_hv_pmos w=2u l=2u ng=2
 
 * input stage, 1 uA tail
-XPTAIL tail IB VDD VDD sg13_hv_pmos w=2u l=2u
+XPTAIL tail IB VDD VDD sg13_hv_pmos w=2u l=2u ng=2
 XPFB mirror feedback tail tail sg13_hv_pmos w=20u l=1u ng=2
 XPIN stage1 VPTAT tail tail sg13_hv_pmos w=20u l=1u ng=2
+
+* mirror load, 1:3
+* The class-AB control returns its 1 uA into stage1, so the output side sinks 1.5 uA against 0.5 uA.
 XNMIR mirror mirror VSS VSS sg13_hv_nmos w=1u l=2u
-XNOUT stage1 mirror VSS VSS sg13_hv_nmos w=1u l=2u
+XNOUT stage1 mirror VSS VSS sg13_hv_nmos w=3u l=2u ng=3
 
-* output stage, 9 uA pull-up
-XPLOAD TOUT IB VDD VDD sg13_hv_pmos w=18u l=2u ng=6
-XNDRIVE TOUT stage1 VSS VSS sg13_hv_nmos w=40u l=1u ng=8
+* class-AB bias stacks, 0.5 uA each
+* Each stack is one finger of an output device under a copy of the floating device, so the
+* translinear loop sets the output devices to 6 times the stack current, about 4 uA with the
+* larger VDS of the floating devices.
+XPSN vbn IB VDD VDD sg13_hv_pmos w=1u l=2u
+XNSTACK2 vbn vbn nref VSS sg13_hv_nmos w=1u l=1u
+XNSTACK1 nref nref VSS VSS sg13_hv_nmos w=1u l=0.5u
+XPSS nsink IB VDD VDD sg13_hv_pmos w=1u l=2u
+XNSINK nsink nsink VSS VSS sg13_hv_nmos w=1u l=2u
+XPSTACK1 pref pref VDD VDD sg13_hv_pmos w=3u l=0.5u
+XPSTACK2 vbp vbp pref VDD sg13_hv_pmos w=3u l=1u
+XNSP vbp nsink VSS VSS sg13_hv_nmos w=1u l=2u
 
-* stage1 clamp, 0.5 uA
-* Each sampling kick cuts the pull-up into slewing, and the input stage then
-* winds stage1 down to the rail, so TOUT overshot by over 100 mV at ss_cold.
-* The clamp catches stage1 just below the level that turns XNDRIVE off. The
-* bottom diode runs at 1/20 of the density of XNDRIVE, so that level tracks it
-* over corners. Its leakage costs about 2 mV at TOUT.
-XPCLAMP clampbias IB VDD VDD sg13_hv_pmos w=1u l=2u
-XNCLAMPTOP clampbias clampbias clampmid VSS sg13_hv_nmos w=1u l=2u
-XNCLAMPBOT clampmid clampmid VSS VSS sg13_hv_nmos w=48u l=1u ng=8
-XNCLAMP VDD clampbias stage1 VSS sg13_hv_nmos w=1u l=8u
+* floating class-AB control, 1 uA
+XPAB gate_p IB VDD VDD sg13_hv_pmos w=2u l=2u ng=2
+XNFLOAT gate_p vbn stage1 VSS sg13_hv_nmos w=1u l=1u
+XPFLOAT stage1 vbp gate_p VDD sg13_hv_pmos w=3u l=1u
+
+* PMOS gate clamp
+* A kick pulls stage1 down and the floating control takes gate_p with it. The diode holds gate_p
+* within about 1.1 V of VDD, so the pull-up is not left far on once TOUT has recovered.
+XNCLAMP VDD VDD gate_p VSS sg13_hv_nmos w=2u l=0.5u
+
+* class-AB output, 4 uA quiescent
+* The pull-up sources about 100 uA during a kick, so TOUT is back before the switch opens even with
+* 4 pF sampled at ss_cold. The class-A pull-up of 6 uA there could not return 3 pC in one phase.
+XNDRIVE TOUT stage1 VSS VSS sg13_hv_nmos w=6u l=0.5u ng=6
+XPDRIVE TOUT gate_p VDD VDD sg13_hv_pmos w=18u l=0.5u ng=6
 
 * Miller compensation
 XCC TOUT miller cap_cmim w=16u l=16u
 XRZ miller stage1 VSS rppd w=0.5u l=100u
 
-* gain network from SENSE, which the macro joins to TOUT, 10 units over 8 slightly shorter ones, G = 2.2635
-* The bottom units are 1.1% shorter than the top ones. That lifts G 0.6% above 2.25 and centres TOUT,
-* read at the sampling instants, over the corners: it read 1.1% low at tt and 0.7% high at ff_hot.
+* gain network from SENSE, which the macro joins to TOUT, 10 units over 8 slightly longer ones, G = 2.2431
+* The bottom units are 0.56% longer than the top ones, which sets G 0.3% below 2.25. TOUT at the
+* sampling instants is then 1.5% low at ss_cold and 1.4% high at ff_hot, because the core's VPTAT
+* strays from 3.165 mV/K over G in opposite directions at the two corners.
 * The feedforward cap cancels the pole of the 440 kohm tap with the pair and
 * the poly's own capacitance, which cost about 30 degrees of margin.
 XCFF SENSE feedback cap_cmim w=16u l=16u
@@ -46,13 +65,13 @@ XRF7 top6 top7 VSS rppd w=0.5u l=197u
 XRF8 top7 top8 VSS rppd w=0.5u l=197u
 XRF9 top8 top9 VSS rppd w=0.5u l=197u
 XRF10 top9 feedback VSS rppd w=0.5u l=197u
-XRG1 feedback bottom1 VSS rppd w=0.5u l=194.9u
-XRG2 bottom1 bottom2 VSS rppd w=0.5u l=194.9u
-XRG3 bottom2 bottom3 VSS rppd w=0.5u l=194.9u
-XRG4 bottom3 bottom4 VSS rppd w=0.5u l=194.9u
-XRG5 bottom4 bottom5 VSS rppd w=0.5u l=194.9u
-XRG6 bottom5 bottom6 VSS rppd w=0.5u l=194.9u
-XRG7 bottom6 bottom7 VSS rppd w=0.5u l=194.9u
-XRG8 bottom7 VSS VSS rppd w=0.5u l=194.9u
+XRG1 feedback bottom1 VSS rppd w=0.5u l=198.1u
+XRG2 bottom1 bottom2 VSS rppd w=0.5u l=198.1u
+XRG3 bottom2 bottom3 VSS rppd w=0.5u l=198.1u
+XRG4 bottom3 bottom4 VSS rppd w=0.5u l=198.1u
+XRG5 bottom4 bottom5 VSS rppd w=0.5u l=198.1u
+XRG6 bottom5 bottom6 VSS rppd w=0.5u l=198.1u
+XRG7 bottom6 bottom7 VSS rppd w=0.5u l=198.1u
+XRG8 bottom7 VSS VSS rppd w=0.5u l=198.1u
 
 .ends tempamp
