@@ -51,6 +51,7 @@ TOUT overshot by about 135 mV after each sampling kick at ss_cold
    tail current helped at tt only. A 0.5 uA clamp now holds the first-stage output just below
    the level that turns the second stage off, and its reference diode runs at 1/20 of the
    driver's current density so the level tracks over corners. Its leakage costs about 2 mV.
+   The class-AB output later replaced this clamp (see Load margin of TOUT).
 
 Decap on TOUT
    10 pF on TOUT cut the margin to 58 degrees at tt and left the sampled TOUT 3.2% high at
@@ -118,10 +119,29 @@ Output gates driven out of the control's range by the kick
 
 Load margin of TOUT
    With every sampled load doubled to 4 pF (make load-margin, schematic, 2026-12-25) the refamp
-   outputs hold: main reads 1.32% at tt and 2.22% at ff_hot. At ss_cold it reads 7.88%, all of it
-   on TOUT (0.685 V against 0.738 V). The temperature amplifier keeps its class-A output with a
-   9 uA pull-up, which a 4 pF kick at 0.71 of typical bias drives into slewing. This is not
-   mended yet.
+   outputs held: main read 1.32% at tt and 2.22% at ff_hot. At ss_cold it read 7.88%, all of it on
+   TOUT (0.685 V against 0.738 V). The temperature amplifier still had its class-A output, whose
+   6 uA pull-up at ss_cold cannot return the 3 pC of a 4 pF kick within the 466 ns sampling phase.
+   In benches/tempamp_kick.sp the held TOUT read -7.6% there and dipped to 0.416 V.
+
+   The tempamp now has a class-AB output like the refamp: a floating control of 1 uA, two 0.5 uA
+   bias stacks, and a diode clamp on the PMOS output gate. The first stage's clamp went, and its
+   mirror became 1:3, since the control returns its 1 uA into that node. Three steps led there,
+   all in the block bench with 4 pF at ss_cold:
+
+   - Eight output fingers held TOUT at -0.43% with 65/64/64 degrees of margin, but the tempamp
+     drew 10.2 uA at tt. Six fingers draw 8.84 uA (including its 1 uA bias diode, against 11.45 uA
+     for the class-A cell) and hold -0.55% with 59 to 60 degrees.
+   - Without the gate clamp the kick pulled the PMOS gate down with the first stage, and only
+     the control's 1 uA brought it back. TOUT overshot to 1.077 V (+340 mV) with 459 uA peaks.
+     The clamp holds the gate within 1.02 V to 1.1 V of VDD.
+   - With the kick no longer pulling TOUT low, G = 2.2635 would have read 2.3% high at ff_hot.
+     The bottom units went from 194.9 um to 198.1 um (G = 2.2431).
+
+   main_4pf then read 1.32% at tt, 2.03% at ss_cold and 1.34% at ff_hot, AGND being the worst
+   output at each (signoff sim of main_4pf, 2026-12-25). TOUT still creeps by 0.2% to 0.3% over
+   about 400 ns after each kick, which fits the doublet of the feedforward capacitor across the
+   1 Mohm top of the gain network. That is small against 3% and left as it is.
 
 Operating point at the default gmin
 -----------------------------------
@@ -187,6 +207,8 @@ TOUT low at tt
    tempamp's gain network are now 1.1% shorter than the ten top ones, which lifts the gain from
    2.25 to 2.2635 and centres TOUT over the corners. main_tt then read 0.72% (AGND) and TOUT
    0.9447 V at tt, 0.7477 V at ss_cold and 1.2758 V at ff_hot (``signoff run`` of 2026-12-25).
+   The class-AB output later removed the low reading after the kick, and G was set again to
+   2.2431 (see Load margin of TOUT).
 
 Core layout
 -----------

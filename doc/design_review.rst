@@ -49,9 +49,9 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
      - serious
      - main at ss_cold. TOUT with no decap and 8 uA collapses at each kick and needs 240 ns to
        570 ns to return; a one-stage tempamp would also carry about 110 mV of DC error.
-     - tempamp is a two-stage Miller amplifier with a clamp on its first stage and 4.8 pF of cmim
-       on TOUT, as much as its margin allows.
-     - main and pm_tamp: TOUT reads 0.7488 V at ss_cold against 0.738 V (1.5%) and 1.2736 V at ff_hot against 1.260 V (1.1%); pm_tamp 71.5 to 72.0 deg, ``signoff run`` of 2026-12-25.
+     - tempamp is a two-stage Miller amplifier with a class-AB output (as the refamp, see R14) and
+       4.8 pF of cmim on TOUT, as much as its margin allows.
+     - main and pm_tamp, FIGURES_R5
    * - R6
      - serious
      - refp_settle and refn_settle at ss_cold. At 0.71 of typical bias the REFP kick slews for
