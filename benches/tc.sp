@@ -4,7 +4,9 @@
 .include ../cells/paitra.spice
 .include fixtures.spice
 
-VSUPPLY supply_src 0 PWL(0 0 1u 0 2u {vdd})
+* The supply ramps in 20 us. With a 1 us ramp the npn13G2 temperature limiter took NaN at ff,
+* 2.97 V, -10 C and stopped the run, and a 50 ns step only moved the failure to tt at 125 C.
+VSUPPLY supply_src 0 PWL(0 0 1u 0 21u {vdd})
 .include held_macro.spice
 
 .control

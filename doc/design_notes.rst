@@ -300,6 +300,20 @@ Power-up listing stopped at ss, 3.63 V, -40 C
    NaN. With the 100 ns largest step of the dc bench it completes in both ranges (VREF
    1200.1 mV), so the listing now uses that step.
 
+A tc power-up stopped at ff, 2.97 V and -10 C
+   After the tempamp became class AB, the tc bench at that crossing stopped at -10 C, 1.74 us into
+   its 1 us supply ramp, with a time step too small in an npn13G2 of the core after the VBIC
+   temperature limiter received NaN. The other eleven temperatures ran. Three tries:
+
+   - Running the failed temperature again with a 50 ns largest step gave 1.19117 V there, between
+     1.19114 V at -25 C and 1.19107 V at 5 C. signoff still counted the run as failed, because
+     the first attempt's error stays in the log, and rightly so.
+   - A 50 ns step for every temperature passed that crossing but stopped tt at 3.3 V and 125 C,
+     0.24 us after the ramp, in the same way.
+   - A supply ramp of 20 us with the 100 ns step runs both cases (1.19117 V and 1.19509 V, the
+     same as the runs that completed), and the tc bench now uses it. The start-up from fast ramps
+     is the startup bench's concern.
+
 Operating point of the whole macro
    Newton stopped with NaN in the first iterations at some corners and ranges (ss_cold in the
    0.8 V range, tt at 125 C), gmin and source stepping failed, and ngspice fell back to a 10 us

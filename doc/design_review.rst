@@ -42,8 +42,9 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
      - serious
      - main_tt. A time average of REFP, REFN and TOUT counts the dips after each kick, which no
        converter samples; REFP alone would read 4.3% low.
-     - main.err_pct reads each output where its sampling switch starts to open (either gate 2% off
-       its rail), over the last five cycles before and after the RANGE change.
+     - main.err_pct reads each output where its sampling switch starts to open (the last point
+       before either gate leaves its rail), over the last five cycles before and after the RANGE
+       change.
      - main_tt (main bench), and the unit tests of paitra/measure.py: main_tt 0.65%; main.err_pct is the largest error at the openings over six quantities, ``signoff run`` of 2026-12-25.
    * - R5
      - serious
@@ -120,9 +121,10 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
    * - R15
      - serious
      - Load margin: a class-A pull-up has no current to spare above its quiescent one.
-     - Class AB as in R14.
-     - ``make load-margin`` (4 pF loads): 1.32% at tt and 2.22% at ff_hot; 7.88% at ss_cold, all on
-       TOUT, whose temperature amplifier is still class A. Open, in doc/design_notes.rst.
+     - Class AB as in R14, in the refamps and in the temperature amplifier.
+     - ``make load-margin`` (4 pF loads, schematic, 2026-12-25): 1.32% at tt, 2.04% at ss_cold and
+       1.34% at ff_hot, AGND the worst output at each. With the class-A temperature amplifier
+       ss_cold had read 7.88% on TOUT (doc/design_notes.rst, Load margin of TOUT).
    * - R16
      - moderate
      - Ideal elements inside the IP: 0 V loop probes in paitra, core and tempamp.

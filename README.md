@@ -80,16 +80,15 @@ Outside the sign-off, on the same day and from the schematic unless said otherwi
 | Run | Command | Result |
 |---|---|---|
 | mismatch at ss_cold | `make mismatch-cold` (dc, 20 samples, seed 1) | every sample converged; sigma 8.00 mV, mean 1199.38 mV, worst sample 10019 at 1215.64 mV |
-| load margin | `make load-margin` (main with every sampled load at 4 pF) | tt 1.32%, ff_hot 2.22%, ss_cold 7.88% on TOUT (0.685 V against 0.738 V): missed, run before the tempamp gain was trimmed by 0.6% |
+| load margin | `make load-margin` (main with every sampled load at 4 pF) | tt 1.32%, ss_cold 2.04%, ff_hot 1.34%, AGND the worst output at each: within 3% |
 | gmin and reltol | dc and psrr at tt with gmin 1e-13 S, and with reltol 1e-5 | VREF 1195.518 mV, 1195.482 mV and 1195.518 mV; REFP PSRR at 10 kHz 62.301, 62.302 and 62.301 dB |
 | crossed corners | `make crossings` | doc/crossings.rst |
 | extracted core | `make extracted-rows` (vref_tc and the PSRR rows with the extracted core, the other blocks from their schematics) | vref_tc 6.1 / 30.9 / 16.9 ppm/C at tt / ss_cold / ff_hot, worst of three supplies (schematic 6.6 / 30.1 / 17.6), `signoff sim` of tc with 90-minute bounds, 2026-12-25, about 20 minutes a run. REFP PSRR at ss_cold 55.5 dB at 10 kHz, 50.7 dB at 100 kHz and 44.5 dB at 1 MHz (worst range, 4 to 7 dB below the schematic), from a first run; psrr at tt and ff_hot found no operating point from the schematic's nodesets, so those are not measured |
 
 The sign-off ends in SIGNOFF OPEN as long as signoff/pending lists what is still missing: the error
-model with its rows and fault, the extracted core inside the macro's benches (the extraction
+model with its rows and fault, and the extracted core inside the macro's benches (the extraction
 writes every rppd body as a node of its own, which makes the macro's transients five times
-slower), and the cases that fail at the crossed corners. The load margin of TOUT at ss_cold is
-not a row of the specification and is recorded in doc/design_notes.rst.
+slower).
 
 ## Cells
 
@@ -101,14 +100,14 @@ not a row of the specification and is recorded in doc/design_notes.rst.
 | refamp | cells/refamp.spice | two-stage Miller amplifier, PMOS input, class-AB output (NMOS and PMOS common-source devices under a floating control, about 10 uA quiescent), PMOS gate clamp; used for VREF, REFP and REFN |
 | reftree | cells/reftree.spice | 13-unit and 11-unit rppd trees from REFP, RANGE inverter, transmission gates into the refamp inputs |
 | agndbuf | cells/agndbuf.spice | one-stage PMOS-input OTA at about 20 uA |
-| tempamp | cells/tempamp.spice | two-stage PMOS-input Miller amplifier, TOUT = 2.2635 x VPTAT, with 4.8 pF on TOUT |
+| tempamp | cells/tempamp.spice | two-stage PMOS-input Miller amplifier with a class-AB output like the refamp's (about 4 uA quiescent), TOUT = 2.2431 x VPTAT, with 4.8 pF on TOUT |
 | paitra | cells/paitra.spice | the macro, with cmim decaps on VBG, AGND and TOUT and the estimated wire loads between blocks |
 
 cells/core_pair.spice is typed out by cells/core_pair.py, and benches/ripple.spice by
 tools/ripple.py; `make generated-check` compares both with their generators. benches/nodeset.spice,
 nodeset_thermal.spice and nodeset_125c.spice hold the static benches' starting guesses, written by
-tools/nodeset.py (`make nodeset`) from power-ups of benches/listing.sp at each corner. Every other
-netlist is written by hand.
+tools/nodeset.py (`make nodeset`) from power-ups of benches/listing.sp at each locked corner and
+each crossing. Every other netlist is written by hand.
 
 ## Layout
 
@@ -144,7 +143,8 @@ paitra/measure.py holds the measurements, with unit tests in tests/.
 
 ngspice has no periodic noise analysis, so vref_noise is an estimate from .noise at the operating
 point. Every bench runs at ngspice's default gmin (1e-12 S). The static benches (psrr, noise, stab)
-start Newton from nodesets taken at the end of a power-up at their own corner, and at ff_hot
+start Newton from nodesets taken at the end of a power-up at their own corner (the locked corners
+pick their set by supply, and each crossing of signoff/crossings.toml by its parameter opset), and at ff_hot
 ngspice's dynamic gmin stepping, which ends at the default gmin, completes it. They refuse a run
 whose operating point is not the powered-up macro (VBG off by more than 10% or less than 50 uA of
 supply current), since ngspice falls back to a transient operating point when Newton fails.
