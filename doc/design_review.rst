@@ -109,9 +109,10 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
        samples at ss_cold.
      - dc reads VREF after a 180 us power-up; the static benches take their nodesets from a
        power-up at their own corner. The crossings run by ``make crossings``.
-     - ``make mismatch-cold``: all 20 samples converge, sigma 8.00 mV, worst sample 1215.64 mV.
-       The crossed corners are recorded in doc/crossings.rst with the cases that still fail, which
-       signoff/pending lists.
+     - ``make mismatch-cold`` (schematic, 2026-12-25): all 20 samples converge, sigma 8.00 mV,
+       mean 1199.38 mV, worst sample 10019 at 1215.64 mV. ``make crossings`` (schematic,
+       2026-12-25, doc/crossings.rst): 84 entries pass at the six crossings, none misses and none
+       fails to run. The crossings pick their own nodesets, and tc ramps its supply in 20 us.
    * - R14
      - serious
      - refn_settle at ss_cold, 0.4 V range: 999 ns. The class-A pull-up alone recharged the kick.
