@@ -52,7 +52,8 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
        570 ns to return; a one-stage tempamp would also carry about 110 mV of DC error.
      - tempamp is a two-stage Miller amplifier with a class-AB output (as the refamp, see R14) and
        4.8 pF of cmim on TOUT, as much as its margin allows.
-     - main and pm_tamp, FIGURES_R5
+     - main and pm_tamp: TOUT is the worst output of main at ss_cold (1.53%) and ff_hot (1.40%);
+       pm_tamp 58.9 to 60.0 deg, CI's ``signoff run`` of 2026-12-25 (run C in README).
    * - R6
      - serious
      - refp_settle and refn_settle at ss_cold. At 0.71 of typical bias the REFP kick slews for
@@ -91,7 +92,10 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
        hbt wcs with rppd bcs tilts VREF by about 33 ppm/C.
      - The TC budget carries both. The crossed runs (slow and cold, fast and hot at low supply,
        passives against transistors) are made outside CI before the corners close.
-     - vref_tc (tc bench) at the three corners: 7.4 / 27.8 / 18.4 ppm/C at tt / ss_cold / ff_hot, worst of three supplies, ``signoff run`` of 2026-12-25. The crossed runs have not been made yet.
+     - vref_tc (tc bench) at the three corners: 6.6 / 30.1 / 17.6 ppm/C at tt / ss_cold / ff_hot,
+       worst of three supplies, run C. At the crossings (``make crossings``, 2026-12-25): 31.8 ppm/C
+       with rppd wcs and npn13G2 bcs, 44.8 ppm/C with rppd bcs and npn13G2 wcs, both at tt MOS and
+       3.3 V, schematic.
    * - R12
      - serious
      - Power-up history at tt. With gmin = 1e-10 S VREF settled at 1200.3 mV from a supply that
@@ -117,8 +121,8 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
      - serious
      - refn_settle at ss_cold, 0.4 V range: 999 ns. The class-A pull-up alone recharged the kick.
      - Class-AB refamp output with a PMOS gate clamp; 0.29 pF Miller capacitor with 15.6 kohm.
-     - refp_settle 188 / 220 / 173 ns and refn_settle 205 / 224 / 204 ns at tt / ss_cold / ff_hot,
-       worst of both ranges, ``signoff run`` of 2026-12-25.
+     - refp_settle 188 / 221 / 174 ns and refn_settle 206 / 221 / 203 ns at tt / ss_cold / ff_hot,
+       worst of both ranges, CI's ``signoff run`` of 2026-12-25 (run C).
    * - R15
      - serious
      - Load margin: a class-A pull-up has no current to spare above its quiescent one.
@@ -135,7 +139,8 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
      - moderate
      - VREF at the sampling instants at ss_cold read 1.2302 V (2.52% of main's 3%).
      - Class-AB VREF follower as in R14.
-     - main: VREF reads 1.2050 V at ss_cold; main 1.32% there (TOUT), ``signoff run`` of 2026-12-25.
+     - main: VREF reads 1.2049 V before the RANGE change and 1.2009 V after it at ss_cold (0.41%
+       at most); main 1.53% there (TOUT), run C.
        vref_noise is 137.6 uV at ss_cold and 125 C (limit 150 uV), more than the first cut's 104.6 uV,
        because the class-AB follower's input pair is smaller.
    * - R18
@@ -151,10 +156,11 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
      - The kick overdrives a class-AB control: REFP falls to 0.21 V within 3 ns at ss_cold.
      - An NMOS diode from VDD clamps the PMOS output gate; the settle bench prints the supply current
        through the kick.
-     - settle at ss_cold: peak supply current 873 uA, 78.5 uA averaged over the kick's cycle; REFP
-       and REFN settle in 197 ns and 224 ns in the 0.4 V range, ``signoff run`` of 2026-12-25.
+     - settle at ss_cold, 0.4 V range: peak supply current 875 uA, 78.2 uA averaged over the kick's
+       cycle; REFP and REFN settle in 221 ns and 221 ns worst of both ranges, run C.
    * - R20
      - minor
      - Supply budget of the class-AB buffers.
      - 15 uA per refamp branch by branch, 106 uA at typical.
-     - idd: 109.0 uA at tt (limit 150 uA), ``signoff run`` of 2026-12-25.
+     - idd: 108.6 uA at tt (limit 150 uA), run C. That is 2.6 uA over the 106 uA budget, which
+       the limit leaves room for.

@@ -44,36 +44,42 @@ stages whose Miller capacitors also refer to VSS.
 Every row of the specification at the three corners. Where a row runs at several points
 (supplies, ranges, ramps), the worst one is given. Corners: tt is 3.3 V and 27 C, ss_cold 2.97 V and
 -40 C with slow MOS and worst-case passives and npn13G2, ff_hot 3.63 V and 125 C with fast MOS and
-best-case ones. Every figure comes from the schematic netlists at ngspice's default gmin (the core's
-extraction is not yet simulated in the macro's benches, see signoff/pending), from runs of
-2026-12-25: `signoff run signoff/paitra.toml` (run A) and, for the static benches at ff_hot after
-their nodesets were last regenerated, `signoff sim signoff/paitra.toml` of psrr, noise and the stab
-benches (run B). The clean-clone CI run of the same day gave the same worst figures.
+best-case ones. Every figure in this table comes from the schematic netlists at ngspice's default
+gmin (the core's extraction is not yet simulated in the macro's benches, see signoff/pending). The
+run is the `signoff run signoff/paitra.toml` that `.ci/run` made on a clean clone on 2026-12-25
+(commit "Crossings recorded on the present circuit"), called run C below.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| main_tt: largest output error at the sampling instants | at most 1% | 0.72% (AGND) | | | schematic | A | met |
-| main: the same at every corner | at most 3% | 0.72% | 1.32% (TOUT) | 1.26% (REFN) | schematic | A | met |
-| vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 6.6 | 30.1 | 17.6 | schematic | A | met |
-| vref_sigma: 40 mismatch samples | at most 10 mV | 8.68 mV | | | schematic | A | met |
-| refp_psrr_10k, both ranges | at least 40 dB | 62.3 | 60.1 | 60.0 | schematic | A, B | met |
-| refp_psrr_100k | at least 26 dB | 57.6 | 56.9 | 56.8 | schematic | A, B | met |
-| refp_psrr_1m (stretch) | at least 20 dB | 45.5 | 44.8 | 46.8 | schematic | A, B | met |
-| vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 135.1 | 137.6 | 133.0 | schematic | A, B | met |
-| refp_settle: to span/2048 after the kick, both ranges | at most 500 ns | 188 | 220 | 173 | schematic | A | met |
-| refn_settle | at most 500 ns | 205 | 224 | 204 | schematic | A | met |
-| idd: sampled loads running | at most 150 uA | 109.0 uA | | | schematic | A | met |
-| startup: VREF within 0.5% after the ramp | at most 200 us | 49.8 | 68.5 | 44.1 | schematic | A | met |
-| npn_vce: largest VCE of any npn13G2 | at most 1.5 V | 0.97 | 1.06 | 0.79 | schematic | A | met |
-| pm_core | at least 45 deg | 84.0 | 72.4 | 88.9 | schematic | A, B | met |
-| pm_agnd | at least 45 deg | 90.2 | 90.2 | 90.3 | schematic | A, B | met |
-| pm_vref | at least 45 deg | 62.6 | 64.2 | 60.4 | schematic | A, B | met |
-| pm_refp, both ranges | at least 45 deg | 70.9 | 73.0 | 68.2 | schematic | A, B | met |
-| pm_refn, both ranges | at least 45 deg | 59.1 | 59.8 | 57.2 | schematic | A, B | met |
-| pm_tamp | at least 45 deg | 72.1 | 71.5 | 71.9 | schematic | A, B | met |
-| powerup (the project's row): VREF from -0.1 V against 0 V | at most 0.5 mV | 0.0003 | 0.0035 | 0.0001 | schematic | A | met |
+| main_tt: largest output error at the sampling instants | at most 1% | 0.72% (AGND) | | | schematic | C | met |
+| main: the same at every corner | at most 3% | 0.72% | 1.53% (TOUT) | 1.40% (TOUT) | schematic | C | met |
+| vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 6.6 | 30.1 | 17.6 | schematic | C | met |
+| vref_sigma: 40 mismatch samples | at most 10 mV | 8.68 mV | | | schematic | C | met |
+| refp_psrr_10k, both ranges | at least 40 dB | 62.3 | 60.1 | 60.0 | schematic | C | met |
+| refp_psrr_100k | at least 26 dB | 57.6 | 57.0 | 56.7 | schematic | C | met |
+| refp_psrr_1m (stretch) | at least 20 dB | 45.5 | 44.8 | 46.8 | schematic | C | met |
+| vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 135.1 | 137.6 | 133.0 | schematic | C | met |
+| refp_settle: to span/2048 after the kick, both ranges | at most 500 ns | 188 | 221 | 174 | schematic | C | met |
+| refn_settle | at most 500 ns | 206 | 221 | 203 | schematic | C | met |
+| idd: sampled loads running | at most 150 uA | 108.6 uA | | | schematic | C | met |
+| startup: VREF within 0.5% after the ramp | at most 200 us | 49.8 | 68.5 | 44.1 | schematic | C | met |
+| npn_vce: largest VCE of any npn13G2 | at most 1.5 V | 0.97 | 1.06 | 0.79 | schematic | C | met |
+| pm_core | at least 45 deg | 84.0 | 72.4 | 88.9 | schematic | C | met |
+| pm_agnd | at least 45 deg | 90.2 | 90.2 | 90.3 | schematic | C | met |
+| pm_vref | at least 45 deg | 62.6 | 64.2 | 60.4 | schematic | C | met |
+| pm_refp, both ranges | at least 45 deg | 70.9 | 73.0 | 68.2 | schematic | C | met |
+| pm_refn, both ranges | at least 45 deg | 59.1 | 59.8 | 57.2 | schematic | C | met |
+| pm_tamp | at least 45 deg | 60.0 | 58.9 | 59.5 | schematic | C | met |
+| powerup (the project's row): VREF from -0.1 V against 0 V | at most 0.5 mV | 0.0003 | 0.0035 | 0.0001 | schematic | C | met |
 | model_vref (model against transistors) | at most 1.5 mV | | | | | | not built |
 | tout_nonlin (model, stretch) | at most 0.5 C | | | | | | not built |
+
+The rows that the specification asks for on the extracted layout were also run with the extracted
+core and the other blocks from their schematics (`make extracted-rows`, 2026-12-25, outside CI):
+vref_tc 6.1 / 30.9 / 16.9 ppm/C at tt / ss_cold / ff_hot, and REFP PSRR at ss_cold 55.5 dB at
+10 kHz, 50.7 dB at 100 kHz and 44.5 dB at 1 MHz. At tt and ff_hot psrr finds no operating point with
+the extracted core (doc/design_notes.rst). The core alone gives core_vbg 1196.0 / 1200.3 /
+1189.2 mV extracted (signoff/core.toml, run C).
 
 Outside the sign-off, on the same day and from the schematic unless said otherwise:
 
@@ -82,7 +88,7 @@ Outside the sign-off, on the same day and from the schematic unless said otherwi
 | mismatch at ss_cold | `make mismatch-cold` (dc, 20 samples, seed 1) | every sample converged; sigma 8.00 mV, mean 1199.38 mV, worst sample 10019 at 1215.64 mV |
 | load margin | `make load-margin` (main with every sampled load at 4 pF) | tt 1.32%, ss_cold 2.04%, ff_hot 1.34%, AGND the worst output at each: within 3% |
 | gmin and reltol | dc and psrr at tt with gmin 1e-13 S, and with reltol 1e-5 | VREF 1195.518 mV, 1195.482 mV and 1195.518 mV; REFP PSRR at 10 kHz 62.301, 62.302 and 62.301 dB |
-| crossed corners | `make crossings` | doc/crossings.rst |
+| crossed corners | `make crossings` (each block's shortest bench at six crossings) | 84 entries pass, none misses, none fails to run: doc/crossings.rst |
 | extracted core | `make extracted-rows` (vref_tc and the PSRR rows with the extracted core, the other blocks from their schematics) | vref_tc 6.1 / 30.9 / 16.9 ppm/C at tt / ss_cold / ff_hot, worst of three supplies (schematic 6.6 / 30.1 / 17.6), `signoff sim` of tc with 90-minute bounds, 2026-12-25, about 20 minutes a run. REFP PSRR at ss_cold 55.5 dB at 10 kHz, 50.7 dB at 100 kHz and 44.5 dB at 1 MHz (worst range, 4 to 7 dB below the schematic), from a first run; psrr at tt and ff_hot found no operating point from the schematic's nodesets, so those are not measured |
 
 The sign-off ends in SIGNOFF OPEN as long as signoff/pending lists what is still missing: the error
@@ -171,9 +177,9 @@ means that everything that failed stands in signoff/pending, with its reason.
 
 .ci/run installs what it uses and calls `make check`. The main bench at tt takes 3.2 CPU seconds
 per simulated microsecond (100 us in 317 s of user time on one thread, measured on 2026-12-24 with
-the same deck). A whole .ci/run on a clean clone took 1165 s of wall time and 85 CPU minutes on
-8 cores on 2026-12-25 (commit "Pending, review rows R12 to R20, design notes and results of the
-second cut"), ending in SIGNOFF PASS for the core alone and SIGNOFF OPEN for the macro.
+the same deck). A whole .ci/run on a clean clone with an empty HOME took 1347 s of wall time and
+96 CPU minutes on 8 cores on 2026-12-25 (run C), ending in SIGNOFF PASS for the core alone and
+SIGNOFF OPEN for the macro, whose only open item is model_vref.
 
 ## Documents
 
