@@ -270,7 +270,9 @@ Main bench too short for the start-up
    reaches 0.5% of its value about 54 us after a 1 us ramp and the V09 filter adds about 7 us.
    main now runs 100 us and changes RANGE at 80 us, and reads the last five sampling instants
    before 80 us and before 100 us. At ss_cold the start-up takes 73 us, so that corner's first
-   window still sits close to it.
+   window still sits close to it: VREF reads 1.2049 V there against 1.2009 V in the second window
+   (CI's signoff run of 2026-12-25), after a peak of 1.2067 V near 70 us. main is met at ss_cold,
+   and signoff/pending lists the window until the bench changes RANGE later.
 
 Switch injection read as a settling error
    The opening of the sampling switch was first taken where its NMOS gate crossed half supply.
