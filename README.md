@@ -94,7 +94,7 @@ Outside the sign-off, on the same day and from the schematic unless said otherwi
 The sign-off ends in SIGNOFF OPEN as long as signoff/pending lists what is still missing: the error
 model with its rows and fault, and the extracted core inside the macro's benches (the extraction
 writes every rppd body as a node of its own, which makes the macro's transients five times
-slower).
+slower). It also lists main's first window at ss_cold, which sits on the tail of the start-up.
 
 ## Cells
 
