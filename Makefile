@@ -46,12 +46,15 @@ generated:
 	$(PYTHON) cells/core_pair.py cells/core_pair.spice
 	$(PYTHON) tools/ripple.py benches/ripple.spice
 
+# the power-up listing that tools/nodeset.py reads, added to a configuration
+LISTING_BENCH := '\n[[bench]]\nname = "listing"\ndeck = "benches/listing.sp"\nminutes = 20\n'
+
 # the project's configuration with the benches that no row uses: the power-up listing and main at 4 pF
 EXTRA_CONFIG := build/extra.toml
 $(EXTRA_CONFIG): $(CONFIG)
 	mkdir -p build
 	cp $(CONFIG) $@
-	printf '\n[[bench]]\nname = "listing"\ndeck = "benches/listing.sp"\nminutes = 20\n' >> $@
+	printf $(LISTING_BENCH) >> $@
 	printf '\n[[bench]]\nname = "main_4pf"\ndeck = "benches/main_4pf.sp"\npost = "python3 -m paitra.post main --toggle 80e-6 --stop 100e-6"\nminutes = 90\n' >> $@
 
 # the rows the specification asks for on the extracted core, outside the sign-off: the macro's
@@ -71,7 +74,7 @@ CROSSINGS_EXTRA := build/crossings_extra.toml
 $(CROSSINGS_EXTRA): signoff/crossings.toml
 	mkdir -p build
 	cp signoff/crossings.toml $@
-	printf '\n[[bench]]\nname = "listing"\ndeck = "benches/listing.sp"\nminutes = 20\n' >> $@
+	printf $(LISTING_BENCH) >> $@
 
 # after a change that moves the operating point: the static benches' nodesets from a power-up at
 # each locked corner and each crossing
