@@ -94,9 +94,13 @@ generated-check:
 	cmp build/generated/core_pair.spice cells/core_pair.spice
 	cmp build/generated/ripple.spice benches/ripple.spice
 
-# LABEL names the run on each plot, for example LABEL="signoff run of 2026-12-25"
-plots:
-	PYTHONPATH=. $(PYTHON) tools/plots.py build/signoff/paitra doc/plots --label "$(LABEL)"
+# the datasheet's curves from one recorded sign-off run; LABEL names that run on each plot, for
+# example LABEL="CI run of 2026-12-25, commit abc1234"
+RUN ?= build/signoff/paitra
+LABEL ?= sign-off run in $(RUN)
+plots: build/gds/core.gds
+	$(PYTHON_EXE) tools/layout_plot.py build/gds/core.gds build/plots/core_layout.json
+	PYTHONPATH=. $(PYTHON) tools/plots.py $(RUN) doc/plots --label "$(LABEL)" --layout build/plots/core_layout.json
 
 # VREF from a supply that starts at 0 V and one that starts at -0.1 V, at the three corners
 powerup:
