@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/paitra.toml
 GENERATED := cells/core_pair.spice benches/ripple.spice
 
-.PHONY: check unit gds layout-rules signoff main bench generated generated-check nodeset plots clean powerup load-margin mismatch-cold crossings extracted-rows
+.PHONY: check unit gds layout-rules signoff main bench generated generated-check nodeset plots clean powerup load-margin mismatch-cold mismatch-200 startup-sweep crossings extracted-rows
 
 # the test command: unit tests, generated files, the drawn core, whole sign-off
 check: unit generated-check gds layout-rules signoff
@@ -67,7 +67,7 @@ $(EXTRACTED_CONFIG): $(CONFIG)
 	printf '\n[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n' >> $@
 
 extracted-rows: $(EXTRACTED_CONFIG) build/gds/core.gds
-	signoff sim $(EXTRACTED_CONFIG) tc psrr --corner tt,ss_cold,ff_hot --out build/extracted_rows
+	signoff sim $(EXTRACTED_CONFIG) tc psrr model --corner tt,ss_cold,ff_hot --out build/extracted_rows
 
 # the crossed corners with the power-up listing
 CROSSINGS_EXTRA := build/crossings_extra.toml
@@ -120,6 +120,15 @@ load-margin: $(EXTRA_CONFIG)
 # 20 mismatch samples of the operating point at ss_cold; a sample that does not converge fails the run
 mismatch-cold:
 	signoff sim $(CONFIG) dc --corner ss_cold --samples 20 --seed 1 -j 2 --out build/mismatch_cold
+
+# the rows with samples (vref_sigma) at typical with 200 samples in place of the sign-off's 40
+mismatch-200:
+	signoff sim $(CONFIG) dc --corner tt --samples 200 --seed 1 -j $(JOBS) --out build/mismatch_200
+
+# start-up from supply ramps of 1 us to 1 ms at the three corners
+STARTUP_RAMPS := 1e-6,1e-5,1e-4,1e-3
+startup-sweep:
+	signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot --at tramp=$(STARTUP_RAMPS) -j $(JOBS) --out build/startup_sweep
 
 # each block's shortest bench at the crossed corners, JOBS simulations at a time, then the record
 JOBS ?= 2

@@ -351,3 +351,43 @@ A 10% slip of R1 left the core wandering at ss_cold
 Sampling clocks drifting into overlap
    A PWL clock whose last point sat at 0.99 us repeated with a 0.99 us period, so the two
    phases drifted together. The macro's benches use PULSE sources with a 1 us period.
+
+Error model
+-----------
+
+Substrate leakage of the Q2 array at 125 C
+   The first model took each emitter current as IC (1 + 1/beta). It followed the macro within
+   0.18 mV from -40 C to 95 C at tt, but read VPTAT 0.67 mV low and VREF 0.89 mV low at 125 C.
+   At 125 C about 85 pA of each unit's collector current leaks to the substrate, 0.4% of a Q2
+   unit's current. The loads balance collector currents, so Q1's emitters carry 112 units' more
+   leakage than Q2's, and R1 sees it. The unit's block run now records its emitter current, and
+   the model uses that. The largest difference at tt fell to 0.19 mV.
+
+Unit sweep stopped near zero current
+   The unit transistor's VBE sweep from 0.2 V stopped at -40 C with worst-case npn13G2, where the
+   self-heating network returned NaN near zero current. Swept from the top it stopped at
+   125 C and tt near 0.27 V instead. The sweep now follows VBE down with temperature (from 0.50 V
+   at 27 C, 2.1 mV/C) and runs from the top, so it never goes below about a nanoampere per unit.
+
+Core block without an operating point
+   The core alone, with its bias, divider and decap, found no operating point at ss_cold from
+   guesses on VBG, VPTAT and V09, and at tt and 125 C none from guesses taken from the model's own
+   solution. The model bench now powers the core block up from 0 V at -40 C, 27 C and 125 C
+   and hands every node's final voltage to the AC and noise runs as nodesets.
+
+Follower noise run
+   The follower's .noise at 125 C stopped with too many iterations while its input source had no
+   AC value. The input source now carries an AC magnitude of 1, which the noise result does not
+   depend on.
+
+A faulted core refused as not powered
+   The model bench first refused any block run whose VBG lay more than 10% from 1.2 V. With R2
+   drawn one unit short the core sits at 1.33 V, so the planted fault gave no value instead of a
+   missed row. The band is now 0.9 V to 1.5 V, which still refuses the state near zero current.
+
+Temperature output nonlinearity
+   TOUT after a straight line through -40 C and 125 C bows by 1.69 C at tt (model) against the
+   stretch row's 0.5 C. The pair's ΔVBE over VT ln 8 rises from 1.012 at -40 C to 1.042 at 125 C
+   at the pair's currents in the kit's npn13G2, so VPTAT and TOUT = G x VPTAT curve upward. The
+   temperature amplifier has no curvature correction. The row is a stretch row and stays missed
+   (signoff/pending).

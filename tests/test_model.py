@@ -1,0 +1,198 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from paitra import model, model_bench
+
+CASES = Path(__file__).parent / "cases" / "model"
+
+# an ideal unit: IC = IS exp(VBE / (n VT)), beta fixed, no leakage
+SATURATION = 1e-17
+EMISSION = 1.02
+BETA = 200.0
+R1, R2, TOP, BOTTOM = 80e3, 21e3, 150e3, 1.0e6
+
+
+def ideal_unit(temperature, leakage=0.0):
+    """leakage: current from each unit's collector to the substrate, in A."""
+    vbe = np.arange(0.3, 1.0, 0.0005)
+    collector = SATURATION * np.exp(vbe / (EMISSION * model.thermal_voltage(temperature))) + leakage
+    base = collector / BETA
+    return model.UnitTransistor(vbe, collector, base, collector + base - leakage)
+
+
+def solve(temperature=27.0, skew=model.Skew(), unit=None):
+    return model.solve_core(temperature, unit or ideal_unit(temperature), model.CoreResistors(R1, R2, TOP, BOTTOM), skew)
+
+
+def test_core_known_answer():
+    point = solve()
+    thermal = model.thermal_voltage(27.0)
+    delta = EMISSION * thermal * np.log(8)
+    emitter = delta / R2
+    collector = emitter / (1 + 1 / BETA)
+    vbe1 = EMISSION * thermal * np.log(collector / (16 * SATURATION))
+    vptat = 2 * emitter * R1
+    vbg = (vbe1 + vptat) * (1 + TOP / BOTTOM) + 2 * collector / BETA * TOP
+    assert point.delta_vbe == pytest.approx(delta, rel=1e-5)
+    assert point.collector == pytest.approx(collector, rel=1e-5)
+    assert point.vptat == pytest.approx(vptat, rel=1e-5)
+    assert point.vbg == pytest.approx(vbg, rel=1e-6)
+    assert point.emission == pytest.approx(EMISSION, rel=1e-5)
+
+
+def test_base_current_raises_vbg_through_the_top_resistor():
+    with_base = solve().vbg
+    no_base = model.UnitTransistor(*(np.array(column) for column in (ideal_unit(27).vbe, ideal_unit(27).collector,
+                                                                       ideal_unit(27).collector * 1e-9, ideal_unit(27).collector)))
+    without = solve(unit=no_base).vbg
+    # two collectors' base current through Rtop, less the emitter share it no longer adds to VPTAT
+    assert with_base - without == pytest.approx(2 * solve().collector / BETA * TOP, rel=0.05)
+    assert with_base > without
+
+
+def test_leakage_to_the_substrate_raises_vptat():
+    # The loads balance collector currents, so Q1's emitters carry the leakage of 112 more units
+    # than Q2's, and the true currents' ratio raises ΔVBE, so IE2, by 112 leakage / (IC ln 8).
+    leakage = 20e-12
+    leaky = solve(unit=ideal_unit(27.0, leakage=leakage))
+    assert leaky.vptat - solve().vptat == pytest.approx(R1 * 112 * leakage * (1 + 2 / np.log(8)), rel=0.02)
+
+
+def test_skews_move_delta_vbe_by_their_log():
+    thermal = EMISSION * model.thermal_voltage(27.0)
+    assert solve(skew=model.Skew(area1=1.1)).delta_vbe == pytest.approx(thermal * np.log(8 / 1.1), rel=1e-5)
+    assert solve(skew=model.Skew(area2=1.1)).delta_vbe == pytest.approx(thermal * np.log(8 * 1.1), rel=1e-5)
+    assert solve(skew=model.Skew(collector_ratio=1.05)).delta_vbe == pytest.approx(thermal * np.log(8 / 1.05), rel=1e-5)
+
+
+def test_sensitivities_have_the_sign_of_the_equations():
+    sensitivity = model.core_sensitivities(model.core_solver(27.0, ideal_unit(27.0), model.CoreResistors(R1, R2, TOP, BOTTOM)))
+    # a larger R1 or Q2 raises VPTAT, a larger R2 or Q1 or Rbottom lowers VBG
+    assert sensitivity["r1"] > 0 and sensitivity["area2"] > 0 and sensitivity["top"] > 0
+    assert sensitivity["r2"] < 0 and sensitivity["area1"] < 0 and sensitivity["bottom"] < 0
+    assert sensitivity["r1"] == pytest.approx(solve().vptat * (1 + TOP / BOTTOM), rel=0.01)
+
+
+def test_largest_difference_in_both_orders():
+    assert model.largest_difference_mv([1.2001, 1.1995], [1.2, 1.2]) == pytest.approx(0.5)
+    assert model.largest_difference_mv([1.1995, 1.2001], [1.2, 1.2]) == pytest.approx(0.5)
+    with pytest.raises(model.ModelError):
+        model.largest_difference_mv([1.2], [1.2, 1.2])
+    with pytest.raises(model.ModelError):
+        model.largest_difference_mv([np.nan, 1.2], [1.2, 1.2])
+
+
+def test_two_point_residual_of_a_bowed_output():
+    temperature = np.array([-40.0, 0.0, 40.0, 80.0, 125.0])
+    slope, bow = 3.165e-3, -2e-7
+    output = 0.9 + slope * temperature + bow * (temperature + 40) * (temperature - 125)
+    residual = model.two_point_residual_c(temperature, output)
+    assert residual[0] == pytest.approx(0) and residual[-1] == pytest.approx(0)
+    assert residual[2] == pytest.approx(bow * 80 * -85 / slope, rel=1e-6)
+    assert residual[2] > 0
+    with pytest.raises(model.ModelError):
+        model.two_point_residual_c(temperature, -output)
+    with pytest.raises(model.ModelError):
+        model.two_point_residual_c(temperature[1:], output[1:])
+
+
+def test_output_at_inside_its_sweep_only():
+    assert model.output_at([0.3, 0.5], [0.6, 1.2], 0.4) == pytest.approx(0.9)
+    with pytest.raises(model.ModelError):
+        model.output_at([0.3, 0.5], [0.6, 1.2], 0.6)
+    with pytest.raises(model.ModelError):
+        model.output_at([0.5, 0.3], [0.6, 1.2], 0.4)
+
+
+def test_refp_rejection_adds_both_paths():
+    assert model.refp_rejection_db(0.01, 1.25, 0.0) == pytest.approx(-20 * np.log10(0.0125))
+    assert model.refp_rejection_db(0.01, 1.25, 0.0125) == pytest.approx(-20 * np.log10(0.025))
+    with pytest.raises(model.ModelError):
+        model.refp_rejection_db(0.01, 1.25, -0.0125)
+
+
+def test_noise_densities_add_in_power():
+    assert model.vref_density(3e-6, 4e-6) == pytest.approx(5e-6)
+
+
+def test_mismatch_figures_of_the_kit():
+    # a 60-seed run of the kit's mismatch models gave 0.210%, 0.044% and 0.105% for these three
+    assert model.rppd_sigma(0.5, 197) == pytest.approx(0.00208, rel=0.02)
+    assert model.rppd_sigma(2, 645) == pytest.approx(0.00046, rel=0.03)
+    assert model.rppd_sigma(1, 308) == pytest.approx(0.00103, rel=0.02)
+    assert model.tap_sigma(9, 3, 0.01) == pytest.approx(0.125 * 0.01)
+    assert model.vth_sigma(model.PMOS_VTH_UM, 20, 10) == pytest.approx(4.5e-3 / np.sqrt(200))
+
+
+def test_offsets_carry_vbg_to_every_output():
+    sensitivity = dict.fromkeys(("area1", "area2", "collector_ratio", "r1", "r2", "top", "bottom"), 0.0)
+    sensitivity["area1"] = -0.4
+    core = model.CoreDevices(1.2, sensitivity, load_gain=4.0, load_degeneration=0.2)
+    tables = model.offset_table(core)
+    npn = tables["0.8 V"]["npn Q1 (16 units)"]
+    assert npn["vref"] == pytest.approx(0.4 * 0.1 / 4)
+    assert npn["agnd"] == pytest.approx(0.75 * npn["vref"])
+    assert npn["refp"] == pytest.approx(npn["vref"] * 0.75 * 13 / 9)
+    assert npn["refn"] == pytest.approx(npn["vref"] * 0.75 * 5 / 9)
+    assert tables["0.4 V"]["npn Q1 (16 units)"]["refp"] == pytest.approx(npn["vref"] * 0.75 * 11 / 9)
+    assert tables["0.8 V"]["REFP tree, feedback tap"]["refn"] == 0
+    assert model.total_sigma(tables["0.8 V"], "vref") >= npn["vref"]
+
+
+def test_unit_sweep_refuses_garbled_columns():
+    unit = ideal_unit(27.0)
+    with pytest.raises(model.ModelError):
+        model.UnitTransistor(unit.vbe, unit.collector[::-1], unit.base, unit.emitter)
+    with pytest.raises(model.ModelError):
+        model.UnitTransistor(unit.vbe[:2], unit.collector[:2], unit.base[:2], unit.emitter[:2])
+    with pytest.raises(model.ModelError):
+        model.UnitTransistor(unit.vbe, np.where(unit.vbe > 0.6, np.nan, unit.collector), unit.base, unit.emitter)
+    with pytest.raises(model.ModelError):
+        model.CoreResistors(R1, -R2, TOP, BOTTOM)
+    with pytest.raises(model.ModelError):
+        unit.base_emitter(1.0)
+
+
+def test_block_tables_must_be_whole(tmp_path):
+    with pytest.raises(model.ModelError, match="temperatures"):
+        model_bench.by_temperature(CASES / "follower_short.dat", ["offset_uv"])
+    with pytest.raises(model.ModelError):
+        model_bench.by_temperature(CASES / "follower_garbled.dat", ["offset_uv"])
+    with pytest.raises(model.ModelError):
+        model_bench.by_temperature(tmp_path / "follower.dat", ["offset_uv"])
+    offsets = model_bench.by_temperature(CASES / "follower.dat", ["offset_uv"])[0]
+    assert offsets[0] == pytest.approx(-398.891) and offsets[-1] == pytest.approx(-374.443)
+
+
+def test_block_run_must_be_the_powered_core(tmp_path):
+    (tmp_path / "on.dat").write_text("vbg\n1.19589\n")
+    (tmp_path / "off.dat").write_text("vbg\n0.0123\n")
+    (tmp_path / "garbled.dat").write_text("vbg\n1.19x\n")
+    (tmp_path / "faulted.dat").write_text("vbg\n1.334\n")
+    (tmp_path / "high.dat").write_text("vbg\n1.6\n")
+    model_bench.powered(tmp_path / "on.dat")
+    # a powered core that is wrong must still reach the model, which then disagrees with the macro
+    model_bench.powered(tmp_path / "faulted.dat")
+    for name in ("off.dat", "high.dat", "garbled.dat", "missing.dat"):
+        with pytest.raises(model.ModelError):
+            model_bench.powered(tmp_path / name)
+
+
+def test_bench_needs_its_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(model.ModelError):
+        model_bench.main()
+
+
+def test_load_gain_from_its_sweep(tmp_path):
+    current = np.arange(0.5e-6, 6e-6, 0.01e-6)
+    rows = "\n".join(f"{i:.6e} {0.7 + 50e3 * i:.9e} {80e3 * i:.9e}" for i in current)
+    (tmp_path / "load_27").write_text(" i-sweep drop degeneration\n" + rows + "\n")
+    drop, slope, degeneration = model_bench.load_at(tmp_path, 27, 2.5e-6)
+    assert drop == pytest.approx(0.825) and slope == pytest.approx(50e3) and degeneration == pytest.approx(0.2)
+    with pytest.raises(model.ModelError):
+        model_bench.load_at(tmp_path, 27, 7e-6)
+    with pytest.raises(model.ModelError):
+        model_bench.load_at(tmp_path, 125, 2.5e-6)
