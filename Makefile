@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/paitra.toml
 GENERATED := cells/core_pair.spice benches/ripple.spice
 
-.PHONY: check unit gds layout-rules signoff main bench generated generated-check nodeset plots clean powerup load-margin mismatch-cold mismatch-200 startup-sweep crossings extracted-rows
+.PHONY: check unit gds layout-rules signoff main bench generated generated-check nodeset plots clean powerup load-margin mismatch-cold mismatch-200 startup-sweep block-kicks crossings extracted-rows
 
 # the test command: unit tests, generated files, the drawn core, whole sign-off
 check: unit generated-check gds layout-rules signoff
@@ -49,13 +49,16 @@ generated:
 # the power-up listing that tools/nodeset.py reads, added to a configuration
 LISTING_BENCH := '\n[[bench]]\nname = "listing"\ndeck = "benches/listing.sp"\nminutes = 20\n'
 
-# the project's configuration with the benches that no row uses: the power-up listing and main at 4 pF
+# the project's configuration with the benches that no row uses: the power-up listing, main at 4 pF
+# and the block benches of the temperature amplifier and the reference buffers
 EXTRA_CONFIG := build/extra.toml
 $(EXTRA_CONFIG): $(CONFIG)
 	mkdir -p build
 	cp $(CONFIG) $@
 	printf $(LISTING_BENCH) >> $@
 	printf '\n[[bench]]\nname = "main_4pf"\ndeck = "benches/main_4pf.sp"\npost = "python3 -m paitra.post main --toggle 80e-6 --stop 100e-6"\nminutes = 90\n' >> $@
+	printf '\n[[bench]]\nname = "tempamp_kick"\ndeck = "benches/tempamp_kick.sp"\npost = "python3 -m paitra.post kick --record tempamp_kick"\nminutes = 20\n' >> $@
+	printf '\n[[bench]]\nname = "refamp_kick"\ndeck = "benches/refamp_kick.sp"\npost = "python3 -m paitra.post kick --record refamp_kick"\nminutes = 20\n' >> $@
 
 # the rows the specification asks for on the extracted core, outside the sign-off: the macro's
 # benches simulate the core's schematic there (see signoff/pending), and the extracted core's
@@ -116,6 +119,13 @@ load-margin: $(EXTRA_CONFIG)
 	    elif awk -v value="$$value" 'BEGIN { exit !(value <= 3.0) }'; then echo "load-margin $$corner: $$value % with 4 pF, within 3%"; \
 	    else echo "load-margin $$corner: $$value % with 4 pF, over 3%"; status=1; fi; \
 	done; exit $$status
+
+# the temperature amplifier and the REFP/REFN buffers alone with their sampled loads, fed from ideal
+# VPTAT, V09 and bias currents; the bias is PTAT, so 0.71 of typical at ss_cold and 1.3 at ff_hot
+block-kicks: $(EXTRA_CONFIG)
+	signoff sim $(EXTRA_CONFIG) tempamp_kick refamp_kick --corner tt --at rng=0,1 -j $(JOBS) --out build/block_kicks/tt
+	signoff sim $(EXTRA_CONFIG) tempamp_kick refamp_kick --corner ss_cold --at rng=0,1 --at bias=0.71e-6 -j $(JOBS) --out build/block_kicks/ss_cold
+	signoff sim $(EXTRA_CONFIG) tempamp_kick refamp_kick --corner ff_hot --at rng=0,1 --at bias=1.3e-6 -j $(JOBS) --out build/block_kicks/ff_hot
 
 # 20 mismatch samples of the operating point at ss_cold; a sample that does not converge fails the run
 mismatch-cold:

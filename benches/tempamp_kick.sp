@@ -33,30 +33,22 @@ save v(phi1_gate) v(phi1_gate_b) v(tout) v(vptat) v(nominal) v(supply_src) i(vse
 tran 0.5n 12u 0 5n
 wrdata tempamp_kick.dat v(phi1_gate) v(phi1_gate_b) v(tout) v(vptat) i(vsense) v(xtemp.stage1) v(xtemp.gate_p) v(xtemp.feedback)
 
-* TOUT at rest, and held at the last three switch openings
-let level = 0.98 * v(supply_src)[0]
+* TOUT at rest; python3 -m paitra.post kick reads it held at the last switch openings
 meas tran tout_nominal avg v(nominal) from=1u to=2u
 meas tran tout_rest avg v(tout) from=1.5u to=2u
-meas tran held1 find v(tout) when v(phi1_gate)=$&level fall=8
-meas tran held2 find v(tout) when v(phi1_gate)=$&level fall=9
-meas tran held3 find v(tout) when v(phi1_gate)=$&level fall=10
 meas tran tout_low min v(tout) from=10u to=11u
 meas tran tout_high max v(tout) from=10u to=11u
 meas tran supply_avg avg i(vsense) from=10u to=11u
 meas tran supply_rest avg i(vsense) from=1.5u to=2u
 meas tran supply_peak max i(vsense) from=10u to=11u
-let tout_held = (held1 + held2 + held3) / 3
-let held_err_pct = 100 * (tout_held / tout_nominal - 1)
 let rest_err_pct = 100 * (tout_rest / tout_nominal - 1)
 let supply_ua = supply_avg * 1e6
 let rest_supply_ua = supply_rest * 1e6
 let peak_supply_ua = supply_peak * 1e6
 echo "tout_nominal_v = $&tout_nominal"
 echo "tout_rest_v = $&tout_rest"
-echo "tout_held_v = $&tout_held"
 echo "tout_low_v = $&tout_low"
 echo "tout_high_v = $&tout_high"
-echo "held_err_pct = $&held_err_pct"
 echo "rest_err_pct = $&rest_err_pct"
 echo "supply_ua = $&supply_ua"
 echo "rest_supply_ua = $&rest_supply_ua"

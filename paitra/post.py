@@ -11,6 +11,7 @@ from . import measure
 from .ports import nominal_outputs
 
 SAMPLED_CYCLES = 5
+KICK_CYCLES = 3
 RECENT_PERIODS = 4
 
 
@@ -161,6 +162,21 @@ def powerup_bench(arguments):
     print("\n".join(lines))
 
 
+def kick_bench(arguments):
+    """Block benches: each output held at the last sampling openings, against its nominal value."""
+    outputs = {"tempamp_kick": ["tout"], "refamp_kick": ["refp", "refn"]}[arguments.record]
+    time, gate, gate_b, *signals = measure.read_table(
+        folder() / f"{arguments.record}.dat", ["time", "v(phi1_gate)", "v(phi1_gate_b)", *(f"v({name})" for name in outputs)])
+    vdd, temperature = environment_number("SIGNOFF_VDD"), environment_number("SIGNOFF_TEMP")
+    wide = int(environment_number("SIGNOFF_RNG")) if "refp" in outputs else 1
+    nominal = nominal_outputs(wide, temperature)
+    openings = measure.switch_events(time, gate, gate_b, vdd, "open")
+    for name, signal in zip(outputs, signals):
+        held = measure.sampled_mean(time, signal, openings, time[-1] - arguments.window, time[-1], KICK_CYCLES)
+        print(f"{name}_held_v = {held:.6f}")
+        print(f"{name}_held_err_pct = {100 * (held / nominal[name] - 1):.4f}")
+
+
 def stab_bench(arguments):
     check_alive()
     frequency, v_return, v_drive = measure.read_table(folder() / "loop_voltage.dat", ["frequency", "loop_return", "loop_drive"])
@@ -173,7 +189,7 @@ def stab_bench(arguments):
 
 
 BENCHES = {"main": main_bench, "settle": settle_bench, "idd": idd_bench, "psrr": psrr_bench, "noise": noise_bench, "dc": dc_bench,
-           "tc": tc_bench, "startup": startup_bench, "stab": stab_bench, "powerup": powerup_bench}
+           "tc": tc_bench, "startup": startup_bench, "stab": stab_bench, "powerup": powerup_bench, "kick": kick_bench}
 
 
 def run(argv=None):
@@ -187,6 +203,7 @@ def run(argv=None):
     parser.add_argument("--drift", type=float, default=20e-6, help="tc, dc: largest VREF move at the end of a power-up (V)")
     parser.add_argument("--vce", nargs="*", default=[], help="startup: collector-emitter vectors")
     parser.add_argument("--at", type=float, default=80e-6, help="powerup: instant at which VREF is compared (s)")
+    parser.add_argument("--record", choices=["tempamp_kick", "refamp_kick"], default="tempamp_kick", help="kick: the block bench's record")
     parser.add_argument("--starts", type=float, nargs=2, default=[0.0, -0.1], help="powerup: supply at the start of each run (V)")
     arguments = parser.parse_args(argv)
     try:

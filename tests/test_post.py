@@ -268,3 +268,41 @@ def test_powerup_fails_on_a_missing_or_garbled_record(corner, capsys, damage):
     assert post.run(["powerup"]) == 1
     captured = capsys.readouterr()
     assert "error:" in captured.err and "=" not in captured.out
+
+
+def kicked(time, settled, unloaded):
+    """An output kicked at each closing, settled before the opening, drifting while unloaded."""
+    phase = (time % 1e-6) / 1e-6
+    return np.where(phase < 0.01, unloaded, np.where(phase < 0.3, 0.9 * settled, np.where(phase <= 0.49, settled, unloaded)))
+
+
+def write_kick(folder, record, outputs):
+    time = np.linspace(0, 12e-6, 12 * 400 + 1)
+    gate = sampling_gate(time, 3.3)
+    names = ["time", "v(phi1_gate)", "v(phi1_gate_b)"] + [f"v({name})" for name in outputs]
+    write_table(folder / f"{record}.dat", names, [time, gate, 3.3 - gate, *(kicked(time, *levels) for levels in outputs.values())])
+
+
+def test_kick_reads_tout_held_at_the_openings(corner, capsys):
+    nominal = nominal_outputs(1, 27)["tout"]
+    write_kick(corner, "tempamp_kick", {"tout": (1.01 * nominal, 1.03 * nominal)})
+    assert post.run(["kick", "--record", "tempamp_kick"]) == 0
+    found = figures(capsys)
+    assert float(found["tout_held_err_pct"]) == pytest.approx(1.0, abs=1e-3)
+    assert float(found["tout_held_v"]) == pytest.approx(1.01 * nominal, abs=1e-6)
+
+
+def test_kick_reads_each_reference_against_its_range(corner, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RNG", "0")
+    write_kick(corner, "refamp_kick", {"refp": (1.1 * 1.02, 1.1), "refn": (0.7 * 0.99, 0.7)})
+    assert post.run(["kick", "--record", "refamp_kick"]) == 0
+    found = figures(capsys)
+    assert float(found["refp_held_err_pct"]) == pytest.approx(2.0, abs=1e-3)
+    assert float(found["refn_held_err_pct"]) == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_kick_fails_on_a_missing_or_garbled_record(corner, capsys):
+    assert post.run(["kick", "--record", "refamp_kick"]) == 1
+    (corner / "tempamp_kick.dat").write_text("time v(phi1_gate) v(phi1_gate_b) v(tout)\n0 0 3.3 x\n1e-9 0 3.3 0.9\n")
+    assert post.run(["kick", "--record", "tempamp_kick"]) == 1
+    assert "error:" in capsys.readouterr().err

@@ -3,18 +3,10 @@
 .include cells.spice
 
 VSUPPLY vdd 0 dc {vdd} ac 1
-XCORE vdd 0 vbg vbg vptat iref core
-XBIAS vdd 0 iref vdd vdd vdd vdd vdd bias
-XDIVIDER vbg v09 0 divider
+.include benches/model/core_block.spice
 
-* VBG decap, as in the macro
-XCVBG1 vbg 0 cap_cmim w=57.7u l=57.7u
-XCVBG2 vbg 0 cap_cmim w=57.7u l=57.7u
-XCVBG3 vbg 0 cap_cmim w=57.7u l=57.7u
-XCVBG4 vbg 0 cap_cmim w=57.7u l=57.7u
-
-* The start-up makes zero current no DC solution, but Newton still needs a guess near the powered
-* core: the model bench writes one from the error model's solution and the loads' block run.
+* The start-up makes zero current no DC solution, but Newton still needs guesses near the powered
+* core: the model bench writes every node's value at the end of core_listing.sp's power-up.
 .include core_nodeset.spice
 
 .control

@@ -4,15 +4,7 @@
 .include cells.spice
 
 VSUPPLY vdd 0 dc {vdd} PWL(0 0 1u 0 21u {vdd})
-XCORE vdd 0 vbg vbg vptat iref core
-XBIAS vdd 0 iref vdd vdd vdd vdd vdd bias
-XDIVIDER vbg v09 0 divider
-
-* VBG decap, as in the macro
-XCVBG1 vbg 0 cap_cmim w=57.7u l=57.7u
-XCVBG2 vbg 0 cap_cmim w=57.7u l=57.7u
-XCVBG3 vbg 0 cap_cmim w=57.7u l=57.7u
-XCVBG4 vbg 0 cap_cmim w=57.7u l=57.7u
+.include benches/model/core_block.spice
 
 .control
 set wr_singlescale
