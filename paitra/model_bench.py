@@ -164,6 +164,13 @@ def rejection(where):
     return frequency.real, curves
 
 
+def worst_rejection(curves):
+    """The lower rejection of the ranges at each frequency."""
+    if not curves:
+        raise model.ModelError("no range's rejection to compare")
+    return np.min(np.array(list(curves.values())), axis=0)
+
+
 def noise(where):
     frequency, core = read_columns(where / "core_noise", ["frequency", "onoise_spectrum"])
     follower_frequency, follower = read_columns(where / "follower_noise", ["frequency", "onoise_spectrum"])
@@ -213,7 +220,7 @@ def main():
 
     frequency, psrr = rejection(where)
     write_table(where / "model_psrr.dat", "frequency refp_psrr_db " + " ".join(f"refp_psrr_{index}_db" for index in range(len(psrr))),
-                zip(frequency, np.min(list(psrr.values()), axis=0), *psrr.values()))
+                zip(frequency, worst_rejection(psrr), *psrr.values()))
     noise_frequency, density, core_density, follower_density = noise(where)
     write_table(where / "model_noise.dat", "frequency vref_density core_density follower_density",
                 zip(noise_frequency, density, np.abs(core_density), np.abs(follower_density)))
@@ -237,7 +244,7 @@ def main():
             print(f"{output}_sigma_{index}_mv = {model.total_sigma(offsets[tree.name], output) * 1e3:.4f}")
 
     print("# REFP supply rejection, the worse range")
-    worst = np.min(list(psrr.values()), axis=0)
+    worst = worst_rejection(psrr)
     for label, hertz in (("10k", 1e4), ("100k", 1e5), ("1m", 1e6)):
         print(f"refp_{label}_db = {np.interp(np.log10(hertz), np.log10(frequency), worst):.3f}")
     print("# VREF noise at 125 C, 1 Hz to 1 MHz")

@@ -196,3 +196,28 @@ def test_load_gain_from_its_sweep(tmp_path):
         model_bench.load_at(tmp_path, 27, 7e-6)
     with pytest.raises(model.ModelError):
         model_bench.load_at(tmp_path, 125, 2.5e-6)
+
+
+def write_ac(path, name, frequency, values):
+    rows = "\n".join(f"{f:.6e} {v.real:.9e} {v.imag:.9e}" for f, v in zip(frequency, values))
+    path.write_text(f" frequency {name} {name}\n" + rows + "\n")
+
+
+def test_rejection_takes_the_worse_range_in_either_order(tmp_path):
+    frequency = np.array([1e4, 1e5, 1e6])
+    (tmp_path / "core_psrr").write_text(" frequency v(vbg) v(vbg) v(v09) v(v09)\n" + "\n".join(
+        f"{f:.6e} 0 0 1e-3 0" for f in frequency) + "\n")
+    # range 0 loses more at 10 kHz, range 1 at 1 MHz
+    for index, own in ((0, [3e-3, 1e-3, 1e-3]), (1, [1e-3, 1e-3, 4e-3])):
+        write_ac(tmp_path / f"refp_gain_{index}", "v(refp)", frequency, np.full(3, 1.0 + 0j))
+        write_ac(tmp_path / f"refp_supply_{index}", "v(refp)", frequency, np.array(own) + 0j)
+    found, curves = model_bench.rejection(tmp_path)
+    worst = model_bench.worst_rejection(curves)
+    assert worst[0] == pytest.approx(-20 * np.log10(4e-3))
+    assert worst[2] == pytest.approx(-20 * np.log10(5e-3))
+    assert worst[1] == pytest.approx(-20 * np.log10(2e-3))
+    swapped = dict(reversed(list(curves.items())))
+    assert np.allclose(model_bench.worst_rejection(swapped), worst)
+    (tmp_path / "refp_supply_1").unlink()
+    with pytest.raises(model.ModelError):
+        model_bench.rejection(tmp_path)

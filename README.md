@@ -124,7 +124,12 @@ quads, cmim arrays, and a substrate tie on every unit. `make gds` writes build/g
 is never committed. signoff/core.toml signs the core off alone: DRC in the kit's deck, LVS, the
 extraction (capacitance only) and one row, core_vbg, from benches/core_alone.sp on the extracted
 core. tools/layout_rules.py measures LU.b and the wide-line spacing rules on the GDS as well
-(`make layout-rules`). doc/core_layout.png shows the drawn core (323 um x 472 um).
+(`make layout-rules`). doc/plots/core_layout.png shows the drawn core (323 um x 472 um), drawn by
+`make plots` from the GDS through tools/layout_plot.py.
+
+Paitra holds no digital logic beyond the RANGE inverter, which is an analog cell of reftree (two hv
+inverters that drive the transmission gates). There is therefore no RTL and no OpenROAD flow: every cell is hand-written
+SPICE, and only the core is drawn.
 
 ## Benches
 
@@ -168,11 +173,14 @@ means that everything that failed stands in signoff/pending, with its reason.
 | `make main` | the main job: the whole macro at typical (main bench, tt) |
 | `make check` | the tests: unit tests, generated-file check, the core's GDS and rule check, `signoff run` of the core and of the macro |
 | `make bench BENCH=psrr CORNER=ss_cold` | one bench at one corner while designing |
-| `make plots` | the datasheet's plots from the last `signoff run` |
+| `make plots RUN=... LABEL=...` | the datasheet's plots (doc/plots) from a recorded `signoff run` folder, each naming the run |
 | `make gds`, `make layout-rules` | the core's GDS, and our own check of LU.b and wide-line spacing on it |
 | `make powerup`, `make mismatch-cold`, `make load-margin` | the powerup bench at the corners, dc with 20 samples at ss_cold, main with 4 pF loads |
 | `make crossings` | each block's shortest bench at the crossed corners, written to doc/crossings.rst |
-| `make extracted-rows` | vref_tc and the PSRR rows with the extracted core |
+| `make extracted-rows` | vref_tc, the PSRR rows and the model bench with the extracted core |
+| `make mismatch-200` | the rows with samples (vref_sigma) with 200 samples at tt, seed 1 |
+| `make startup-sweep` | the startup bench with supply ramps of 1 us, 10 us, 100 us and 1 ms at the three corners |
+| `make block-kicks` | the temperature amplifier and the REFP/REFN buffers alone with their sampled loads |
 | `make nodeset` | the static benches' nodesets from a power-up at each corner |
 
 .ci/run installs what it uses and calls `make check`. The main bench at tt takes 3.2 CPU seconds
