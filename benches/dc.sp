@@ -4,7 +4,9 @@
 .include ../cells/paitra.spice
 .include fixtures.spice
 
-VSUPPLY supply_src 0 PWL(0 0 1u 0 2u {vdd})
+* The supply ramps in 20 us, as in tc: with a 1 us ramp one mismatch sample of 200 stopped at
+* 1.76 us with NaN in an npn13G2's temperature limiter.
+VSUPPLY supply_src 0 PWL(0 0 1u 0 21u {vdd})
 .include held_macro.spice
 
 .control

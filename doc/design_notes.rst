@@ -316,6 +316,12 @@ A tc power-up stopped at ff, 2.97 V and -10 C
      same as the runs that completed), and the tc bench now uses it. The start-up from fast ramps
      is the startup bench's concern.
 
+A dc power-up stopped in one mismatch sample of 200
+   ``make mismatch-200`` with the dc bench's 1 us supply ramp gave 199 samples; sample 10067
+   stopped at 1.76 us with NaN in an npn13G2's temperature limiter and a timestep of 1e-19 s. That
+   is the failure the tc bench met at ff, 2.97 V and -10 C. The dc bench now ramps the supply in
+   20 us as tc does, and sample 10067 then powers up to 1188.72 mV.
+
 Operating point of the whole macro
    Newton stopped with NaN in the first iterations at some corners and ranges (ss_cold in the
    0.8 V range, tt at 125 C), gmin and source stepping failed, and ngspice fell back to a 10 us
@@ -387,7 +393,8 @@ A faulted core refused as not powered
 
 Temperature output nonlinearity
    TOUT after a straight line through -40 C and 125 C bows by 1.69 C at tt (model) against the
-   stretch row's 0.5 C. The pair's ΔVBE over VT ln 8 rises from 1.012 at -40 C to 1.042 at 125 C
-   at the pair's currents in the kit's npn13G2, so VPTAT and TOUT = G x VPTAT curve upward. The
+   stretch row's 0.5 C. The kit's npn13G2 gives its emission coefficient a temperature coefficient
+   (tnf = 1.5e-4 per kelvin), and the pair's ΔVBE over VT ln 8 rises from 1.012 at -40 C to 1.042
+   at 125 C, so VPTAT and TOUT = G x VPTAT curve upward. The
    temperature amplifier has no curvature correction. The row is a stretch row and stays missed
    (signoff/pending).

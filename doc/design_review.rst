@@ -24,20 +24,23 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
        with Q1 as one instance and Q2 as eight, sigma(VREF) is about 25 mV.
      - Q1 and Q2 are 16 and 128 unit instances in a 12 x 12 common centroid (cells/core_pair.spice,
        typed out by cells/core_pair.py).
-     - vref_sigma (dc bench, 40 fixed-seed samples at tt): 7.66 mV at tt (limit 10 mV), ``signoff run`` of 2026-12-25.
+     - vref_sigma (dc bench, 40 fixed-seed samples at tt): 8.68 mV (limit 10 mV), run C; 200 samples
+       (``make mismatch-200``): 9.26 mV. The error model gives 7.58 mV at tt, 6.98 mV of it from
+       Q1's 16 units.
    * - R2
      - serious
      - pm_core. A degenerated PMOS mirror load makes the Brokaw cell a 40 dB stage with a pole near
        16 kHz ahead of the Miller amplifier, which leaves no phase margin.
      - Both collector loads are diode-connected and degenerated (rppd). The Miller amplifier is the
        only high-gain stage.
-     - pm_core (stab_core, Tian's method): 84.3 deg at tt, 72.5 deg at ss_cold, 89.1 deg at ff_hot (crossover 18 kHz at tt), ``signoff run`` of 2026-12-25.
+     - pm_core (stab_core, Tian's method): 84.0 deg at tt, 72.4 deg at ss_cold, 88.9 deg at ff_hot, run C.
    * - R3
      - serious
      - main_tt with sampled loads. A one-stage follower delivers the load's average current only
        with an input error of I/Gm, 16 mV on VREF and 12 mV on AGND at 10 uA.
      - VREF is driven by a refamp (two stages). The one-stage AGND buffer runs at about 20 uA.
-     - main_tt and main (main bench): main_tt 0.65% (VREF reads 1.2010 V and AGND 0.8966 V at tt); main 2.52% at ss_cold, where the VREF follower at half bias has not recovered from the kick when the switch opens (VREF reads 1.2302 V), ``signoff run`` of 2026-12-25.
+     - main_tt and main (main bench): main_tt 0.72% on AGND (0.8935 V in the 0.4 V range, VREF
+       1.1959 V); main 1.53% at ss_cold and 1.40% at ff_hot, both on TOUT, run C.
    * - R4
      - serious
      - main_tt. A time average of REFP, REFN and TOUT counts the dips after each kick, which no
@@ -45,7 +48,7 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
      - main.err_pct reads each output where its sampling switch starts to open (the last point
        before either gate leaves its rail), over the last five cycles before and after the RANGE
        change.
-     - main_tt (main bench), and the unit tests of paitra/measure.py: main_tt 0.65%; main.err_pct is the largest error at the openings over six quantities, ``signoff run`` of 2026-12-25.
+     - main_tt (main bench), and the unit tests of paitra/measure.py: main_tt 0.72%; main.err_pct is the largest error at the openings over six quantities, run C.
    * - R5
      - serious
      - main at ss_cold. TOUT with no decap and 8 uA collapses at each kick and needs 240 ns to
@@ -60,7 +63,9 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
        255 ns and REFN, which follows REFP's tree, settles later still.
      - The REFP and REFN refamps keep a 30 uA pull-up, with the Miller capacitor at 0.54 pF and a
        13 kohm nulling resistor.
-     - refp_settle and refn_settle (settle bench), both ranges: REFP 396 / 468 / 294 ns and REFN 363 / 999 / 329 ns at tt / ss_cold / ff_hot. REFN at ss_cold in the 0.4 V range is still 0.26 mV off when the switch opens and stands in signoff/pending, ``signoff run`` of 2026-12-25.
+     - refp_settle and refn_settle (settle bench), both ranges: REFP 188 / 221 / 174 ns and REFN
+       206 / 221 / 203 ns at tt / ss_cold / ff_hot, run C. The class-A first cut's 999 ns at ss_cold
+       is R14.
    * - R7
      - serious
      - CI time. main at 180 us and a 100 us start-up ramp, with 1 MHz sampling and supply ripple,
@@ -74,18 +79,21 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
        high; the zero-TC base voltage is near 1.16 V, not 1.20 V.
      - The tempamp gain (10 units over 8, G = 2.25) is set from the simulated VPTAT (0.424 V at tt).
        The core amplifier drives a base divider whose top is VBG = 1.20 V.
-     - main_tt (TOUT reading): TOUT reads 0.9444 V at tt against 0.950 V (0.59% low), ``signoff run`` of 2026-12-25.
+     - main_tt (TOUT reading): TOUT reads 0.9455 V at tt against 0.950 V (0.48% low), run C. The
+       error model solves the pair from the kit's own npn13G2 and finds ΔVBE / (VT ln 8) = 1.022 at
+       20 C, rising to 1.042 at 125 C (model bench).
    * - R9
      - minor
      - Area and start-up. A V09 filter for 20 dB at 100 kHz needs about 57,000 um2 of cmim and a
        19 us time constant for 0.8 dB more PSRR.
      - The V09 filter has its pole at or below 27 kHz (32.4 pF, 26.0 kHz at best-case passives).
-     - refp_psrr_100k (psrr bench): 56.2 / 54.9 / 56.9 dB at tt / ss_cold / ff_hot (limit 26 dB), ``signoff run`` of 2026-12-25.
+     - refp_psrr_100k (psrr bench): 57.6 / 56.9 / 56.7 dB at tt / ss_cold / ff_hot (limit 26 dB),
+       run C; the error model gives 57.8 / 57.0 / 57.0 dB.
    * - R10
      - minor
      - idd. Stopping the sampling leaves out the current that the outputs deliver, about 10 uA.
      - idd is averaged over the last 8 us of a transient with every output sampled.
-     - idd (idd bench, both ranges): 133.7 uA at tt in both ranges (limit 150 uA), ``signoff run`` of 2026-12-25.
+     - idd (idd bench, both ranges): 108.6 uA at tt (limit 150 uA), run C.
    * - R11
      - minor
      - vref_tc. The TC split counted only the hbt corners, while the rppd corners move IREF by 10%;

@@ -56,7 +56,7 @@ run is the `signoff run signoff/paitra.toml` that `.ci/run` made on a clean clon
 | vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 6.6 | 30.1 | 17.6 | schematic | C | met |
 | vref_sigma: 40 mismatch samples | at most 10 mV | 8.68 mV | | | schematic | C | met |
 | refp_psrr_10k, both ranges | at least 40 dB | 62.3 | 60.1 | 60.0 | schematic | C | met |
-| refp_psrr_100k | at least 26 dB | 57.6 | 57.0 | 56.7 | schematic | C | met |
+| refp_psrr_100k | at least 26 dB | 57.6 | 56.9 | 56.7 | schematic | C | met |
 | refp_psrr_1m (stretch) | at least 20 dB | 45.5 | 44.8 | 46.8 | schematic | C | met |
 | vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 135.1 | 137.6 | 133.0 | schematic | C | met |
 | refp_settle: to span/2048 after the kick, both ranges | at most 500 ns | 188 | 221 | 174 | schematic | C | met |
@@ -71,8 +71,8 @@ run is the `signoff run signoff/paitra.toml` that `.ci/run` made on a clean clon
 | pm_refn, both ranges | at least 45 deg | 59.1 | 59.8 | 57.2 | schematic | C | met |
 | pm_tamp | at least 45 deg | 60.0 | 58.9 | 59.5 | schematic | C | met |
 | powerup (the project's row): VREF from -0.1 V against 0 V | at most 0.5 mV | 0.0003 | 0.0035 | 0.0001 | schematic | C | met |
-| model_vref (model against transistors) | at most 1.5 mV | | | | | | not built |
-| tout_nonlin (model, stretch) | at most 0.5 C | | | | | | not built |
+| model_vref: largest model minus macro VREF, -40 C to 125 C | at most 1.5 mV | 0.19 | 0.15 | 0.27 | model and schematic | C | met |
+| tout_nonlin (stretch): TOUT after a line through -40 C and 125 C | at most 0.5 C | 1.69 | 1.77 | 1.63 | model | C | missed (stretch, signoff/pending) |
 
 The rows that the specification asks for on the extracted layout were also run with the extracted
 core and the other blocks from their schematics (`make extracted-rows`, 2026-12-25, outside CI):
@@ -91,10 +91,26 @@ Outside the sign-off, on the same day and from the schematic unless said otherwi
 | crossed corners | `make crossings` (each block's shortest bench at six crossings) | 84 entries pass, none misses, none fails to run: doc/crossings.rst |
 | extracted core | `make extracted-rows` (vref_tc and the PSRR rows with the extracted core, the other blocks from their schematics) | vref_tc 6.1 / 30.9 / 16.9 ppm/C at tt / ss_cold / ff_hot, worst of three supplies (schematic 6.6 / 30.1 / 17.6), `signoff sim` of tc with 90-minute bounds, 2026-12-25, about 20 minutes a run. REFP PSRR at ss_cold 55.5 dB at 10 kHz, 50.7 dB at 100 kHz and 44.5 dB at 1 MHz (worst range, 4 to 7 dB below the schematic), from a first run; psrr at tt and ff_hot found no operating point from the schematic's nodesets, so those are not measured |
 
-The sign-off ends in SIGNOFF OPEN as long as signoff/pending lists what is still missing: the error
-model with its rows and fault, and the extracted core inside the macro's benches (the extraction
-writes every rppd body as a node of its own, which makes the macro's transients five times
-slower). It also lists main's first window at ss_cold, which sits on the tail of the start-up.
+The sign-off ends in SIGNOFF OPEN as long as signoff/pending lists what is still missing: the
+extracted core inside the macro's benches (the extraction writes every rppd body as a node of its
+own, which makes the macro's transients five times slower) and main's first window at ss_cold,
+which sits on the tail of the start-up. It also lists the stretch row tout_nonlin, which is missed
+and gates nothing.
+
+## The error model
+
+paitra/model.py solves the Brokaw cell at each temperature from block runs of the core's own
+devices (one npn13G2 unit swept in VBE, the core's rppd resistors at their bias), adds the VREF
+follower's offset from its own block run, and drives TOUT through the temperature amplifier's
+block transfer. It also carries the kit's mismatch figures through the circuit's gains to untrimmed
+sigmas of every output, combines the core's, the V09 filter's and the REFP loop's supply paths into
+REFP's rejection, and adds the core's and the follower's noise densities. paitra/model_bench.py is
+the model bench: one command bench that runs the block decks of benches/model/ through the
+sign-off's header and netlist at its corner, powers the macro up at the tc bench's 12 temperatures,
+and prints the model against the macro. doc/datasheet.rst sets each model figure beside the
+transistor figure it predicts. A planted slip in the core (tests/faults/r2_short.patch, R2 one of
+its six units short) leaves the model at its design values and moves the macro's VREF by about
+140 mV, so model_vref catches it.
 
 ## Cells
 
