@@ -413,8 +413,9 @@ and the REFP tree. It leaves out the mirrors and folding sources of the amplifie
      -
 
 At tt the Q1 array gives 6.98 mV of VREF's 7.58 mV, Q2 2.20 mV, the VREF refamp's pair 1.59 mV and
-the core amplifier's pair 0.81 mV. The model reads 1.68 mV below the 200-sample run, which is the
-share of the devices it leaves out.
+the core amplifier's pair 0.81 mV. The model reads 1.68 mV below the 200-sample run. To close
+that, the devices it leaves out would have to add 5.3 mV in quadrature; where that comes from has
+not been traced.
 
 The model against the transistors
 ---------------------------------
