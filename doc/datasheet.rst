@@ -331,10 +331,10 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      - R
    * - model_vref against the extracted core
      - 1.5 mV
-     - XMODELTT
-     - XMODELSS
-     - XMODELFF
-     - XMODELWORST
+     - 0.11 (see below)
+     - 0.11
+     - 0.15
+     - ff_hot
      - model and extracted
      - XM
    * - refp_psrr_10k / 100k / 1m with the extracted core
@@ -361,6 +361,11 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      - ss_cold
      - schematic
      - R
+
+With the extracted core the model bench stopped at tt in its core block's AC run, where ngspice
+found no operating point and fell back to a transient one, as the psrr bench does with the extracted
+core at tt and ff_hot. The 0.11 mV at tt is computed by paitra.model_bench from the block and macro
+files that the same run had written before it stopped; at ss_cold and ff_hot the bench completed.
 
 tout_nonlin misses its stretch limit. The kit's npn13G2 gives its emission coefficient a
 temperature coefficient (tnf = 1.5e-4 per kelvin), so the pair's ΔVBE over VT ln 8 rises from

@@ -386,6 +386,14 @@ Follower noise run
    AC value. The input source now carries an AC magnitude of 1, which the noise result does not
    depend on.
 
+Core block's AC run with the extracted core at tt
+   With the extracted core (``make extracted-rows``), the core block found no operating point at
+   27 C from the power-up's nodesets. ngspice reported a singular matrix at an rppd body node,
+   fell back to a transient operating point and left VBG at 1.157 V, and the noise run at 125 C
+   rested at 0.772 V. The bench now treats a transient operating point as a failed run. This is the
+   same trouble as psrr with the extracted core at tt and ff_hot, and it stays open with
+   core_in_macro.
+
 A faulted core refused as not powered
    The model bench first refused any block run whose VBG lay more than 10% from 1.2 V. With R2
    drawn one unit short the core sits at 1.33 V, so the planted fault gave no value instead of a

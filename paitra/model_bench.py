@@ -21,9 +21,11 @@ LISTING_TEMPERATURES = (-40, 27, 125)
 CORE_DECKS = ("core_ac.sp", "core_noise.sp")
 NOISE_TEMPERATURE = 125
 
-# lines of an ngspice log that void its results
+# Lines of an ngspice log that void its results. A transient operating point is among them: ngspice
+# falls back to one when Newton fails, and the core block then rests in whatever state it reached.
 FAILED = re.compile(r"(?im)^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                    r"unknown model type|unable to find definition|no such vector|measure .* failed|can't evaluate")
+                    r"unknown model type|unable to find definition|no such vector|measure .* failed|can't evaluate|"
+                    r"transient op started")
 
 
 def environment(name):

@@ -221,3 +221,17 @@ def test_rejection_takes_the_worse_range_in_either_order(tmp_path):
     (tmp_path / "refp_supply_1").unlink()
     with pytest.raises(model.ModelError):
         model_bench.rejection(tmp_path)
+
+
+@pytest.mark.parametrize("line", ["Error: incomplete or empty netlist", "doAnalyses: TRAN:  Timestep too small; time = 1e-6",
+                                  "noise simulation(s) aborted", "Note: Transient op started",
+                                  "Unknown model type psp103va - ignored"])
+def test_a_failed_block_run_is_seen(line):
+    assert model_bench.FAILED.search("Note: Starting dynamic gmin stepping\n" + line + "\n")
+
+
+def test_a_clean_block_run_passes():
+    log = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+           "OSDI(debug) n.xcore.xr2.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax\n"
+           "Note: Simulation executed from .control section\n")
+    assert not model_bench.FAILED.search(log)
