@@ -122,10 +122,13 @@ load-margin: $(EXTRA_CONFIG)
 
 # the temperature amplifier and the REFP/REFN buffers alone with their sampled loads, fed from ideal
 # VPTAT, V09 and bias currents; the bias is PTAT, so 0.71 of typical at ss_cold and 1.3 at ff_hot
+BLOCK_BIAS := tt:1e-6 ss_cold:0.71e-6 ff_hot:1.3e-6
 block-kicks: $(EXTRA_CONFIG)
-	signoff sim $(EXTRA_CONFIG) tempamp_kick refamp_kick --corner tt --at rng=0,1 -j $(JOBS) --out build/block_kicks/tt
-	signoff sim $(EXTRA_CONFIG) tempamp_kick refamp_kick --corner ss_cold --at rng=0,1 --at bias=0.71e-6 -j $(JOBS) --out build/block_kicks/ss_cold
-	signoff sim $(EXTRA_CONFIG) tempamp_kick refamp_kick --corner ff_hot --at rng=0,1 --at bias=1.3e-6 -j $(JOBS) --out build/block_kicks/ff_hot
+	for pair in $(BLOCK_BIAS); do \
+	    corner=$${pair%%:*}; bias=$${pair#*:}; \
+	    signoff sim $(EXTRA_CONFIG) tempamp_kick --corner $$corner --at bias=$$bias --out build/block_kicks/tempamp_$$corner || exit 1; \
+	    signoff sim $(EXTRA_CONFIG) refamp_kick --corner $$corner --at bias=$$bias --at rng=0,1 -j $(JOBS) --out build/block_kicks/refamp_$$corner || exit 1; \
+	done
 
 # 20 mismatch samples of the operating point at ss_cold; a sample that does not converge fails the run
 mismatch-cold:

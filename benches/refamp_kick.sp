@@ -36,7 +36,7 @@ CWTAPN tapn 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(phi1_gate) v(phi1_gate_b) v(refp) v(refn) v(tapn) v(fb) i(vsense) v(xrefp.first) v(xrefp.gate_p) v(xrefn.first) v(xrefn.gate_p) v(xrefp.comp)
-tran 0.5n 4u 0 5n
+tran 0.5n 8u 0 5n
 wrdata refamp_kick.dat v(phi1_gate) v(phi1_gate_b) v(refp) v(refn) v(tapn) i(vsense) v(xrefp.first) v(xrefp.gate_p) v(xrefn.first) v(xrefn.gate_p) v(fb)
 .endc
 .end

@@ -143,6 +143,11 @@ Load margin of TOUT
    about 400 ns after each kick, which fits the doublet of the feedforward capacitor across the
    1 Mohm top of the gain network. That is small against 3% and left as it is.
 
+   The block-bench figures in this entry (-7.6%, -0.43% and -0.55%) read TOUT where the NMOS gate
+   crossed 2% of the supply, the deck's own measure at the time. The block bench now goes through
+   ``python3 -m paitra.post kick`` (``make block-kicks``), which reads at the earlier gate's
+   departure as main does, and it has not been rerun with 4 pF.
+
 Operating point at the default gmin
 -----------------------------------
 

@@ -91,6 +91,7 @@ Outside the sign-off, on the same day and from the schematic unless said otherwi
 | crossed corners | `make crossings` (each block's shortest bench at six crossings) | 84 entries pass, none misses, none fails to run: doc/crossings.rst |
 | mismatch at tt, 200 samples | `make mismatch-200` (dc, seed 1) | all 200 converge; sigma 9.26 mV (limit 10 mV), mean 1195.08 mV, lowest sample 10176 at 1168.25 mV, highest 10102 at 1216.11 mV. With the dc bench's former 1 us ramp, sample 10067 stopped (doc/design_notes.rst) and the other 199 read the same VREF within 1 uV |
 | start-up sweep | `make startup-sweep` (ramps of 1 us, 10 us, 100 us, 1 ms) | every ramp at every corner within 200 us; worst 68.5 us after a 1 us ramp at ss_cold, largest VCE 1.06 V there. With 1 ms VREF settles before the ramp ends |
+| block benches | `make block-kicks` (tempamp and the REFP/REFN buffers alone, 2 pF sampled loads, ideal VPTAT, V09 and PTAT bias) | held at the switch openings: TOUT -0.19% / -0.26% / -0.14%, REFP within -0.07% to -0.13%, REFN within -0.13% to -0.29% of nominal at tt / ss_cold / ff_hot, both ranges |
 | model under tighter settings | the model bench at tt with gmin 1e-13 S, and with reltol 1e-5 | model_vref 0.201 mV and 0.189 mV against 0.189 mV; the macro's VREF moves by at most 38 uV |
 | extracted core | `make extracted-rows` (vref_tc and the PSRR rows with the extracted core, the other blocks from their schematics) | vref_tc 6.1 / 30.9 / 16.9 ppm/C at tt / ss_cold / ff_hot, worst of three supplies (schematic 6.6 / 30.1 / 17.6), `signoff sim` of tc with 90-minute bounds, 2026-12-25, about 20 minutes a run. REFP PSRR at ss_cold 55.5 dB at 10 kHz, 50.7 dB at 100 kHz and 44.5 dB at 1 MHz (worst range, 4 to 7 dB below the schematic), from a first run; psrr at tt and ff_hot found no operating point from the schematic's nodesets, so those are not measured |
 
