@@ -21,7 +21,7 @@ parameters come from block simulations at the same corner. The runs are:
      - Date and netlists
    * - R
      - ``signoff run signoff/paitra.toml --release``
-     - 2026-12-25, commit RUNCOMMIT, schematic and model
+     - 2026-12-25, commit adab94d, schematic and model
    * - X
      - ``make extracted-rows`` (tc and psrr with the extracted core), made before the class-AB
        temperature amplifier; the core and the REFP path have not changed since

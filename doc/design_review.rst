@@ -7,7 +7,9 @@ changes, and the budgets. The table keeps each finding with its failing case, it
 taken into the plan, and the bench or run that now covers it. Rows R1 to R11 come from the review
 of the plan, rows R12 to R20 from the review of the first transistor cut. Figures are from the
 schematic (every block at transistor level, ngspice's default gmin); the run that made them is named
-in the last column. Where a corner has no figure yet, the row says why, and signoff/pending lists it.
+in the last column. Run R is the release sign-off run of the README (``signoff run
+signoff/paitra.toml --release``, 2026-12-25). Where a corner has no figure yet, the row says why,
+and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +26,7 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
        with Q1 as one instance and Q2 as eight, sigma(VREF) is about 25 mV.
      - Q1 and Q2 are 16 and 128 unit instances in a 12 x 12 common centroid (cells/core_pair.spice,
        typed out by cells/core_pair.py).
-     - vref_sigma (dc bench, 40 fixed-seed samples at tt): 8.68 mV (limit 10 mV), run C; 200 samples
+     - vref_sigma (dc bench, 40 fixed-seed samples at tt): 8.68 mV (limit 10 mV), run R; 200 samples
        (``make mismatch-200``): 9.26 mV. The error model gives 7.58 mV at tt, 6.98 mV of it from
        Q1's 16 units.
    * - R2
@@ -33,14 +35,14 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
        16 kHz ahead of the Miller amplifier, which leaves no phase margin.
      - Both collector loads are diode-connected and degenerated (rppd). The Miller amplifier is the
        only high-gain stage.
-     - pm_core (stab_core, Tian's method): 84.0 deg at tt, 72.4 deg at ss_cold, 88.9 deg at ff_hot, run C.
+     - pm_core (stab_core, Tian's method): 84.0 deg at tt, 72.4 deg at ss_cold, 88.9 deg at ff_hot, run R.
    * - R3
      - serious
      - main_tt with sampled loads. A one-stage follower delivers the load's average current only
        with an input error of I/Gm, 16 mV on VREF and 12 mV on AGND at 10 uA.
      - VREF is driven by a refamp (two stages). The one-stage AGND buffer runs at about 20 uA.
      - main_tt and main (main bench): main_tt 0.72% on AGND (0.8935 V in the 0.4 V range, VREF
-       1.1959 V); main 1.53% at ss_cold and 1.40% at ff_hot, both on TOUT, run C.
+       1.1959 V); main 1.53% at ss_cold and 1.40% at ff_hot, both on TOUT, run R.
    * - R4
      - serious
      - main_tt. A time average of REFP, REFN and TOUT counts the dips after each kick, which no
@@ -48,7 +50,7 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
      - main.err_pct reads each output where its sampling switch starts to open (the last point
        before either gate leaves its rail), over the last five cycles before and after the RANGE
        change.
-     - main_tt (main bench), and the unit tests of paitra/measure.py: main_tt 0.72%; main.err_pct is the largest error at the openings over six quantities, run C.
+     - main_tt (main bench), and the unit tests of paitra/measure.py: main_tt 0.72%; main.err_pct is the largest error at the openings over six quantities, run R.
    * - R5
      - serious
      - main at ss_cold. TOUT with no decap and 8 uA collapses at each kick and needs 240 ns to
@@ -56,7 +58,7 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
      - tempamp is a two-stage Miller amplifier with a class-AB output (as the refamp, see R14) and
        4.8 pF of cmim on TOUT, as much as its margin allows.
      - main and pm_tamp: TOUT is the worst output of main at ss_cold (1.53%) and ff_hot (1.40%);
-       pm_tamp 58.9 to 60.0 deg, CI's ``signoff run`` of 2026-12-25 (run C in README).
+       pm_tamp 58.9 to 60.0 deg, the release run R of 2026-12-25 (README).
    * - R6
      - serious
      - refp_settle and refn_settle at ss_cold. At 0.71 of typical bias the REFP kick slews for
@@ -64,7 +66,7 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
      - The REFP and REFN refamps keep a 30 uA pull-up, with the Miller capacitor at 0.54 pF and a
        13 kohm nulling resistor.
      - refp_settle and refn_settle (settle bench), both ranges: REFP 188 / 221 / 174 ns and REFN
-       206 / 221 / 203 ns at tt / ss_cold / ff_hot, run C. The class-A first cut's 999 ns at ss_cold
+       206 / 221 / 203 ns at tt / ss_cold / ff_hot, run R. The class-A first cut's 999 ns at ss_cold
        is R14.
    * - R7
      - serious
@@ -79,7 +81,7 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
        high; the zero-TC base voltage is near 1.16 V, not 1.20 V.
      - The tempamp gain (10 units over 8, G = 2.25) is set from the simulated VPTAT (0.424 V at tt).
        The core amplifier drives a base divider whose top is VBG = 1.20 V.
-     - main_tt (TOUT reading): TOUT reads 0.9455 V at tt against 0.950 V (0.48% low), run C. The
+     - main_tt (TOUT reading): TOUT reads 0.9455 V at tt against 0.950 V (0.48% low), run R. The
        error model solves the pair from the kit's own npn13G2 and finds ΔVBE / (VT ln 8) = 1.022 at
        20 C, rising to 1.042 at 125 C (model bench).
    * - R9
@@ -88,12 +90,12 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
        19 us time constant for 0.8 dB more PSRR.
      - The V09 filter has its pole at or below 27 kHz (32.4 pF, 26.0 kHz at best-case passives).
      - refp_psrr_100k (psrr bench): 57.6 / 56.9 / 56.7 dB at tt / ss_cold / ff_hot (limit 26 dB),
-       run C; the error model gives 57.8 / 57.0 / 57.0 dB.
+       run R; the error model gives 57.8 / 57.0 / 57.0 dB.
    * - R10
      - minor
      - idd. Stopping the sampling leaves out the current that the outputs deliver, about 10 uA.
      - idd is averaged over the last 8 us of a transient with every output sampled.
-     - idd (idd bench, both ranges): 108.6 uA at tt (limit 150 uA), run C.
+     - idd (idd bench, both ranges): 108.6 uA at tt (limit 150 uA), run R.
    * - R11
      - minor
      - vref_tc. The TC split counted only the hbt corners, while the rppd corners move IREF by 10%;
@@ -101,7 +103,7 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
      - The TC budget carries both. The crossed runs (slow and cold, fast and hot at low supply,
        passives against transistors) are made outside CI before the corners close.
      - vref_tc (tc bench) at the three corners: 6.6 / 30.1 / 17.6 ppm/C at tt / ss_cold / ff_hot,
-       worst of three supplies, run C. At the crossings (``make crossings``, 2026-12-25): 31.8 ppm/C
+       worst of three supplies, run R. At the crossings (``make crossings``, 2026-12-25): 31.8 ppm/C
        with rppd wcs and npn13G2 bcs, 44.8 ppm/C with rppd bcs and npn13G2 wcs, both at tt MOS and
        3.3 V, schematic.
    * - R12
@@ -130,7 +132,7 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
      - refn_settle at ss_cold, 0.4 V range: 999 ns. The class-A pull-up alone recharged the kick.
      - Class-AB refamp output with a PMOS gate clamp; 0.29 pF Miller capacitor with 15.6 kohm.
      - refp_settle 188 / 221 / 174 ns and refn_settle 206 / 221 / 203 ns at tt / ss_cold / ff_hot,
-       worst of both ranges, CI's ``signoff run`` of 2026-12-25 (run C).
+       worst of both ranges, run R.
    * - R15
      - serious
      - Load margin: a class-A pull-up has no current to spare above its quiescent one.
@@ -148,7 +150,7 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
      - VREF at the sampling instants at ss_cold read 1.2302 V (2.52% of main's 3%).
      - Class-AB VREF follower as in R14.
      - main: VREF reads 1.2049 V before the RANGE change and 1.2009 V after it at ss_cold (0.41%
-       at most); main 1.53% there (TOUT), run C.
+       at most); main 1.53% there (TOUT), run R.
        vref_noise is 137.6 uV at ss_cold and 125 C (limit 150 uV), more than the first cut's 104.6 uV,
        because the class-AB follower's input pair is smaller.
    * - R18
@@ -165,10 +167,10 @@ in the last column. Where a corner has no figure yet, the row says why, and sign
      - An NMOS diode from VDD clamps the PMOS output gate; the settle bench prints the supply current
        through the kick.
      - settle at ss_cold, 0.4 V range: peak supply current 875 uA, 78.2 uA averaged over the kick's
-       cycle; REFP and REFN settle in 221 ns and 221 ns worst of both ranges, run C.
+       cycle; REFP and REFN settle in 221 ns and 221 ns worst of both ranges, run R.
    * - R20
      - minor
      - Supply budget of the class-AB buffers.
      - 15 uA per refamp branch by branch, 106 uA at typical.
-     - idd: 108.6 uA at tt (limit 150 uA), run C. That is 2.6 uA over the 106 uA budget, which
+     - idd: 108.6 uA at tt (limit 150 uA), run R. That is 2.6 uA over the 106 uA budget, which
        the limit leaves room for.

@@ -44,42 +44,44 @@ stages whose Miller capacitors also refer to VSS.
 Every row of the specification at the three corners. Where a row runs at several points
 (supplies, ranges, ramps), the worst one is given. Corners: tt is 3.3 V and 27 C, ss_cold 2.97 V and
 -40 C with slow MOS and worst-case passives and npn13G2, ff_hot 3.63 V and 125 C with fast MOS and
-best-case ones. Every figure in this table comes from the schematic netlists at ngspice's default
-gmin (the core's extraction is not yet simulated in the macro's benches, see signoff/pending). The
-run is the `signoff run signoff/paitra.toml` that `.ci/run` made on a clean clone on 2026-12-25
-(commit "Crossings recorded on the present circuit"), called run C below.
+best-case ones. Every transistor figure in this table comes from the schematic netlists at
+ngspice's default gmin (the core's extraction is not yet simulated in the macro's benches, see
+signoff/pending), and the model figures from the error model at the same corner. The run is
+`signoff run signoff/paitra.toml --release` on commit adab94d (2026-12-25), called run R below. It
+ended in SIGNOFF PASS, with both planted faults caught. Every transistor figure in it is the same
+as in the CI runs of the three commits before the error model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| main_tt: largest output error at the sampling instants | at most 1% | 0.72% (AGND) | | | schematic | C | met |
-| main: the same at every corner | at most 3% | 0.72% | 1.53% (TOUT) | 1.40% (TOUT) | schematic | C | met |
-| vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 6.6 | 30.1 | 17.6 | schematic | C | met |
-| vref_sigma: 40 mismatch samples | at most 10 mV | 8.68 mV | | | schematic | C | met |
-| refp_psrr_10k, both ranges | at least 40 dB | 62.3 | 60.1 | 60.0 | schematic | C | met |
-| refp_psrr_100k | at least 26 dB | 57.6 | 56.9 | 56.7 | schematic | C | met |
-| refp_psrr_1m (stretch) | at least 20 dB | 45.5 | 44.8 | 46.8 | schematic | C | met |
-| vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 135.1 | 137.6 | 133.0 | schematic | C | met |
-| refp_settle: to span/2048 after the kick, both ranges | at most 500 ns | 188 | 221 | 174 | schematic | C | met |
-| refn_settle | at most 500 ns | 206 | 221 | 203 | schematic | C | met |
-| idd: sampled loads running | at most 150 uA | 108.6 uA | | | schematic | C | met |
-| startup: VREF within 0.5% after the ramp | at most 200 us | 49.8 | 68.5 | 44.1 | schematic | C | met |
-| npn_vce: largest VCE of any npn13G2 | at most 1.5 V | 0.97 | 1.06 | 0.79 | schematic | C | met |
-| pm_core | at least 45 deg | 84.0 | 72.4 | 88.9 | schematic | C | met |
-| pm_agnd | at least 45 deg | 90.2 | 90.2 | 90.3 | schematic | C | met |
-| pm_vref | at least 45 deg | 62.6 | 64.2 | 60.4 | schematic | C | met |
-| pm_refp, both ranges | at least 45 deg | 70.9 | 73.0 | 68.2 | schematic | C | met |
-| pm_refn, both ranges | at least 45 deg | 59.1 | 59.8 | 57.2 | schematic | C | met |
-| pm_tamp | at least 45 deg | 60.0 | 58.9 | 59.5 | schematic | C | met |
-| powerup (the project's row): VREF from -0.1 V against 0 V | at most 0.5 mV | 0.0003 | 0.0035 | 0.0001 | schematic | C | met |
-| model_vref: largest model minus macro VREF, -40 C to 125 C | at most 1.5 mV | 0.19 | 0.15 | 0.27 | model and schematic | C | met |
-| tout_nonlin (stretch): TOUT after a line through -40 C and 125 C | at most 0.5 C | 1.69 | 1.77 | 1.63 | model | C | missed (stretch, signoff/pending) |
+| main_tt: largest output error at the sampling instants | at most 1% | 0.72% (AGND) | | | schematic | R | met |
+| main: the same at every corner | at most 3% | 0.72% | 1.53% (TOUT) | 1.40% (TOUT) | schematic | R | met |
+| vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 6.6 | 30.1 | 17.6 | schematic | R | met |
+| vref_sigma: 40 mismatch samples | at most 10 mV | 8.68 mV | | | schematic | R | met |
+| refp_psrr_10k, both ranges | at least 40 dB | 62.3 | 60.1 | 60.0 | schematic | R | met |
+| refp_psrr_100k | at least 26 dB | 57.6 | 56.9 | 56.7 | schematic | R | met |
+| refp_psrr_1m (stretch) | at least 20 dB | 45.5 | 44.8 | 46.8 | schematic | R | met |
+| vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 135.1 | 137.6 | 133.0 | schematic | R | met |
+| refp_settle: to span/2048 after the kick, both ranges | at most 500 ns | 188 | 221 | 174 | schematic | R | met |
+| refn_settle | at most 500 ns | 206 | 221 | 203 | schematic | R | met |
+| idd: sampled loads running | at most 150 uA | 108.6 uA | | | schematic | R | met |
+| startup: VREF within 0.5% after the ramp | at most 200 us | 49.8 | 68.5 | 44.1 | schematic | R | met |
+| npn_vce: largest VCE of any npn13G2 | at most 1.5 V | 0.97 | 1.06 | 0.79 | schematic | R | met |
+| pm_core | at least 45 deg | 84.0 | 72.4 | 88.9 | schematic | R | met |
+| pm_agnd | at least 45 deg | 90.2 | 90.2 | 90.3 | schematic | R | met |
+| pm_vref | at least 45 deg | 62.6 | 64.2 | 60.4 | schematic | R | met |
+| pm_refp, both ranges | at least 45 deg | 70.9 | 73.0 | 68.2 | schematic | R | met |
+| pm_refn, both ranges | at least 45 deg | 59.1 | 59.8 | 57.2 | schematic | R | met |
+| pm_tamp | at least 45 deg | 60.0 | 58.9 | 59.5 | schematic | R | met |
+| powerup (the project's row): VREF from -0.1 V against 0 V | at most 0.5 mV | 0.0003 | 0.0035 | 0.0001 | schematic | R | met |
+| model_vref: largest model minus macro VREF, -40 C to 125 C | at most 1.5 mV | 0.19 | 0.15 | 0.27 | model and schematic | R | met |
+| tout_nonlin (stretch): TOUT after a line through -40 C and 125 C | at most 0.5 C | 1.69 | 1.77 | 1.63 | model | R | missed (stretch, signoff/pending) |
 
 The rows that the specification asks for on the extracted layout were also run with the extracted
 core and the other blocks from their schematics (`make extracted-rows`, 2026-12-25, outside CI):
 vref_tc 6.1 / 30.9 / 16.9 ppm/C at tt / ss_cold / ff_hot, and REFP PSRR at ss_cold 55.5 dB at
 10 kHz, 50.7 dB at 100 kHz and 44.5 dB at 1 MHz. At tt and ff_hot psrr finds no operating point with
 the extracted core (doc/design_notes.rst). The core alone gives core_vbg 1196.0 / 1200.3 /
-1189.2 mV extracted (signoff/core.toml, run C).
+1189.2 mV extracted (signoff/core.toml, in the final CI run F below).
 
 Outside the sign-off, on the same day and from the schematic unless said otherwise:
 
