@@ -301,18 +301,24 @@ def difference_mv(model, macro):
     return (np.asarray(model) - np.asarray(macro)) * 1e3
 
 
-def temperature_output(sweeps, output, label):
+def value_and_error_panels(upper_label, lower_label, limit):
+    """Two panels against temperature, the lower one with a +-limit band."""
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
-    for corner, sweep in sweeps.items():
-        upper.plot(sweep["temperature"], sweep["tout_v"], color=COLOURS[corner], linewidth=1.0, label=corner)
-        lower.plot(sweep["temperature"], sweep["tout_residual_c"], color=COLOURS[corner], linewidth=1.0)
-    for limit in (-ROWS["tout_nonlin"], ROWS["tout_nonlin"]):
-        lower.axhline(limit, color="k", linestyle="--", linewidth=0.8)
-    upper.set_ylabel("TOUT (V)")
-    lower.set_ylabel("residual (C)")
+    for bound in (-limit, limit):
+        lower.axhline(bound, color="k", linestyle="--", linewidth=0.8)
+    upper.set_ylabel(upper_label)
+    lower.set_ylabel(lower_label)
     lower.set_xlabel("temperature (C)")
     for axes in (upper, lower):
         axes.grid(True, alpha=0.3)
+    return figure, upper, lower
+
+
+def temperature_output(sweeps, output, label):
+    figure, upper, lower = value_and_error_panels("TOUT (V)", "residual (C)", ROWS["tout_nonlin"])
+    for corner, sweep in sweeps.items():
+        upper.plot(sweep["temperature"], sweep["tout_v"], color=COLOURS[corner], linewidth=1.0, label=corner)
+        lower.plot(sweep["temperature"], sweep["tout_residual_c"], color=COLOURS[corner], linewidth=1.0)
     lower.plot([], [], color="k", linestyle="--", linewidth=0.8, label=f"{ROWS['tout_nonlin']:g} C (stretch)")
     outside_legend(upper)
     outside_legend(lower)
@@ -321,20 +327,13 @@ def temperature_output(sweeps, output, label):
 
 
 def vref_model_agreement(sweeps, output, label):
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
+    figure, upper, lower = value_and_error_panels("VREF (mV)", "model - macro (mV)", ROWS["model_vref"])
     for corner, sweep in sweeps.items():
         upper.plot(sweep["temperature"], sweep["vref_macro_v"] * 1e3, color=COLOURS[corner], linewidth=1.0)
         upper.plot(sweep["temperature"], sweep["vref_model_v"] * 1e3, color=COLOURS[corner], linewidth=1.0,
                    linestyle="--")
         lower.plot(sweep["temperature"], difference_mv(sweep["vref_model_v"], sweep["vref_macro_v"]),
                    color=COLOURS[corner], linewidth=1.0)
-    for limit in (-ROWS["model_vref"], ROWS["model_vref"]):
-        lower.axhline(limit, color="k", linestyle="--", linewidth=0.8)
-    upper.set_ylabel("VREF (mV)")
-    lower.set_ylabel("model - macro (mV)")
-    lower.set_xlabel("temperature (C)")
-    for axes in (upper, lower):
-        axes.grid(True, alpha=0.3)
     outside_legend(upper, corner_handles() + [Line2D([], [], color="grey", label="macro"),
                                               Line2D([], [], color="grey", linestyle="--", label="model")])
     outside_legend(lower, [Line2D([], [], color="k", linestyle="--", linewidth=0.8,
