@@ -126,7 +126,9 @@ and signoff/pending lists it.
      - ``make mismatch-cold`` (schematic, 2026-12-25): all 20 samples converge, sigma 8.00 mV,
        mean 1199.38 mV, worst sample 10019 at 1215.64 mV. ``make crossings`` (schematic,
        2026-12-25, doc/crossings.rst): 84 entries pass at the six crossings, none misses and none
-       fails to run. The crossings pick their own nodesets, and tc ramps its supply in 20 us.
+       fails to run. The crossings pick their own nodesets, and tc and dc ramp their supply in 20 us.
+       ``make mismatch-200`` (tt, 2026-12-25): all 200 samples power up, after one had stopped with
+       the dc bench's former 1 us ramp.
    * - R14
      - serious
      - refn_settle at ss_cold, 0.4 V range: 999 ns. The class-A pull-up alone recharged the kick.

@@ -81,7 +81,8 @@ core and the other blocks from their schematics (`make extracted-rows`, 2026-12-
 vref_tc 6.1 / 30.9 / 16.9 ppm/C at tt / ss_cold / ff_hot, and REFP PSRR at ss_cold 55.5 dB at
 10 kHz, 50.7 dB at 100 kHz and 44.5 dB at 1 MHz. At tt and ff_hot psrr finds no operating point with
 the extracted core (doc/design_notes.rst). The core alone gives core_vbg 1196.0 / 1200.3 /
-1189.2 mV extracted (signoff/core.toml, in the final CI run F below).
+1189.2 mV extracted (signoff/core.toml in the CI run of 2026-12-25 before the error model; the
+core has not changed since).
 
 Outside the sign-off, on the same day and from the schematic unless said otherwise:
 
@@ -207,9 +208,10 @@ means that everything that failed stands in signoff/pending, with its reason.
 
 .ci/run installs what it uses and calls `make check`. The main bench at tt takes 3.2 CPU seconds
 per simulated microsecond (100 us in 317 s of user time on one thread, measured on 2026-12-24 with
-the same deck). A whole .ci/run on a clean clone with an empty HOME took 1347 s of wall time and
-96 CPU minutes on 8 cores on 2026-12-25 (run C), ending in SIGNOFF PASS for the core alone and
-SIGNOFF OPEN for the macro, whose only open item is model_vref.
+the same deck). Before the error model, a whole .ci/run on a clean clone with an empty HOME took
+1249 s of wall time and 90 CPU minutes on 8 cores (2026-12-25). The model bench takes 2.5 to 4
+minutes of one core at each corner, and its planted fault as much again; in the release run R the
+rows took 1191 s and the two faults 353 s of wall time, while other runs shared the machine.
 
 ## Documents
 
