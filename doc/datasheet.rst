@@ -323,9 +323,9 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      - R
    * - model_vref: largest model minus macro VREF, -40 C to 125 C
      - 1.5 mV
-     - MODELTT
-     - MODELSS
-     - MODELFF
+     - 0.19
+     - 0.15
+     - 0.27
      - ff_hot
      - model and schematic
      - R
@@ -450,9 +450,9 @@ adds the core block's VBG density and the follower's own at 125 C.
      - Transistors tt / ss_cold / ff_hot
      - Difference
    * - VREF, largest model minus macro over temperature
-     - MODELTT / MODELSS / MODELFF mV
-     - schematic, run R
-     - all within 0.27 mV
+     - 0.19 / 0.15 / 0.27 mV (model_vref)
+     - the macro's VREF at the tc bench's 12 temperatures
+     - model higher at every temperature and corner
    * - VREF box TC at the corner's supply
      - 6.43 / 29.68 / 17.12 ppm/C
      - 6.44 / 29.83 / 17.22 ppm/C (tc, run R)
