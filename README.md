@@ -98,11 +98,12 @@ Outside the sign-off, on the same day and from the schematic unless said otherwi
 | model under tighter settings | the model bench at tt with gmin 1e-13 S, and with reltol 1e-5 | model_vref 0.201 mV and 0.189 mV against 0.189 mV; the macro's VREF moves by at most 38 uV |
 | extracted core | `make extracted-rows` (vref_tc and the PSRR rows with the extracted core, the other blocks from their schematics) | vref_tc 6.1 / 30.9 / 16.9 ppm/C at tt / ss_cold / ff_hot, worst of three supplies (schematic 6.6 / 30.1 / 17.6), `signoff sim` of tc with 90-minute bounds, 2026-12-25, about 20 minutes a run. REFP PSRR at ss_cold 55.5 dB at 10 kHz, 50.7 dB at 100 kHz and 44.5 dB at 1 MHz (worst range, 4 to 7 dB below the schematic), from a first run; psrr at tt and ff_hot found no operating point from the schematic's nodesets, so those are not measured |
 
-The sign-off ends in SIGNOFF OPEN as long as signoff/pending lists what is still missing: the
-extracted core inside the macro's benches (the extraction writes every rppd body as a node of its
-own, which makes the macro's transients five times slower) and main's first window at ss_cold,
-which sits on the tail of the start-up. It also lists the stretch row tout_nonlin, which is missed
-and gates nothing.
+Both configurations end in SIGNOFF PASS (the core alone and the macro, in CI on a clean clone,
+2026-12-25). signoff/pending still lists, under the project's own keys, what is not done and what
+signoff does not judge: the extracted core inside the macro's benches (the extraction writes every
+rppd body as a node of its own, which makes the macro's transients five times slower), main's first
+window at ss_cold, which sits on the tail of the start-up, and the stretch row tout_nonlin, which
+is missed and gates nothing.
 
 ## The error model
 
@@ -208,10 +209,10 @@ means that everything that failed stands in signoff/pending, with its reason.
 
 .ci/run installs what it uses and calls `make check`. The main bench at tt takes 3.2 CPU seconds
 per simulated microsecond (100 us in 317 s of user time on one thread, measured on 2026-12-24 with
-the same deck). Before the error model, a whole .ci/run on a clean clone with an empty HOME took
-1249 s of wall time and 90 CPU minutes on 8 cores (2026-12-25). The model bench takes 2.5 to 4
-minutes of one core at each corner, and its planted fault as much again; in the release run R the
-rows took 1191 s and the two faults 353 s of wall time, while other runs shared the machine.
+the same deck). A whole .ci/run on a clean clone with an empty HOME took 1496 s of wall time and
+115 CPU minutes on 8 cores on 2026-12-25 (commit "Datasheet: model_vref figures of the release
+run"), with the same figures as run R. Before the error model it took 1249 s and 90 CPU minutes; the
+model bench takes 2.5 to 4 minutes of one core at each corner, and its planted fault as much again.
 
 ## Documents
 
