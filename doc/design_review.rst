@@ -154,7 +154,8 @@ and signoff/pending lists it.
      - main: VREF reads 1.2049 V before the RANGE change and 1.2009 V after it at ss_cold (0.41%
        at most); main 1.53% there (TOUT), run R.
        vref_noise is 137.6 uV at ss_cold and 125 C (limit 150 uV), more than the first cut's 104.6 uV,
-       because the class-AB follower's input pair is smaller.
+       because the class-AB follower's input pair is smaller. The error model splits it at tt into
+       111 uV from the follower and 77 uV from the core (model bench, run R).
    * - R18
      - serious
      - Self-heating after extraction: the extracted npn13G2 keep the kit's default self-heating.
