@@ -86,9 +86,9 @@ nodeset: $(EXTRA_CONFIG) $(CROSSINGS_EXTRA)
 	signoff sim $(EXTRA_CONFIG) listing --corner tt,ss_cold,ff_hot --at rng=0,1 -j 6 --out build/nodeset/corner
 	signoff sim $(EXTRA_CONFIG) listing --corner tt,ss_cold,ff_hot --at temp=125 --at rng=0,1 -j 6 --out build/nodeset/hot
 	signoff sim $(CROSSINGS_EXTRA) listing --corner $(subst $(space),$(comma),$(CROSSINGS)) --at rng=0,1 -j 6 --out build/nodeset/crossings
-	$(PYTHON) tools/nodeset.py build/nodeset/corner build/nodeset/crossings benches/nodeset.spice
-	$(PYTHON) tools/nodeset.py --thermal build/nodeset/corner build/nodeset/crossings benches/nodeset_thermal.spice
-	$(PYTHON) tools/nodeset.py build/nodeset/hot benches/nodeset_125c.spice
+	PYTHONPATH=. $(PYTHON) tools/nodeset.py build/nodeset/corner build/nodeset/crossings benches/nodeset.spice
+	PYTHONPATH=. $(PYTHON) tools/nodeset.py --thermal build/nodeset/corner build/nodeset/crossings benches/nodeset_thermal.spice
+	PYTHONPATH=. $(PYTHON) tools/nodeset.py build/nodeset/hot benches/nodeset_125c.spice
 
 generated-check:
 	mkdir -p build/generated

@@ -71,6 +71,28 @@ def read_row(path, columns):
     return [values[name.lower()] for name in columns]
 
 
+def final_values(path, keep=lambda name: True):
+    """Each kept vector's value in the last row of a wrdata listing written with wr_vecnames.
+
+    The sweep column (time) and device-internal vectors (a name holding '#') are never kept.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or len(lines[0]) != len(lines[-1]):
+        raise MeasureError(f"{path} is not a table of named columns")
+    values = {}
+    for name, text in zip(lines[0], lines[-1]):
+        if name == "time" or "#" in name or not keep(name):
+            continue
+        value = float(text)
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {name} is {text}")
+        values[name] = value
+    return values
+
+
 def crossings(time, signal, level, edge):
     """Times at which the signal crosses the level, rising or falling, by linear interpolation."""
     if edge not in ("rise", "fall"):

@@ -21,6 +21,9 @@ LISTING_TEMPERATURES = (-40, 27, 125)
 CORE_DECKS = ("core_ac.sp", "core_noise.sp")
 NOISE_TEMPERATURE = 125
 
+# VBG of a powered core block, faulted or not; the state near zero current lies far below
+POWERED_VBG = (0.9, 1.5)
+
 # Lines of an ngspice log that void its results. A transient operating point is among them: ngspice
 # falls back to one when Newton fails, and the core block then rests in whatever state it reached.
 FAILED = re.compile(r"(?im)^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -70,22 +73,22 @@ def by_temperature(path, names, temperatures=TEMPERATURES):
     return [column[order] for column in columns]
 
 
-def powered(path, low=0.9, high=1.5):
+def powered(vbg, where):
     """VBG of a block run must be the powered core's, not a state near zero current.
 
     The band is wide on purpose: a faulted core that is powered but wrong must still reach the model.
     """
-    if not path.is_file():
-        raise model.ModelError(f"{path.name} was not written")
-    lines = path.read_text().split()
+    if not POWERED_VBG[0] <= vbg <= POWERED_VBG[1]:
+        raise model.ModelError(f"{where}: VBG is {vbg:.4g} V, not the powered core")
+
+
+def operating_point(path):
+    """VBG that a core block run wrote at its operating point, which must be the powered core's."""
     try:
-        vbg = float(lines[1]) if lines[:1] == ["vbg"] and len(lines) == 2 else None
-    except ValueError:
-        vbg = None
-    if vbg is None:
-        raise model.ModelError(f"{path.name} does not hold one value of vbg")
-    if not low <= vbg <= high:
-        raise model.ModelError(f"{path.name}: VBG is {vbg:.4g} V, not the powered core")
+        (vbg,) = measure.read_row(path, ["vbg"])
+    except measure.MeasureError as error:
+        raise model.ModelError(str(error)) from None
+    powered(vbg, path.name)
 
 
 def core_solvers(where):
@@ -135,21 +138,11 @@ def write_core_nodeset(where, temperature, name):
     point at some corners and temperatures and not at others.
     """
     listing = where / f"core_listing_{temperature}"
-    if not listing.is_file():
-        raise model.ModelError(f"{listing.name} was not written")
-    lines = [line.split() for line in listing.read_text().splitlines() if line.strip()]
-    if len(lines) < 2 or len(lines[0]) != len(lines[-1]):
-        raise model.ModelError(f"{listing.name} is not a table of named columns")
-    guesses = {}
-    for node, text in zip(lines[0], lines[-1]):
-        if node == "time" or "#" in node:
-            continue
-        value = float(text)
-        if not np.isfinite(value):
-            raise model.ModelError(f"{listing.name}: {node} is {text}")
-        guesses[node] = value
-    if not 0.9 <= guesses.get("vbg", 0.0) <= 1.5:
-        raise model.ModelError(f"{listing.name}: the core did not power up (VBG {guesses.get('vbg', 0.0):.4g} V)")
+    try:
+        guesses = measure.final_values(listing)
+    except measure.MeasureError as error:
+        raise model.ModelError(str(error)) from None
+    powered(guesses.get("vbg", 0.0), f"{listing.name} at the end of the power-up")
     (where / name).write_text("".join(f".nodeset v({node})={value:.5f}\n" for node, value in guesses.items()))
 
 
@@ -191,7 +184,7 @@ def write_table(path, header, rows):
 def main():
     where, root = Path(environment("SIGNOFF_DIR")), Path.cwd()
     corner_temperature = float(environment("SIGNOFF_TEMP"))
-    if corner_temperature not in DEVICE_TEMPERATURES or corner_temperature not in LISTING_TEMPERATURES:
+    if corner_temperature not in LISTING_TEMPERATURES:
         raise model.ModelError(f"the corner's {corner_temperature:g} C is not among the model's temperatures {LISTING_TEMPERATURES}")
     prepare(root, where, corner_temperature)
     for deck in DEVICE_DECKS:
@@ -201,8 +194,8 @@ def main():
     write_core_nodeset(where, NOISE_TEMPERATURE, "core_noise_nodeset.spice")
     for deck in CORE_DECKS:
         simulate(deck, where)
-    powered(where / "core_op.dat")
-    powered(where / "core_noise_op.dat")
+    operating_point(where / "core_op.dat")
+    operating_point(where / "core_noise_op.dat")
 
     solvers = core_solvers(where)
     curves = against_temperature(where, solvers)

@@ -172,12 +172,12 @@ def test_block_run_must_be_the_powered_core(tmp_path):
     (tmp_path / "garbled.dat").write_text("vbg\n1.19x\n")
     (tmp_path / "faulted.dat").write_text("vbg\n1.334\n")
     (tmp_path / "high.dat").write_text("vbg\n1.6\n")
-    model_bench.powered(tmp_path / "on.dat")
+    model_bench.operating_point(tmp_path / "on.dat")
     # a powered core that is wrong must still reach the model, which then disagrees with the macro
-    model_bench.powered(tmp_path / "faulted.dat")
+    model_bench.operating_point(tmp_path / "faulted.dat")
     for name in ("off.dat", "high.dat", "garbled.dat", "missing.dat"):
         with pytest.raises(model.ModelError):
-            model_bench.powered(tmp_path / name)
+            model_bench.operating_point(tmp_path / name)
 
 
 def test_bench_needs_its_run_folder(monkeypatch):

@@ -6,6 +6,7 @@ import json
 from pathlib import Path
 
 import klayout.db as db
+from layout_rules import InputError, read
 
 # bottom to top, as they are drawn
 LAYERS = [('NWell', 31, 0), ('Activ', 1, 0), ('GatPoly', 5, 0), ('PolyRes', 128, 0), ('EmWind', 33, 0),
@@ -20,15 +21,10 @@ def shapes(path):
     path = Path(path)
     if not path.is_file():
         raise SystemExit(f'error: {path} does not exist: run make gds first')
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SystemExit(f'error: {path} is unreadable ({error})') from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1 or tops[0].bbox().empty():
-        raise SystemExit(f'error: {path} must hold one top cell with shapes, not {len(tops)}')
-    top = tops[0]
+        layout, top = read(path, None)
+    except InputError as error:
+        raise SystemExit(f'error: {error}') from None
     dbu = layout.dbu
 
     layers = []

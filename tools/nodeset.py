@@ -18,6 +18,8 @@ import re
 import sys
 from pathlib import Path
 
+from paitra import measure
+
 # The loops' outputs are left free. A guess there holds an amplifier's output against its own
 # loop while the others are held, and Newton then failed from it: at VBG in the stability benches,
 # at the buffer outputs at ff_hot in the 0.4 V range.
@@ -49,18 +51,11 @@ def settings(run_sp):
 
 
 def final_voltages(listing):
-    """Every circuit node's value in the last row of a wrdata file written with wr_vecnames."""
-    lines = [line.split() for line in Path(listing).read_text().splitlines() if line.strip()]
-    if len(lines) < 2 or len(lines[0]) != len(lines[-1]):
-        raise SystemExit(f"{listing} is not a table of named columns")
-    values = {}
-    for name, text in zip(lines[0], lines[-1]):
-        if name == "time" or "#" in name or not (name.startswith("xdut.") or name in OUTPUTS):
-            continue
-        value = float(text)
-        if not math.isfinite(value):
-            raise SystemExit(f"{listing}: {name} is {text}")
-        values[name] = value
+    """Every node of the macro in the last row of a listing."""
+    try:
+        values = measure.final_values(listing, lambda name: name.startswith("xdut.") or name in OUTPUTS)
+    except measure.MeasureError as error:
+        raise SystemExit(str(error)) from None
     if not values:
         raise SystemExit(f"{listing} holds no node of the macro")
     return values
