@@ -243,3 +243,23 @@ def test_rejection_from_a_transfer():
     assert measure.rejection_db(frequency, transfer, 1e6) == pytest.approx(40 - 20 * math.log10(math.hypot(1, 10)), abs=0.05)
     with pytest.raises(measure.MeasureError):
         measure.rejection_db(frequency, transfer, 1e8)
+
+
+def test_final_values_takes_the_last_row_of_the_kept_nodes(tmp_path):
+    listing = tmp_path / "listing.dat"
+    listing.write_text(" time vbg xcore.base n.xq#c vsupply#branch\n 1e-6 1.10 1.00 7 1\n 2e-6 1.20 1.04 8 2\n")
+    assert measure.final_values(listing) == {"vbg": 1.20, "xcore.base": 1.04}
+    assert measure.final_values(listing, lambda name: name.startswith("xcore.")) == {"xcore.base": 1.04}
+
+
+def test_final_values_refuses_a_missing_ragged_or_unfinished_listing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.final_values(tmp_path / "missing.dat")
+    (tmp_path / "ragged.dat").write_text(" time vbg\n 1e-6 1.1\n 2e-6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.final_values(tmp_path / "ragged.dat")
+    (tmp_path / "nan.dat").write_text(" time vbg xcore.base\n 1e-6 1.1 1.0\n 2e-6 nan 1.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.final_values(tmp_path / "nan.dat")
+    # a value that is not finite on a node left out is no concern of the caller
+    assert measure.final_values(tmp_path / "nan.dat", lambda name: name != "vbg") == {"xcore.base": 1.0}
