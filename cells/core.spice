@@ -70,8 +70,8 @@ XMmirror2 high_z mirror VSS VSS sg13_hv_nmos w=4u l=10u
 
 * output stage
 XMoutput VBG high_z VSS VSS sg13_hv_nmos w=8u l=2u
-XMoutput_source VBG pbias output_source VDD sg13_hv_pmos w=30u l=10u ng=6
-XRoutput_source VDD output_source VSS rppd w=1u l=308u
+XMoutput_source VBG pbias output_source VDD sg13_hv_pmos w=60u l=10u ng=12
+XRoutput_source VDD output_source VSS rppd w=1u l=154u
 
 * Miller compensation
 XRnull high_z miller VSS rppd w=0.5u l=200u
@@ -83,12 +83,25 @@ XCmiller5 miller VBG cap_cmim w=57.7u l=57.7u
 XCmiller6 miller VBG cap_cmim w=57.7u l=57.7u
 
 * start-up
-* A weak chain gated from VSS, because any gate on VBG with a channel at VDD couples supply ripple into VBG.
+* The leak: a weak chain gated from VSS pulls startup_gate up, because any gate on VBG with a
+* channel at VDD couples supply ripple into VBG. It only has to win at zero core current.
 XMstart_pullup1 startup_chain1 VSS VDD VDD sg13_hv_pmos w=0.5u l=100u
 XMstart_pullup2 startup_chain2 VSS startup_chain1 VDD sg13_hv_pmos w=0.5u l=100u
 XMstart_pullup3 startup_chain3 VSS startup_chain2 VDD sg13_hv_pmos w=0.5u l=100u
 XMstart_pullup4 startup_gate VSS startup_chain3 VDD sg13_hv_pmos w=0.5u l=100u
-XMstart_detect startup_gate VBG VSS VSS sg13_hv_nmos w=0.5u l=30u
+
+* Disable from a quarter copy of load1. Only Q1's collector current reaches sense1, so the copy
+* cannot see the injection, which pulls on sense2.
+XMstart_copy start_copy sense1 start_copy_source VDD sg13_hv_pmos w=5u l=10u
+XRstart_copy VDD start_copy_source VSS rppd w=1u l=1232u
+XMstart_diode start_copy start_copy VSS VSS sg13_hv_nmos w=2u l=10u
+XMstart_sink startup_gate start_copy VSS VSS sg13_hv_nmos w=4u l=10u
+
+* the same gate load on sense2, so both sense nodes track VDD alike
+XMstart_match VSS sense2 start_match_source VDD sg13_hv_pmos w=5u l=10u
+XRstart_match VDD start_match_source VSS rppd w=1u l=1232u
+
+* injector
 XMstart_inject sense2 startup_gate VSS VSS sg13_hv_nmos w=0.5u l=20u
 
 .ends core

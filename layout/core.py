@@ -318,7 +318,8 @@ NMOS_BRANCH = [
     (4, 10, 1, 'mirror', 'mirror', 'VSS'),
     (4, 10, 1, 'high_z', 'mirror', 'VSS'),
     (8, 2, 1, 'VBG', 'high_z', 'VSS'),
-    (0.5, 30, 1, 'startup_gate', 'VBG', 'VSS'),
+    (2, 10, 1, 'start_copy', 'start_copy', 'VSS'),
+    (4, 10, 1, 'startup_gate', 'start_copy', 'VSS'),
     (0.5, 20, 1, 'sense2', 'startup_gate', 'VSS'),
 ]
 # input pair halves in A B B A order between dummies
@@ -335,7 +336,7 @@ PMOS_LOADS = [PMOS_DUMMY, LOAD_A, LOAD_B, LOAD_B, LOAD_A, PMOS_DUMMY,
               (4, 10, 1, 'cascode_gate', 'pbias', 'cascode_source'),
               (4, 10, 1, 'nbias', 'sense2', 'bias_source')]
 PMOS_FOLD = [
-    (30, 10, 6, 'VBG', 'pbias', 'output_source'),
+    (60, 10, 12, 'VBG', 'pbias', 'output_source'),
     (6, 10, 1, 'fold_mirror', 'pbias', 'fold_source1'),
     (6, 10, 1, 'fold_out', 'pbias', 'fold_source2'),
     (4, 2, 1, 'mirror', 'pcascode', 'fold_mirror'),
@@ -345,7 +346,9 @@ PMOS_FOLD = [
 PMOS_START1 = [(0.5, 100, 1, 'startup_chain1', 'VSS', 'VDD'),
                (0.5, 100, 1, 'startup_chain2', 'VSS', 'startup_chain1')]
 PMOS_START2 = [(0.5, 100, 1, 'startup_chain3', 'VSS', 'startup_chain2'),
-               (0.5, 100, 1, 'startup_gate', 'VSS', 'startup_chain3')]
+               (0.5, 100, 1, 'startup_gate', 'VSS', 'startup_chain3'),
+               (5, 10, 1, 'start_copy', 'sense1', 'start_copy_source'),
+               (5, 10, 1, 'VSS', 'sense2', 'start_match_source')]
 # rppd strings: (w, unit l, units, first net, last net); each unit count is even and divides l exactly
 RESISTORS = [
     (0.5, 75.5, 4, 'VSENSE', 'base'),
@@ -360,7 +363,9 @@ RESISTORS = [
     (1, 77, 10, 'VDD', 'iref_source'),
     (1, 57, 18, 'VDD', 'fold_source1'),
     (1, 57, 18, 'VDD', 'fold_source2'),
-    (1, 77, 4, 'VDD', 'output_source'),
+    (1, 77, 2, 'VDD', 'output_source'),
+    (1, 77, 16, 'VDD', 'start_copy_source'),
+    (1, 77, 16, 'VDD', 'start_match_source'),
 ]
 MILLER = (57.7, 'miller', 'VBG')
 CAPACITORS1 = [MILLER] * 4 + [(25.8, 'pcascode', 'VDD')]
