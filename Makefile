@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/paitra.toml
 GENERATED := cells/core_pair.spice benches/ripple.spice
 
-.PHONY: check unit gds layout-rules signoff main bench generated generated-check nodeset plots clean powerup load-margin mismatch-cold mismatch-200 startup-sweep block-kicks crossings extracted-rows
+.PHONY: check unit gds layout-rules signoff main bench generated generated-check nodeset plots clean powerup load-margin mismatch-cold mismatch-200 startup-sweep startup-tilt block-kicks crossings
 
 # the test command: unit tests, generated files, the drawn core, whole sign-off
 check: unit generated-check gds layout-rules signoff
@@ -26,8 +26,7 @@ build/gds/core.gds: layout/core.py
 layout-rules: build/gds/core.gds
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/core.gds
 
-# the core alone (DRC, LVS, extraction, its own row), then the macro, which still simulates the
-# core's schematic (signoff/pending)
+# the core alone (DRC, LVS, extraction, its own row), then the macro on the extracted core
 signoff: build/gds/core.gds
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
@@ -56,21 +55,9 @@ $(EXTRA_CONFIG): $(CONFIG)
 	mkdir -p build
 	cp $(CONFIG) $@
 	printf $(LISTING_BENCH) >> $@
-	printf '\n[[bench]]\nname = "main_4pf"\ndeck = "benches/main_4pf.sp"\npost = "python3 -m paitra.post main --toggle 80e-6 --stop 100e-6"\nminutes = 90\n' >> $@
+	printf '\n[[bench]]\nname = "main_4pf"\ndeck = "benches/main_4pf.sp"\npost = "python3 -m paitra.post main --toggle 130e-6 --stop 145e-6"\nminutes = 90\n' >> $@
 	printf '\n[[bench]]\nname = "tempamp_kick"\ndeck = "benches/tempamp_kick.sp"\npost = "python3 -m paitra.post kick --record tempamp_kick"\nminutes = 20\n' >> $@
 	printf '\n[[bench]]\nname = "refamp_kick"\ndeck = "benches/refamp_kick.sp"\npost = "python3 -m paitra.post kick --record refamp_kick"\nminutes = 20\n' >> $@
-
-# the rows the specification asks for on the extracted core, outside the sign-off: the macro's
-# benches simulate the core's schematic there (see signoff/pending), and the extracted core's
-# transients take about five times longer, so every bench gets 90 minutes
-EXTRACTED_CONFIG := build/extracted.toml
-$(EXTRACTED_CONFIG): $(CONFIG)
-	mkdir -p build
-	sed 's/^minutes = [0-9]*$$/minutes = 90/' $(CONFIG) > $@
-	printf '\n[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n' >> $@
-
-extracted-rows: $(EXTRACTED_CONFIG) build/gds/core.gds
-	signoff sim $(EXTRACTED_CONFIG) tc psrr model --corner tt,ss_cold,ff_hot --out build/extracted_rows
 
 # the crossed corners with the power-up listing
 CROSSINGS_EXTRA := build/crossings_extra.toml
@@ -119,6 +106,12 @@ load-margin: $(EXTRA_CONFIG)
 	    elif awk -v value="$$value" 'BEGIN { exit !(value <= 3.0) }'; then echo "load-margin $$corner: $$value % with 4 pF, within 3%"; \
 	    else echo "load-margin $$corner: $$value % with 4 pF, over 3%"; status=1; fi; \
 	done; exit $$status
+
+# the start-up at ss, 3.63 V, -40 C with best-case npn13G2 and worst-case rppd, where its leak is
+# largest against the core's current: 20 fixed-seed samples of a 400 us power-up, and VREF's peak
+# to peak over the last 150 us of each (at most 0.1 mV)
+startup-tilt:
+	signoff sim signoff/crossings.toml still --corner tilt --samples 20 --seed 1 -j $(JOBS) --out build/startup_tilt
 
 # the temperature amplifier and the REFP/REFN buffers alone with their sampled loads, fed from ideal
 # VPTAT, V09 and bias currents; the bias is PTAT, so 0.71 of typical at ss_cold and 1.3 at ff_hot

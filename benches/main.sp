@@ -1,4 +1,4 @@
-* main: whole macro from power-up, supply ripple, sampled outputs, RANGE change at 80 us
+* main: whole macro from power-up, supply ripple, sampled outputs, RANGE change at 130 us
 .include ../cells/paitra.spice
 .include fixtures.spice
 .include ripple.spice
@@ -10,7 +10,7 @@ VSENSE vdd_sense vdd_pin 0
 
 * converter side: clocks, RANGE, sampling capacitors
 XCLOCKS phi1_gate phi1_gate_b phi2_gate supply_src 0 sampling_clocks
-VRANGE range_ideal 0 PWL(0 0 80u 0 80.01u {vdd})
+VRANGE range_ideal 0 PWL(0 0 130u 0 130.01u {vdd})
 XRANGE range_ideal range supply_src 0 logic_driver
 XLOADS vref agnd refp refn tout phi1_gate phi1_gate_b phi2_gate 0 supply_src sampled_outputs
 
@@ -20,7 +20,7 @@ XDUT vdd_pin 0 range vref agnd refp refn tout paitra
 set wr_singlescale
 set wr_vecnames
 save v(phi1_gate) v(phi1_gate_b) v(vref) v(agnd) v(refp) v(refn) v(tout)
-tran 2n 100u 0 10n
+tran 2n 145u 0 10n
 wrdata main.dat v(phi1_gate) v(phi1_gate_b) v(vref) v(agnd) v(refp) v(refn) v(tout)
 .endc
 .end

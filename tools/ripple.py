@@ -9,7 +9,7 @@ import numpy as np
 SEED = 2026
 CLOCK_PERIOD = 100e-9       # one droop a DSP clock burst
 BURST_PERIOD = 2e-6         # activity changes this often
-DURATION = 100e-6
+DURATION = 146e-6
 PEAK_DROOP = 0.040          # volts at full activity
 
 
