@@ -225,10 +225,28 @@ UNIT_X, UNIT_Y = 6.7, 7.11  # the kit cell's pSD outlines abut
 TRACK = {'VPTAT': 2.6, 'collector1': 2.0, 'collector2': 0.26, 'base': -1.9, 'emitter2': -2.615}
 
 
+def emitterless_npn():
+    """The kit's npn13G2 without its emitter window.
+
+    Ring dummies are drawn from this cell so that the extraction finds no transistor in them. A
+    VBIC npn13G2 with all four terminals on one net never passes ngspice's Newton iteration: its
+    substrate node goes NaN through the self-heating branch, so no operating point is found.
+    """
+    cell = kit_cell('npn13G2')
+    cell.name = 'npn13G2_dummy'
+    cell.flatten(True)
+    cell.clear(layout.layer(33, 0))
+    # outside a device the contact bars need 0.05 um of Metal1 around them (CntB.h1), not 0.04
+    rect(cell, 'Metal1', -0.975, -1.27, 0.975, -1.01)
+    rect(cell, 'Metal1', -0.925, 1.0, 0.925, 1.26)
+    return cell
+
+
 def npn_array():
     row = Row('npn_array')
     cell = row.cell
     npn = kit_cell('npn13G2')
+    dummy = emitterless_npn()
     left = 1.5
     columns = SIZE + 2
     width = columns * UNIT_X
@@ -237,15 +255,16 @@ def npn_array():
         y = 3.33 + (SIZE + 1 - array_row) * UNIT_Y
         for column in range(columns):
             x = left + 3.35 + column * UNIT_X
-            place(cell, npn, x, y)
+            map_row, map_column = array_row - 1, column - 1
+            active = 0 <= map_row < SIZE and 0 <= map_column < SIZE
+            place(cell, npn if active else dummy, x, y)
             for ring_y in (3.33, -2.88):
                 for i in range(17):
                     contact = x - 2.88 + i * 0.36
                     rect(cell, 'Cont', contact - 0.08, y + ring_y - 0.08, contact + 0.08, y + ring_y + 0.08)
             rect(cell, 'Metal1', x + 0.9, y + 1.01, x + 1.9, y + 1.25)
             rect(cell, 'Metal1', x - 1.9, y - 1.26, x - 0.9, y - 1.02)
-            map_row, map_column = array_row - 1, column - 1
-            if not (0 <= map_row < SIZE and 0 <= map_column < SIZE):
+            if not active:
                 # dummy unit, every terminal on the substrate ring
                 rect(cell, 'Metal1', x + 1.6, y + 1.01, x + 1.9, y + 3.5)
                 rect(cell, 'Metal1', x - 1.9, y - 3.05, x - 1.6, y - 1.02)

@@ -5,6 +5,10 @@
 
 Each RUNS folder holds listing runs (their run.sp and listing.dat), one per corner and range, all
 at one temperature setting: the corners' own (benches/nodeset.spice) or 125 C (benches/nodeset_125c.spice).
+Two folders may hold the same set, such as power-ups of the extracted core and of its schematic:
+their nodes are merged, and a node that both hold takes its value from the folder named first.
+ngspice ignores, with a warning, a nodeset on a node that its netlist does not have, so one file
+serves both netlists.
 Each node gets its value at the end of the power-up in the 0.4 V range, plus its move to the
 0.8 V range times {rng}. The locked corners differ in supply, so their sets are picked by {vdd}.
 A corner that carries the parameter opset (the crossed corners of signoff/crossings.toml) gets a
@@ -68,12 +72,19 @@ def collect(folders):
         found = sorted(Path(runs).glob("**/run.sp"))
         if not found:
             raise SystemExit(f"{runs} holds no run")
+        seen = set()
         for run_sp in found:
             setting = settings(run_sp)
             key = (("opset", setting["opset"]) if setting["opset"] else ("vdd", setting["vdd"]), int(setting["rng"]))
+            if key in seen:
+                raise SystemExit(f"two runs of set {key[0]}, rng={key[1]} in {runs}")
+            seen.add(key)
+            voltages = final_voltages(run_sp.parent / "listing.dat")
             if key in table:
-                raise SystemExit(f"two runs of set {key[0]}, rng={key[1]} in {', '.join(map(str, folders))}")
-            table[key] = (setting, final_voltages(run_sp.parent / "listing.dat"))
+                first_setting, first = table[key]
+                table[key] = (first_setting, {**voltages, **first})
+            else:
+                table[key] = (setting, voltages)
     missing = [(vdd, rng) for _, vdd in BANDS for rng in (0, 1) if (("vdd", vdd), rng) not in table]
     missing += [(key, rng) for key, _ in table for rng in (0, 1) if key[0] == "opset" and (key, rng) not in table]
     if missing:
