@@ -116,7 +116,18 @@ def dc_bench(arguments):
 
 
 def tc_bench(arguments):
-    temperature, vref, vref_early = measure.read_table(folder() / "tc.dat", ["temperature", "vref", "vref_early"])
+    temperature, vref, vref_early, vbg, supply = measure.read_table(
+        folder() / "tc.dat", ["temperature", "vref", "vref_early", "vbg_v", "supply_ua"])
+    low, high = arguments.span
+    if temperature.min() > low or temperature.max() < high:
+        raise measure.MeasureError(f"the power-ups cover {temperature.min():g} C to {temperature.max():g} C, "
+                                   f"not {low:g} C to {high:g} C")
+
+    # every point must be the settled, powered-up macro
+    for at, vbg_at, supply_at in zip(temperature, vbg, supply):
+        if not powered(vbg_at, supply_at):
+            raise measure.MeasureError(f"the power-up at {at:g} C has not started the macro (VBG {vbg_at:.4g} V, "
+                                       f"supply {supply_at:.4g} uA)")
     drift = np.abs(vref - vref_early)
     if np.any(drift > arguments.drift):
         worst = int(np.argmax(drift))
@@ -201,6 +212,7 @@ def run(argv=None):
     parser.add_argument("--delay", type=float, default=0.0, help="startup: start of the supply ramp (s)")
     parser.add_argument("--hold", type=float, default=5e-6, help="startup: settled stretch needed at the end; powerup: stretch over which the drift is read (s)")
     parser.add_argument("--drift", type=float, default=20e-6, help="tc, dc: largest VREF move at the end of a power-up (V)")
+    parser.add_argument("--span", type=float, nargs=2, default=[-40.0, 125.0], help="tc: temperatures the power-ups must cover (C)")
     parser.add_argument("--vce", nargs="*", default=[], help="startup: collector-emitter vectors")
     parser.add_argument("--at", type=float, default=80e-6, help="powerup: instant at which VREF is compared (s)")
     parser.add_argument("--record", choices=["tempamp_kick", "refamp_kick"], default="tempamp_kick", help="kick: the block bench's record")

@@ -173,26 +173,74 @@ def test_dc_needs_both_readings(corner, text):
     assert post.run(["dc"]) == 1
 
 
-def write_tc(folder, temperature, vref, vref_early):
-    write_table(folder / "tc.dat", ["temperature", "vref", "vref_early"], [temperature, vref, vref_early])
+TC_TEMPERATURES = np.array([-40.0, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 115, 125])
+
+
+def write_tc(folder, temperature, vref, vref_early, vbg=None, supply_ua=None):
+    vbg = np.full_like(temperature, 1.2) if vbg is None else vbg
+    supply_ua = np.full_like(temperature, 130.0) if supply_ua is None else supply_ua
+    write_table(folder / "tc.dat", ["temperature", "vref", "vref_early", "vbg_v", "supply_ua"],
+                [temperature, vref, vref_early, vbg, supply_ua])
 
 
 def test_tc_box_method_from_the_power_ups(corner, capsys):
-    temperature = np.arange(-40.0, 126.0, 15.0)
+    temperature = TC_TEMPERATURES
     vref = 1.2 + 1.2e-6 * (temperature - 27)  # a straight line of 1 ppm/C
     write_tc(corner, temperature, vref, vref + 5e-6)
     assert post.run(["tc"]) == 0
     assert float(figures(capsys)["vref_tc_ppm"]) == pytest.approx(1.0, rel=0.01)
 
 
+def test_tc_box_takes_an_inner_minimum(corner, capsys):
+    # a bow falling 330 uV from its ends to 110 C: (max - min) / 1.2 V / 165 C = 1.667 ppm/C
+    temperature = TC_TEMPERATURES
+    vref = 1.2 + 330e-6 * ((temperature - 110) / 150) ** 2
+    vref[-1] = vref[0]
+    write_tc(corner, temperature, vref, vref)
+    assert post.run(["tc"]) == 0
+    expected = (vref.max() - vref.min()) / ((vref.max() + vref.min()) / 2) / 165 * 1e6
+    assert float(figures(capsys)["vref_tc_ppm"]) == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(1.667, rel=0.01)
+
+
 def test_tc_refuses_a_power_up_that_has_not_settled(corner, capsys):
-    temperature = np.arange(-40.0, 126.0, 15.0)
+    temperature = TC_TEMPERATURES
     vref = np.full_like(temperature, 1.2)
     early = vref.copy()
     early[3] -= 50e-6
     write_tc(corner, temperature, vref, early)
     assert post.run(["tc"]) == 1
     (corner / "tc.dat").unlink()
+    assert post.run(["tc"]) == 1
+
+
+@pytest.mark.parametrize("column, value", [("vbg", 0.02), ("vbg", 1.45), ("supply_ua", 3.0)])
+def test_tc_refuses_a_point_that_is_not_the_powered_macro(corner, capsys, column, value):
+    # a macro that stayed off is as still as a settled one
+    temperature = TC_TEMPERATURES
+    vref = np.full_like(temperature, 1.2)
+    readings = {"vbg": np.full_like(temperature, 1.2), "supply_ua": np.full_like(temperature, 130.0)}
+    readings[column][5] = value
+    write_tc(corner, temperature, vref, vref, **readings)
+    assert post.run(["tc"]) == 1
+
+
+def test_tc_refuses_a_sweep_short_of_the_range(corner, capsys):
+    temperature = TC_TEMPERATURES[:-2]
+    vref = 1.2 + 1.2e-6 * (temperature - 27)
+    write_tc(corner, temperature, vref, vref)
+    assert post.run(["tc"]) == 1
+    assert post.run(["tc", "--span", "-40", "110"]) == 0
+
+
+@pytest.mark.parametrize("text", [
+    "temperature vref vref_early\n-40 1.2 1.2\n125 1.2 1.2\n",
+    "temperature vref vref_early vbg_v supply_ua\n-40 1.2 1.2 1.2 130\n125 nan 1.2 1.2 130\n",
+    "temperature vref vref_early vbg_v supply_ua\n-40 1.2 1.2 1.2 130\n125 1.2 1.2\n",
+    "temperature vref vref_early vbg_v supply_ua\n",
+])
+def test_tc_refuses_a_garbled_table(corner, capsys, text):
+    (corner / "tc.dat").write_text(text)
     assert post.run(["tc"]) == 1
 
 
