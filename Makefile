@@ -67,15 +67,19 @@ $(CROSSINGS_EXTRA): signoff/crossings.toml
 	printf $(LISTING_BENCH) >> $@
 
 # after a change that moves the operating point: the static benches' nodesets from a power-up at
-# each locked corner and each crossing
-nodeset: $(EXTRA_CONFIG) $(CROSSINGS_EXTRA)
+# each locked corner and each crossing. The macro's benches simulate the extracted core and the
+# crossings its schematic, so the locked corners are powered up both ways and each file holds
+# both netlists' nodes, the extracted ones first.
+nodeset: $(EXTRA_CONFIG) $(CROSSINGS_EXTRA) build/gds/core.gds
 	rm -rf build/nodeset
 	signoff sim $(EXTRA_CONFIG) listing --corner tt,ss_cold,ff_hot --at rng=0,1 -j 6 --out build/nodeset/corner
+	signoff sim $(EXTRA_CONFIG) listing --schematic --corner tt,ss_cold,ff_hot --at rng=0,1 -j 6 --out build/nodeset/corner_schematic
 	signoff sim $(EXTRA_CONFIG) listing --corner tt,ss_cold,ff_hot --at temp=125 --at rng=0,1 -j 6 --out build/nodeset/hot
+	signoff sim $(EXTRA_CONFIG) listing --schematic --corner tt,ss_cold,ff_hot --at temp=125 --at rng=0,1 -j 6 --out build/nodeset/hot_schematic
 	signoff sim $(CROSSINGS_EXTRA) listing --corner $(subst $(space),$(comma),$(CROSSINGS)) --at rng=0,1 -j 6 --out build/nodeset/crossings
-	PYTHONPATH=. $(PYTHON) tools/nodeset.py build/nodeset/corner build/nodeset/crossings benches/nodeset.spice
-	PYTHONPATH=. $(PYTHON) tools/nodeset.py --thermal build/nodeset/corner build/nodeset/crossings benches/nodeset_thermal.spice
-	PYTHONPATH=. $(PYTHON) tools/nodeset.py build/nodeset/hot benches/nodeset_125c.spice
+	PYTHONPATH=. $(PYTHON) tools/nodeset.py build/nodeset/corner build/nodeset/corner_schematic build/nodeset/crossings benches/nodeset.spice
+	PYTHONPATH=. $(PYTHON) tools/nodeset.py --thermal build/nodeset/corner build/nodeset/corner_schematic build/nodeset/crossings benches/nodeset_thermal.spice
+	PYTHONPATH=. $(PYTHON) tools/nodeset.py build/nodeset/hot build/nodeset/hot_schematic benches/nodeset_125c.spice
 
 generated-check:
 	mkdir -p build/generated
