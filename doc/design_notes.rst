@@ -14,9 +14,40 @@ Start-up stalled with VBG at 0.88 V
    loop rested in a second state with VBG near 0.88 V. The detector now trips between 1.0 V and
    1.1 V, and the output stage sources 1.3 times the current it needs at VBG = 1.2 V.
 
+Start-up turned back on near the operating point
+   The first start-up disabled its injector through an NMOS detector on VBG against a chain of
+   four long PMOS gated from VSS. The chain's current grows with VDD and the detector is weakest
+   at ss and cold, so the injection tripped at VBG 1.02 V at tt but at 1.18 V at ss, 3.63 V,
+   -40 C, 20 mV under the operating VBG. Mismatch sample 10176 of seed 1 there, with best-case
+   npn13G2 and worst-case rppd, never settled: VBG and VREF swung 6.1 mV peak to peak at about
+   68 kHz and TOUT 10.8 mV (the still bench on the former core reads 6.13 mV for VREF). A copy of
+   the core's current now holds the start-up off. A quarter copy of load1 (5u/10u with four times
+   the degeneration) feeds an NMOS diode, and its 2:1 mirror sinks the chain's current at
+   startup_gate. The copy reads sense1, which carries only Q1's collector current, because the
+   injector pulls on sense2 and a copy of sense2 would partly measure the injection. sense2
+   carries an equal copy as its gate load, so both sense nodes still track VDD alike. The trip is
+   where the copy overcomes the chain, and benches/startup_trip.sp finds it on a core whose VBG
+   and VSENSE are driven together: VBG 0.91 V at ss, 3.63 V, -40 C (278 mV below the operating
+   VBG, 36% of the operating current) and 0.50 V at ff, 2.97 V, 125 C (14%). The same sample 10176
+   now sits still, and so do the 20 samples of ``make startup-tilt``.
+
+Start-up fell back after the injection stopped
+   With the new disable, a 1 us ramp at ss_cold (2.97 V) took VBG to 1.12 V, then VBG sank back
+   to 0.80 V over 20 us until the start-up turned on again, and VREF was still moving 100 us
+   after the ramp. The core's output source (1.5 times load2's width) could not hold VBG's
+   resistive loads, the base divider and the V09 divider (about 2 uA at 1.2 V), once the branch
+   current was below about half its operating value, and the new trip sits lower than the old
+   one. A weaker injector (20 um to 60, 100 and 200 um long) made it worse: more restarts, and no
+   start within 100 us at 200 um. The output source is now twice as wide with half the
+   degeneration (60u/10u, 12 fingers, 154 um of rppd), so it sources about three times the load
+   at the operating point and the loop holds VBG above the trip. VREF then reaches 0.5% in 72 us
+   at ss_cold and 2.97 V, with one dip after the release (startup bench, schematic). The NMOS
+   output sinks the excess, about 3 uA more at tt, and pm_core rose from 84.0 to 94.1 degrees at
+   tt (stab_core, schematic).
+
 Supply ripple through the start-up
    A start-up whose pull-up gate hung from VBG coupled VDD into VBG through the device's
-   channel. The pull-up is a weak chain of PMOS gated from VSS, and only an NMOS gate sits on VBG.
+   channel. The pull-up is a weak chain of PMOS gated from VSS, and no start-up gate sits on VBG.
 
 PSRR at 1 MHz
    The gates of the sources that feed the folding stage and the output stage followed the sense

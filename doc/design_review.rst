@@ -177,3 +177,89 @@ and signoff/pending lists it.
      - 15 uA per refamp branch by branch, 106 uA at typical.
      - idd: 108.6 uA at tt (limit 150 uA), run R. That is 2.6 uA over the 106 uA budget, which
        the limit leaves room for.
+   * - R21
+     - serious
+     - The start-up turned back on in normal operation. Its chain's current grows with VDD and its
+       detector on VBG is weakest at ss and cold, so it tripped at VBG 1.18 V at ss, 3.63 V,
+       -40 C, 20 mV under the operating VBG. Mismatch sample 10176 of seed 1 there (best-case
+       npn13G2, worst-case rppd) oscillated at about 68 kHz with VREF 6.1 mV peak to peak.
+     - A quarter copy of load1 sinks the chain's current at startup_gate, so the trip is the
+       copy's current against the leak, not a voltage. The core's output source is twice as wide,
+       so the loop holds VBG above the trip (doc/design_notes.rst).
+     - startup_margin (project row, startup_trip bench, both supply ends, extracted core):
+       455.8 / 417.5 mV at tt, 311.3 / 274.7 mV at ss_cold, 683.4 / 643.6 mV at ff_hot for 2.97 /
+       3.63 V, against at least 200 mV (run X). At the tilted corner the trip is 278 mV below the
+       operating VBG and at 36% of its current (schematic). ``make startup-tilt``: VREF 0 mV peak
+       to peak in all 20 samples (schematic, 2026-12-25); sample 10176 reads 0 mV with the new
+       start-up and 6.13 mV with the former one (still bench, schematic).
+   * - R22
+     - serious
+     - Mismatch reached only vref_sigma. Sample 10176 gave a box TC of 49.8 ppm/C at tt and
+       67.2 ppm/C at ff_hot, 3.63 V, and twelve samples gave TOUT a sigma of 17.7 mV.
+     - The locked row vref_tc_mismatch: tc in each of 10 fixed-seed samples at tt. The transistor
+       mismatch run of every output is not built yet.
+     - vref_tc_mismatch: VREF_TC_MM_FIGURES (extracted core). The run of every output's sigma is
+       open (signoff/pending, output_sigma).
+   * - R23
+     - moderate
+     - vref_noise is met from 1 Hz to 1 MHz, but VREF has no decap and its follower crosses near
+       6 MHz, so the sampled VREF carries roughly 330 to 400 uV.
+     - Open: band-limiting the follower and a wideband noise row belong to the next cut.
+     - Open (signoff/pending, noise_wideband). vref_noise to 1 MHz at 125 C is 140.9 / 143.3 / 138.9 uV at tt /
+       ss_cold / ff_hot on the schematic (run H); on the extracted core it has no operating point
+       (R24).
+   * - R24
+     - serious
+     - No operating point with the extracted core at tt and ff_hot. The 52 ring dummies were drawn
+       with every terminal on VSS.
+     - A VBIC npn13G2 with all four terminals on one net never passes ngspice's Newton iteration
+       (its substrate node goes NaN through the self-heating branch). The dummies are drawn from
+       the kit cell without its emitter window, so the extraction finds no transistor in them and
+       they load no net. The static benches' nodesets come from power-ups of the extracted macro
+       and of its schematic, merged.
+     - psrr, stab_core, stab_agnd, stab_vref, stab_refp and stab_refn, stab_tamp find the powered
+       operating point on the extracted core at tt and ss_cold (run X). At 125 C (ff_hot, and
+       noise at every corner) they still find none, with or without the dummies and with or
+       without rshunt; signoff/pending lists those rows.
+   * - R25
+     - moderate
+     - The extraction ties one net per rppd unit to ground by 1e15 ohm, which made the macro's
+       transients five times slower.
+     - rshunt=1e13 in the configuration's options.
+     - On the schematic (run H) rshunt=1e13 moved VREF by 14.4 / 15.5 / 13.5 uV at tt / ss_cold /
+       ff_hot, PSRR by at most 0.001 dB, noise by less than 0.01 uV and the phase margins by at
+       most 0.001 degree where both runs converged. On the extracted macro at tt, 1e14 in place of
+       1e13 moved VREF by 14 uV (listing bench).
+   * - R26
+     - serious
+     - A disable copied from sense2 partly measures the injection and can hold the core near zero
+       current at ff, 2.97 V, 125 C.
+     - The disable copies load1 (sense1). sense2 carries an equal copy as its gate load.
+     - startup_ends (project row, startup bench from 0 V, 1 us ramp, both supply ends): every
+       corner starts; startup_margin at ff_hot and 2.97 V puts the trip at VBG 0.51 V (run X).
+       STARTUP_ENDS_FIGURES
+   * - R27
+     - serious
+     - With the core's layout key set, a fault that patches only the schematic goes blind.
+     - r1_short and r2_short patch the schematic and layout/core.py alike and rebuild the GDS
+       (``build`` of each [[fault]]). The model keeps the design values.
+     - faults check of signoff/paitra.toml on the extracted core: FAULTS_FIGURES
+   * - R28
+     - moderate
+     - CI time with the extracted core, vref_tc_mismatch and the start-up rows.
+     - tc was not made cheaper: shorter power-ups read VREF short at ss_cold, a 1 us step limit
+       stopped in an npn13G2, and a DC temperature sweep finds no operating point. It has a 13th
+       point at 115 C instead. The static benches time out after 2 minutes.
+     - CI_TIME_FIGURES
+   * - R29
+     - moderate
+     - More npn units alone do not bring VREF's sigma to 8.0 mV.
+     - Open: the MOS share of the offset and the model's offset sum belong to the next cut.
+     - Open. vref_sigma is still met (9.26 mV in ``make mismatch-200`` on the landed design); it
+       has not been rerun on this cut.
+   * - R30
+     - moderate
+     - A decap alone does not band-limit a two-stage Miller follower: its noise bandwidth follows
+       its GBW.
+     - Open, with R23.
+     - Open (signoff/pending, noise_wideband).

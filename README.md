@@ -124,7 +124,7 @@ its six units short) leaves the model at its design values and moves the macro's
 
 | Cell | File | Contents |
 |---|---|---|
-| core | cells/core.spice, cells/core_pair.spice | Brokaw pair (16 and 128 unit npn13G2 in a 12 x 12 common centroid), rppd R1, R2 and base divider, degenerated diode loads, NMOS cascodes, folded Miller amplifier, start-up, IREF copy |
+| core | cells/core.spice, cells/core_pair.spice | Brokaw pair (16 and 128 unit npn13G2 in a 12 x 12 common centroid), rppd R1, R2 and base divider, degenerated diode loads, NMOS cascodes, folded Miller amplifier, start-up (injector on sense2, disabled by a quarter copy of load1 against a weak leak), IREF copy |
 | bias | cells/bias.spice | cascoded NMOS mirrors of IREF for each amplifier |
 | divider | cells/divider.spice | rppd divider from VBG to V09 = 0.90 V, 32.4 pF cmim filter (pole 21.5 kHz at tt) |
 | refamp | cells/refamp.spice | two-stage Miller amplifier, PMOS input, class-AB output (NMOS and PMOS common-source devices under a floating control, about 10 uA quiescent), PMOS gate clamp; used for VREF, REFP and REFN |
@@ -147,7 +147,11 @@ dummies, R1 and R2 as interleaved 2 um units, the PMOS loads and the input pair 
 quads, cmim arrays, and a substrate tie on every unit. `make gds` writes build/gds/core.gds, which
 is never committed. signoff/core.toml signs the core off alone: DRC in the kit's deck, LVS, the
 extraction (capacitance only) and one row, core_vbg, from benches/core_alone.sp on the extracted
-core. tools/layout_rules.py measures LU.b and the wide-line spacing rules on the GDS as well
+core. The ring dummies are the kit's npn13G2 cell without its emitter window, so the extraction
+finds no transistor in them: a VBIC npn13G2 with all four terminals on VSS never passes ngspice's
+Newton iteration. Every bench of the macro simulates the extracted core (its layout key in
+signoff/paitra.toml), with `rshunt=1e13` in the options for the body net that the extraction gives
+every rppd unit. tools/layout_rules.py measures LU.b and the wide-line spacing rules on the GDS as well
 (`make layout-rules`). doc/plots/core_layout.png shows the drawn core (323 um x 472 um), drawn by
 `make plots` from the GDS through tools/layout_plot.py.
 
@@ -166,23 +170,29 @@ paitra/measure.py holds the measurements, with unit tests in tests/.
 
 | Bench | What it runs |
 |---|---|
-| main | power-up, 80 us in the 0.4 V range, RANGE toggled, 20 us in the 0.8 V range; each output read where its sampling switch starts to open, over the last 5 cycles of each range |
+| main | power-up, 130 us in the 0.4 V range, RANGE toggled, 15 us in the 0.8 V range; each output read where its sampling switch starts to open, over the last 5 cycles of each range |
 | settle, idd | power-up with the clock held, then 12 us of sampling from 100 us; settling of REFP and REFN to span/2048 after the last kick, and the average supply current over the last 8 us |
-| tc | power-up transient with the clock held at 12 temperatures from -40 C to 125 C, box-method TC of VREF; a temperature where VREF still moves over 20 uV in the last 10 us is refused |
+| tc | power-up transient with the clock held at 13 temperatures from -40 C to 125 C (every 15 C, and 115 C), box-method TC of VREF; a temperature where VREF still moves over 20 uV in the last 10 us, or where VBG or the supply current is not the powered macro's, is refused |
 | dc | VREF 180 us after a power-up from 0 V, one fixed-seed mismatch sample a run |
 | powerup | two power-ups, from rest at 0 V and at -0.1 V, with a 2 us ramp; the difference of VREF 80 us after the ramp starts |
 | psrr | AC from the supply source, REFP over the VDD pin |
 | noise | .noise of VREF, 1 Hz to 1 MHz, integrated |
 | startup | supply ramps of 1 us and 100 us with the sampling clock held; VREF within 0.5% and the largest npn13G2 VCE |
+| startup_trip | two cores with the macro's loads: one in its loop for the operating VBG, one with VBG and VSENSE driven together from 0.3 V to 1.4 V, where startup_gate falling through half the supply marks the trip; the margin between the two and the trip's share of the operating current |
+| still | (signoff/crossings.toml) a 400 us power-up with the clocks held; VREF, VBG and TOUT peak to peak over the last 150 us |
 | stab_* | loop gain by Tian's method at each feedback loop with its real load |
 
 ngspice has no periodic noise analysis, so vref_noise is an estimate from .noise at the operating
 point. Every bench runs at ngspice's default gmin (1e-12 S). The static benches (psrr, noise, stab)
 start Newton from nodesets taken at the end of a power-up at their own corner (the locked corners
-pick their set by supply, and each crossing of signoff/crossings.toml by its parameter opset), and at ff_hot
-ngspice's dynamic gmin stepping, which ends at the default gmin, completes it. They refuse a run
+pick their set by supply, and each crossing of signoff/crossings.toml by its parameter opset). Each
+set holds the nodes of the extracted macro and of its schematic, so one file serves both netlists
+(ngspice ignores, with a warning, a nodeset on a node that its netlist lacks). They refuse a run
 whose operating point is not the powered-up macro (VBG off by more than 10% or less than 50 uA of
-supply current), since ngspice falls back to a transient operating point when Newton fails.
+supply current), since ngspice falls back to a transient operating point when Newton fails. With
+the extracted core they find the operating point at tt and ss_cold but at no corner at 125 C (ff_hot,
+and the noise bench everywhere): those rows stand in signoff/pending with their schematic figures.
+The static benches therefore time out after 2 minutes; a converging run takes well under one.
 
 ## Sign-off and commands
 
@@ -201,11 +211,11 @@ means that everything that failed stands in signoff/pending, with its reason.
 | `make gds`, `make layout-rules` | the core's GDS, and our own check of LU.b and wide-line spacing on it |
 | `make powerup`, `make mismatch-cold`, `make load-margin` | the powerup bench at the corners, dc with 20 samples at ss_cold, main with 4 pF loads |
 | `make crossings` | each block's shortest bench at the crossed corners, written to doc/crossings.rst |
-| `make extracted-rows` | vref_tc, the PSRR rows and the model bench with the extracted core |
 | `make mismatch-200` | the rows with samples (vref_sigma) with 200 samples at tt, seed 1 |
 | `make startup-sweep` | the startup bench with supply ramps of 1 us, 10 us, 100 us and 1 ms at the three corners |
+| `make startup-tilt` | 20 fixed-seed samples of a 400 us power-up at ss, 3.63 V, -40 C with best-case npn13G2 and worst-case rppd; VREF must sit still (under 0.1 mV peak to peak) |
 | `make block-kicks` | the temperature amplifier and the REFP/REFN buffers alone with their sampled loads |
-| `make nodeset` | the static benches' nodesets from a power-up at each corner |
+| `make nodeset` | the static benches' nodesets from power-ups of the extracted macro and of its schematic at each corner, merged into one file a set |
 
 .ci/run installs what it uses and calls `make check`. The main bench at tt takes 3.2 CPU seconds
 per simulated microsecond (100 us in 317 s of user time on one thread, measured on 2026-12-24 with
