@@ -187,8 +187,7 @@ and signoff/pending lists it.
        copy's current against the leak, not a voltage. The core's output source is twice as wide,
        so the loop holds VBG above the trip (doc/design_notes.rst).
      - startup_margin (project row, startup_trip bench, both supply ends, extracted core):
-       455.8 / 417.5 mV at tt, 311.3 / 274.7 mV at ss_cold, 683.4 / 643.6 mV at ff_hot for 2.97 /
-       3.63 V, against at least 200 mV (run X). At the tilted corner the trip is 278 mV below the
+       STARTUP_MARGIN_FIGURES At the tilted corner the trip is 278 mV below the
        operating VBG and at 36% of its current (schematic). ``make startup-tilt``: VREF 0 mV peak
        to peak in all 20 samples (schematic, 2026-12-25); sample 10176 reads 0 mV with the new
        start-up and 6.13 mV with the former one (still bench, schematic).
@@ -205,22 +204,21 @@ and signoff/pending lists it.
      - vref_noise is met from 1 Hz to 1 MHz, but VREF has no decap and its follower crosses near
        6 MHz, so the sampled VREF carries roughly 330 to 400 uV.
      - Open: band-limiting the follower and a wideband noise row belong to the next cut.
-     - Open (signoff/pending, noise_wideband). vref_noise to 1 MHz at 125 C is 140.9 / 143.3 / 138.9 uV at tt /
-       ss_cold / ff_hot on the schematic (run H); on the extracted core it has no operating point
-       (R24).
+     - Open (signoff/pending, noise_wideband). vref_noise to 1 MHz at 125 C is 141.1 / 143.5 /
+       139.1 uV at tt / ss_cold / ff_hot on the extracted core (run X), against 135.1 / 137.6 /
+       133.0 uV for the landed design (schematic, run R).
    * - R24
      - serious
      - No operating point with the extracted core at tt and ff_hot. The 52 ring dummies were drawn
        with every terminal on VSS.
-     - A VBIC npn13G2 with all four terminals on one net never passes ngspice's Newton iteration
-       (its substrate node goes NaN through the self-heating branch). The dummies are drawn from
-       the kit cell without its emitter window, so the extraction finds no transistor in them and
-       they load no net. The static benches' nodesets come from power-ups of the extracted macro
-       and of its schematic, merged.
-     - psrr, stab_core, stab_agnd, stab_vref, stab_refp and stab_refn, stab_tamp find the powered
-       operating point on the extracted core at tt and ss_cold (run X). At 125 C (ff_hot, and
-       noise at every corner) they still find none, with or without the dummies and with or
-       without rshunt; signoff/pending lists those rows.
+     - A VBIC npn13G2 with all four terminals on one net never passes ngspice's Newton iteration.
+       The dummies are drawn from the kit cell without its emitter window, so the extraction finds
+       no transistor in them and they load no net. At 125 C a second cause remained: the string of
+       ten rppd units from VDD to cascode_source, whose joint nets fold ngspice's gmin stepping. That
+       resistor is now one PCell of ten stripes. The static benches' nodesets come from power-ups
+       of the extracted macro and of its schematic, merged.
+     - psrr, noise and the six stab benches find the powered operating point on the extracted core
+       at tt, ss_cold and ff_hot (run X, and the sign-off run C).
    * - R25
      - moderate
      - The extraction ties one net per rppd unit to ground by 1e15 ohm, which made the macro's

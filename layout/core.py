@@ -144,11 +144,28 @@ def mos_row(name, kind, devices, gap=3.0):
 
 # rppd strings: units side by side, joined head to head by Metal1
 
+BENT_SPACE = 0.18  # the rppd PCell's poly space between stripes
+
+
 def resistor_row(name, resistors, gap=2.0):
-    """resistors: (width, unit length, units, first net, last net); both ends at the top."""
+    """resistors: (width, unit length, units, first net, last net); both ends at the top.
+
+    A string of units has a joint net between each two, which the extraction keeps. Where units
+    is negative, the resistor is one PCell of that many stripes instead, with both ends at the
+    bottom. The extraction counts each bend as about 1.18 um of length, so such a stripe is drawn
+    that much shorter than the string's unit.
+    """
     row = Row(name)
     x = 1.0
     for width, length, units, first, last in resistors:
+        if units < 0:
+            stripes = -units
+            place(row.cell, pcell('rppd', w=um(width), l=um(length), b=str(stripes - 1)), x, 1.0)
+            row.pin(first, x + width / 2, 1.0 - 0.28, 'down')
+            row.pin(last, x + (stripes - 1) * (width + BENT_SPACE) + width / 2, 1.0 - 0.28, 'down')
+            x += stripes * (width + BENT_SPACE) + gap
+            row.height = max(row.height, length + 2.0)
+            continue
         unit = pcell('rppd', w=um(width), l=um(length))
         pitch = width + 0.9
         for i in range(units):
@@ -373,7 +390,7 @@ RESISTORS = [
     (0.5, 75.5, 4, 'VSENSE', 'base'),
     (0.5, 67, 30, 'base', 'VSS'),
     (0.5, 60, 4, 'sense2', 'pbias'),
-    (0.5, 77, 10, 'VDD', 'cascode_source'),
+    (0.5, 75.94, -10, 'VDD', 'cascode_source'),
     (0.5, 48, 4, 'cascode_foot', 'VBG'),
     (0.5, 77, 10, 'VDD', 'bias_source'),
     (0.5, 50, 4, 'high_z', 'miller'),

@@ -189,10 +189,8 @@ pick their set by supply, and each crossing of signoff/crossings.toml by its par
 set holds the nodes of the extracted macro and of its schematic, so one file serves both netlists
 (ngspice ignores, with a warning, a nodeset on a node that its netlist lacks). They refuse a run
 whose operating point is not the powered-up macro (VBG off by more than 10% or less than 50 uA of
-supply current), since ngspice falls back to a transient operating point when Newton fails. With
-the extracted core they find the operating point at tt and ss_cold but at no corner at 125 C (ff_hot,
-and the noise bench everywhere): those rows stand in signoff/pending with their schematic figures.
-The static benches therefore time out after 2 minutes; a converging run takes well under one.
+supply current), since ngspice falls back to a transient operating point when Newton fails. A
+converging static run takes under a minute, so they time out after 2 minutes.
 
 ## Sign-off and commands
 
