@@ -10,7 +10,9 @@ clock tree. There is no trim, so every offset on this page is untrimmed.
 Each figure names its source and its run. *Schematic* means every block at transistor level with
 the estimated wire loads. *Extracted* means the drawn core from its layout (capacitance only), with
 the other blocks from their schematics. *Model* means the error model of paitra/model.py, whose
-parameters come from block simulations at the same corner. The runs are:
+parameters come from block simulations at the same corner. Since the core is drawn, the macro's
+benches simulate its extraction with the other blocks from their schematics; this page calls that
+*extracted*. The runs are:
 
 .. list-table::
    :header-rows: 1
@@ -19,22 +21,21 @@ parameters come from block simulations at the same corner. The runs are:
    * - Run
      - Command
      - Date and netlists
+   * - C
+     - ``signoff run signoff/paitra.toml`` in the CI run on a clean clone
+     - 2026-12-25, commit 5d24d78, extracted core, and the model
+   * - T
+     - ``make startup-tilt`` (20 samples at ss, 3.63 V, -40 C, best-case npn13G2, worst-case rppd)
+     - 2026-12-25, schematic of the same circuit
    * - R
-     - ``signoff run signoff/paitra.toml --release``
+     - ``signoff run signoff/paitra.toml --release``, the landed design before this cut's start-up
+       and output source
      - 2026-12-25, commit adab94d, schematic and model
-   * - X
-     - ``make extracted-rows`` (tc and psrr with the extracted core), made before the class-AB
-       temperature amplifier; the core and the REFP path have not changed since
-     - 2026-12-25, extracted core
-   * - XM
-     - ``signoff sim build/extracted.toml model`` at the three corners (the model bench of
-       ``make extracted-rows``)
-     - 2026-12-25, commit d3c3d01, extracted core
    * - M
-     - ``make mismatch-200`` (dc bench, 200 samples at tt, seed 1)
+     - ``make mismatch-200`` (dc bench, 200 samples at tt, seed 1), landed design
      - 2026-12-25, schematic
    * - S
-     - ``make startup-sweep`` (ramps of 1 us, 10 us, 100 us and 1 ms)
+     - ``make startup-sweep`` (ramps of 1 us, 10 us, 100 us and 1 ms), landed design
      - 2026-12-25, schematic
 
 Pins
@@ -103,7 +104,7 @@ Outputs
 -------
 
 Each output as a converter holds it: read where its sampling switch starts to open, over the last
-five cycles in each range of the main bench (schematic, run R).
+five cycles in each range of the main bench (extracted, run C).
 
 .. list-table::
    :header-rows: 1
@@ -115,33 +116,32 @@ five cycles in each range of the main bench (schematic, run R).
      - ff_hot
    * - VREF (0.4 V / 0.8 V range)
      - 1.200 V
-     - 1.1959 / 1.1956 V
-     - 1.2049 / 1.2009 V
-     - 1.1884 / 1.1883 V
+     - 1.1959 / 1.1959 V
+     - 1.2003 / 1.2003 V
+     - 1.1889 / 1.1889 V
    * - AGND
      - 0.900 V
-     - 0.8935 / 0.8943 V
-     - 0.8934 / 0.8959 V
-     - 0.8903 / 0.8904 V
+     - 0.8944 / 0.8944 V
+     - 0.8947 / 0.8948 V
+     - 0.8908 / 0.8908 V
    * - REFP
      - 1.100 / 1.300 V
-     - 1.0943 / 1.2942 V
-     - 1.0977 / 1.3008 V
-     - 1.0881 / 1.2859 V
+     - 1.0955 / 1.2945 V
+     - 1.0995 / 1.2995 V
+     - 1.0887 / 1.2864 V
    * - REFN
      - 0.700 / 0.500 V
-     - 0.6958 / 0.4973 V
-     - 0.6983 / 0.5002 V
-     - 0.6914 / 0.4935 V
+     - 0.6967 / 0.4976 V
+     - 0.6996 / 0.4999 V
+     - 0.6919 / 0.4940 V
    * - TOUT
      - 0.950 / 0.738 / 1.260 V
-     - 0.9455 / 0.9450 V
-     - 0.7339 / 0.7267 V
-     - 1.2778 / 1.2778 V
+     - 0.9463 / 0.9464 V
+     - 0.7263 / 0.7263 V
+     - 1.2799 / 1.2800 V
 
-At ss_cold the 0.4 V range is read 75 us to 80 us after power-up, still on the tail of the core's
-start-up, which is why VREF reads 4 mV higher there than in the 0.8 V range (signoff/pending,
-main_ss_cold_window).
+Both windows now lie after the core has settled, 125 us to 130 us and 140 us to 145 us after
+power-up, so the two ranges agree within 0.1 mV on VREF, AGND and TOUT at every corner.
 
 Characteristics
 ---------------
@@ -163,215 +163,214 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      - Run
    * - main_tt: largest output error at the sampling instants
      - 1%
-     - 0.72% (AGND)
+     - 0.62% (AGND)
      -
      -
      - tt
-     - schematic
-     - R
+     - extracted
+     - C
    * - main: the same at every corner
      - 3%
-     - 0.72%
-     - 1.53% (TOUT)
-     - 1.40% (TOUT)
-     - ss_cold
-     - schematic
-     - R
-   * - vref_tc: box method, -40 C to 125 C, 2.97 V to 3.63 V
-     - 60 ppm/C
-     - 6.6
-     - 30.1
-     - 17.6
-     - ss_cold, 3.63 V
-     - schematic
-     - R
-   * - vref_tc with the extracted core
-     - 60 ppm/C
-     - 6.1
-     - 30.9
-     - 16.9
+     - 0.62%
+     - 1.58% (TOUT)
+     - 1.57% (TOUT)
      - ss_cold
      - extracted
-     - X
+     - C
+   * - vref_tc: box method, -40 C to 125 C, 2.97 V to 3.63 V
+     - 60 ppm/C
+     - 5.9
+     - 31.1
+     - 16.8
+     - ss_cold, 3.63 V
+     - extracted
+     - C
+   * - vref_tc_mismatch: the same in each of 10 samples at tt, 3.3 V
+     - 60 ppm/C
+     - 41.4
+     -
+     -
+     - sample 7
+     - extracted
+     - C
    * - vref_sigma: 40 samples at tt
      - 10 mV
-     - 8.68 mV
+     - 8.42 mV
      -
      -
-     -
-     - schematic
-     - R
+     - tt
+     - extracted
+     - C
    * - refp_psrr_10k, both ranges
-     - 40 dB min
-     - 62.3
-     - 60.1
-     - 60.0
-     - ff_hot, 0.8 V
-     - schematic
-     - R
+     - 40 dB
+     - 62.6
+     - 60.2
+     - 60.7
+     - ss_cold, 0.8 V range
+     - extracted
+     - C
    * - refp_psrr_100k
-     - 26 dB min
-     - 57.6
-     - 56.9
-     - 56.7
-     - ff_hot, 0.8 V
-     - schematic
-     - R
+     - 26 dB
+     - 53.8
+     - 53.7
+     - 52.6
+     - ff_hot, 0.8 V range
+     - extracted
+     - C
    * - refp_psrr_1m (stretch)
-     - 20 dB min
-     - 45.5
-     - 44.8
-     - 46.8
-     - ss_cold, 0.8 V
-     - schematic
-     - R
+     - 20 dB
+     - 45.0
+     - 44.5
+     - 46.0
+     - ss_cold, 0.8 V range
+     - extracted
+     - C
    * - vref_noise: 1 Hz to 1 MHz at 125 C, estimate from .noise
      - 150 uV
-     - 135.1
-     - 137.6
-     - 133.0
+     - 141.1
+     - 143.4
+     - 139.1
      - ss_cold
-     - schematic
-     - R
+     - extracted
+     - C
    * - refp_settle: to span/2048 after the 2 pF kick
      - 500 ns
-     - 188
-     - 221
+     - 191
+     - 247
      - 174
-     - ss_cold, 0.8 V
-     - schematic
-     - R
+     - ss_cold, 0.8 V range
+     - extracted
+     - C
    * - refn_settle
      - 500 ns
-     - 206
-     - 221
-     - 203
-     - ss_cold, 0.4 V
-     - schematic
-     - R
+     - 207
+     - 229
+     - 205
+     - ss_cold, 0.4 V range
+     - extracted
+     - C
    * - idd: every output sampled
      - 150 uA
-     - 108.6 uA
+     - 112.0 uA
      -
      -
-     - tt, 0.4 V
-     - schematic
-     - R
+     - tt
+     - extracted
+     - C
    * - startup: VREF within 0.5% after a 1 us or 100 us ramp
      - 200 us
-     - 49.8
-     - 68.5
-     - 44.1
+     - 62.7 us
+     - 74.2 us
+     - 53.6 us
      - ss_cold, 1 us
-     - schematic
-     - R
+     - extracted
+     - C
    * - npn_vce: largest VCE of any npn13G2
      - 1.5 V
-     - 0.97
-     - 1.06
-     - 0.79
+     - 0.97 V
+     - 1.06 V
+     - 0.75 V
      - ss_cold, 1 us
-     - schematic
-     - R
+     - extracted
+     - C
    * - pm_core
-     - 45 deg min
-     - 84.0
-     - 72.4
-     - 88.9
+     - 45 deg
+     - 93.1
+     - 90.1
+     - 94.7
      - ss_cold
-     - schematic
-     - R
+     - extracted
+     - C
    * - pm_agnd
-     - 45 deg min
+     - 45 deg
      - 90.2
      - 90.2
      - 90.3
      - ss_cold
-     - schematic
-     - R
+     - extracted
+     - C
    * - pm_vref
-     - 45 deg min
-     - 62.6
-     - 64.2
-     - 60.4
+     - 45 deg
+     - 62.5
+     - 64.1
+     - 60.3
      - ff_hot
-     - schematic
-     - R
+     - extracted
+     - C
    * - pm_refp, both ranges
-     - 45 deg min
-     - 70.9
+     - 45 deg
+     - 70.8
      - 73.0
-     - 68.2
-     - ff_hot, 0.4 V
-     - schematic
-     - R
+     - 68.1
+     - ff_hot, 0.4 V range
+     - extracted
+     - C
    * - pm_refn, both ranges
-     - 45 deg min
-     - 59.1
-     - 59.8
+     - 45 deg
+     - 59.0
+     - 59.7
      - 57.2
-     - ff_hot, 0.8 V
-     - schematic
-     - R
+     - ff_hot, 0.8 V range
+     - extracted
+     - C
    * - pm_tamp
-     - 45 deg min
-     - 60.0
-     - 58.9
-     - 59.5
-     - ss_cold
-     - schematic
-     - R
-   * - model_vref: largest model minus macro VREF, -40 C to 125 C
-     - 1.5 mV
-     - 0.19
-     - 0.15
-     - 0.27
-     - ff_hot
-     - model and schematic
-     - R
-   * - model_vref against the extracted core
-     - 1.5 mV
-     - 0.11 (see below)
-     - 0.11
-     - 0.15
-     - ff_hot
-     - model and extracted
-     - XM
-   * - refp_psrr_10k / 100k / 1m with the extracted core
-     - 40 / 26 / 20 dB min
-     - no operating point
-     - 55.5 / 50.7 / 44.5
-     - no operating point
+     - 45 deg
+     - 59.9
+     - 58.8
+     - 59.4
      - ss_cold
      - extracted
-     - X
+     - C
+   * - model_vref: largest model minus macro VREF, -40 C to 125 C
+     - 1.5 mV
+     - 0.32
+     - 0.33
+     - 0.28
+     - ss_cold
+     - model and extracted
+     - C
    * - tout_nonlin (stretch): TOUT after a line through -40 C and 125 C
      - 0.5 C
      - 1.69
      - 1.77
      - 1.63
-     - ss_cold
+     - ss_cold (missed)
      - model
-     - R
+     - C
    * - powerup (the project's row): VREF from -0.1 V against 0 V
      - 0.5 mV
-     - 0.0003
-     - 0.0035
-     - 0.0001
+     - 0.0017
+     - 0.0075
+     - 0.0002
      - ss_cold
-     - schematic
-     - R
+     - extracted
+     - C
+   * - startup_margin (the project's row): operating VBG less the trip, 2.97 V / 3.63 V
+     - 200 mV
+     - 455.8 / 417.4
+     - 311.2 / 274.6
+     - 683.4 / 643.5
+     - ss_cold, 3.63 V
+     - extracted
+     - C
+   * - startup_ends (the project's row): startup after a 1 us ramp, 2.97 V / 3.63 V
+     - 200 us
+     - 67.1 / 59.0
+     - 74.2 / 64.3
+     - 60.0 / 53.6
+     - ss_cold, 2.97 V
+     - extracted
+     - C
 
-With the extracted core the model bench stopped at tt in its core block's AC run, where ngspice
-found no operating point and fell back to a transient one, as the psrr bench does with the extracted
-core at tt and ff_hot. The 0.11 mV at tt is computed by paitra.model_bench from the block and macro
-files that the same run had written before it stopped; at ss_cold and ff_hot the bench completed.
+The README gives the landed design's schematic figures (run R) beside these.
+REFP's rejection at 100 kHz reads 3 to 4 dB lower on the extracted core than on the schematic, and
+VREF's noise about 6 uV higher than in run R, because the core's output source is twice as wide.
 
 tout_nonlin misses its stretch limit. The kit's npn13G2 gives its emission coefficient a
 temperature coefficient (tnf = 1.5e-4 per kelvin), so the pair's ΔVBE over VT ln 8 rises from
 1.012 at -40 C to 1.042 at 125 C, VPTAT and TOUT bow upward, and the temperature amplifier carries
 no curvature correction. The macro's own TOUT bows by 1.69 / 1.76 /
-1.62 C in the same run, within 0.01 C of the model.
+1.62 C in the same run (run C), within 0.01 C of the model.
 
 Untrimmed offsets
 -----------------
@@ -395,7 +394,7 @@ and the REFP tree. It leaves out the mirrors and folding sources of the amplifie
      - 7.58 mV
      - 5.95 mV
      - 10.07 mV
-     - 8.68 mV (40 samples, run R); 9.26 mV (200 samples, run M)
+     - 8.42 mV (40 samples, run C); 9.26 mV (200 samples, run M, landed design)
    * - AGND
      - 5.66 mV
      - 4.42 mV
@@ -450,52 +449,65 @@ adds the core block's VBG density and the follower's own at 125 C.
      - Transistors tt / ss_cold / ff_hot
      - Difference
    * - VREF, largest model minus macro over temperature
-     - 0.19 / 0.15 / 0.27 mV (model_vref)
-     - the macro's VREF at the tc bench's 12 temperatures
+     - 0.32 / 0.33 / 0.28 mV (model_vref)
+     - the macro's VREF at the tc bench's temperatures
      - model higher at every temperature and corner
    * - VREF box TC at the corner's supply
-     - 6.43 / 29.68 / 17.12 ppm/C
-     - 6.44 / 29.83 / 17.22 ppm/C (tc, run R)
-     - within 0.15 ppm/C
+     - 6.44 / 29.66 / 17.13 ppm/C
+     - 5.83 / 30.88 / 16.40 ppm/C (tc)
+     - within 1.3 ppm/C
    * - REFP PSRR at 10 kHz, worse range
-     - 62.3 / 60.0 / 60.0 dB
-     - 62.3 / 60.1 / 60.0 dB
+     - 62.5 / 60.1 / 60.6 dB
+     - 62.6 / 60.2 / 60.7 dB
      - within 0.1 dB
    * - REFP PSRR at 100 kHz
-     - 57.8 / 57.0 / 57.0 dB
-     - 57.6 / 56.9 / 56.7 dB
+     - 54.0 / 53.8 / 52.9 dB
+     - 53.8 / 53.7 / 52.6 dB
      - model up to 0.3 dB higher
    * - REFP PSRR at 1 MHz
-     - 47.2 / 46.1 / 49.0 dB
-     - 45.5 / 44.8 / 46.8 dB
-     - model 1.3 to 2.3 dB higher
+     - 47.0 / 46.0 / 48.8 dB
+     - 45.0 / 44.5 / 46.0 dB
+     - model 1.5 to 2.8 dB higher
    * - VREF noise, 1 Hz to 1 MHz at 125 C
-     - 134.8 / 135.9 / 134.2 uV
-     - 135.1 / 137.6 / 133.0 uV
+     - 140.8 / 141.8 / 140.2 uV
+     - 141.1 / 143.4 / 139.1 uV
      - within 1.7 uV
    * - VREF sigma at tt
      - 7.58 mV
-     - 8.68 mV (40 samples), 9.26 mV (200)
+     - 8.42 mV (40 samples, run C); 9.26 mV (200 samples, run M, landed design)
      - model low, see above
    * - TOUT nonlinearity
      - 1.69 / 1.77 / 1.63 C
      - 1.69 / 1.76 / 1.62 C
      - within 0.01 C
 
-Of VREF's noise at 125 C, the core gives 77 uV and the VREF follower 111 uV at tt (model). At
-1 MHz the model's rejection is 1.3 dB to 2.3 dB higher than the macro's. Its block runs take ideal
+Every figure of this table is from run C: the model from its block runs at the corner, the
+transistors from the macro with the extracted core. Of VREF's noise at 125 C, the core gives 87 uV
+and the VREF follower 111 uV at tt (model). At 1 MHz the model's rejection is 1.5 dB to 2.8 dB
+higher than the macro's. Its block runs take ideal
 bias currents and an ideal supply, where the macro has the bias block, the board path and the wire
 loads; which of these makes the difference was not run.
 
-A change of 1e-12 S to 1e-13 S in gmin moves model_vref at tt from 0.189 mV to 0.201 mV and the
-macro's VREF by at most 38 uV; reltol 1e-5 leaves it at 0.189 mV (``signoff sim`` of the model
-bench at tt with each setting, 2026-12-25).
+On the landed design a change of 1e-12 S to 1e-13 S in gmin moved model_vref at tt from 0.189 mV
+to 0.201 mV and the macro's VREF by at most 38 uV, and reltol 1e-5 left it at 0.189 mV (``signoff
+sim`` of the model bench at tt with each setting, 2026-12-25). On this cut's extracted macro at tt,
+gmin 1e-13 S moves VREF by 37 uV and reltol 1e-5 by less than 1 uV, and leaves REFP's rejection at
+10 kHz and the start-up margin unchanged within 0.01 dB and 0.05 mV.
 
 Start-up
 --------
 
-Run S: VREF within 0.5% of its final value, counted from the end of the supply ramp, and the largest
-npn13G2 VCE.
+The start-up pulls sense2 down through an NMOS injector whenever the core carries little current.
+A quarter copy of load1 sinks the current of a weak PMOS chain at the injector's gate, so the
+injector is off once Q1's collector current is a fraction of its operating value, whatever VDD. The
+trip lies 274.6 mV below the operating VBG at ss_cold and 3.63 V, the nearest of the six corner and
+supply points, and at 36% of the operating current (startup_margin, run C). In run T every one of
+the 20 samples at ss, 3.63 V, -40 C with best-case npn13G2 and worst-case rppd holds VREF still
+(0 mV peak to peak over the last 150 us of a 400 us power-up, against 0.1 mV). From 0 V and a 1 us
+ramp, VREF is within 0.5% after 74.2 us at worst (ss_cold, 2.97 V, run C).
+
+Run S, on the landed design with its former start-up: VREF within 0.5% of its final value, counted
+from the end of the supply ramp, and the largest npn13G2 VCE. It has not been repeated on this cut.
 
 .. list-table::
    :header-rows: 1
@@ -527,29 +539,29 @@ With a 1 ms ramp VREF is within 0.5% of its final value before the ramp ends, on
 Curves
 ------
 
-Every plot is drawn by ``make plots`` from the folder of run R, and names that run.
+Every plot is drawn by ``make plots`` from the folder of run C, and names that run.
 
 .. figure:: plots/vref_tc.png
 
-   VREF against temperature at the three corners and three supplies (schematic, tc bench).
+   VREF against temperature at the three corners and three supplies (extracted, tc bench).
 
 .. figure:: plots/vref_model.png
 
    VREF of the macro and of the model against temperature, and their difference (model and
-   schematic, model bench).
+   extracted, model bench).
 
 .. figure:: plots/refp_psrr.png
 
-   REFP supply rejection against frequency, both ranges, with the model's curve (schematic, psrr
+   REFP supply rejection against frequency, both ranges, with the model's curve (extracted, psrr
    bench; model, model bench).
 
 .. figure:: plots/vref_noise.png
 
-   VREF output noise density at 125 C, with the model's (schematic, noise bench; model, model bench).
+   VREF output noise density at 125 C, with the model's (extracted, noise bench; model, model bench).
 
 .. figure:: plots/settle.png
 
-   REFP and REFN after the last sampling kick, both ranges (schematic, settle bench).
+   REFP and REFN after the last sampling kick, both ranges (extracted, settle bench).
 
 .. figure:: plots/tout.png
 
@@ -557,8 +569,8 @@ Every plot is drawn by ``make plots`` from the folder of run R, and names that r
 
 .. figure:: plots/main.png
 
-   The whole macro at tt: power-up, supply ripple, sampled loads and the RANGE change at 80 us
-   (schematic, main bench).
+   The whole macro at tt: power-up, supply ripple, sampled loads and the RANGE change at 130 us
+   (extracted, main bench).
 
 .. figure:: plots/core_layout.png
 
@@ -569,6 +581,6 @@ Notes
 
 VREF noise is an estimate from .noise at the operating point, because ngspice has no periodic noise
 analysis and its devices are silent in a transient. The supply current is the average over the last
-8 us of a transient with every output sampled. The macro's benches simulate the core's schematic;
-the extracted core enters only the runs marked X and the core's own sign-off (signoff/core.toml),
-where core_vbg reads 1196.0 / 1200.3 / 1189.2 mV at tt / ss_cold / ff_hot.
+8 us of a transient with every output sampled. The macro's benches simulate the core's extraction,
+and the core's own sign-off (signoff/core.toml, run C) reads core_vbg 1189.4 to 1200.5 mV over
+the three corners.

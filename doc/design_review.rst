@@ -5,11 +5,14 @@ Before any circuit was drawn, the plan was given with the specification to three
 no part in it. They worked concrete cases through it by hand: ordinary operation, limits and mode
 changes, and the budgets. The table keeps each finding with its failing case, its severity, the fix
 taken into the plan, and the bench or run that now covers it. Rows R1 to R11 come from the review
-of the plan, rows R12 to R20 from the review of the first transistor cut. Figures are from the
-schematic (every block at transistor level, ngspice's default gmin); the run that made them is named
-in the last column. Run R is the release sign-off run of the README (``signoff run
-signoff/paitra.toml --release``, 2026-12-25). Where a corner has no figure yet, the row says why,
-and signoff/pending lists it.
+of the plan, rows R12 to R20 from the review of the first transistor cut, and rows R21 to R30 from
+the review of the landed macro. Figures of rows R1 to R20 are from the schematic (every block at
+transistor level, ngspice's default gmin) of the landed design, in its release run R (``signoff
+run signoff/paitra.toml --release``, commit adab94d, 2026-12-25), unless the row names another run.
+Rows R21 to R30 cite run C, the sign-off of the CI run on commit 5d24d78 (extracted core, the other
+blocks from their schematics), run X, ``signoff sim`` of the static benches on the extracted core
+(2026-12-25, the circuit of run C), and run H, the schematic with and without rshunt
+(2026-12-25). Where a finding is open, the row says so, and signoff/pending lists what is not built.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +190,8 @@ and signoff/pending lists it.
        copy's current against the leak, not a voltage. The core's output source is twice as wide,
        so the loop holds VBG above the trip (doc/design_notes.rst).
      - startup_margin (project row, startup_trip bench, both supply ends, extracted core):
-       STARTUP_MARGIN_FIGURES At the tilted corner the trip is 278 mV below the
+       455.8 / 417.4 mV at tt, 311.2 / 274.6 mV at ss_cold and 683.4 / 643.5 mV at ff_hot for
+       2.97 / 3.63 V, against at least 200 mV (run C). At the tilted corner the trip is 278 mV below the
        operating VBG and at 36% of its current (schematic). ``make startup-tilt``: VREF 0 mV peak
        to peak in all 20 samples (schematic, 2026-12-25); sample 10176 reads 0 mV with the new
        start-up and 6.13 mV with the former one (still bench, schematic).
@@ -197,15 +201,16 @@ and signoff/pending lists it.
        67.2 ppm/C at ff_hot, 3.63 V, and twelve samples gave TOUT a sigma of 17.7 mV.
      - The locked row vref_tc_mismatch: tc in each of 10 fixed-seed samples at tt. The transistor
        mismatch run of every output is not built yet.
-     - vref_tc_mismatch: VREF_TC_MM_FIGURES (extracted core). The run of every output's sigma is
+     - vref_tc_mismatch: 6.1 to 41.4 ppm/C over the 10 samples, the largest in sample 7 (limit
+       60 ppm/C, run C). vref_tc without mismatch: 5.9 / 31.1 / 16.8 ppm/C (run C). The run of every output's sigma is
        open (signoff/pending, output_sigma).
    * - R23
      - moderate
      - vref_noise is met from 1 Hz to 1 MHz, but VREF has no decap and its follower crosses near
        6 MHz, so the sampled VREF carries roughly 330 to 400 uV.
      - Open: band-limiting the follower and a wideband noise row belong to the next cut.
-     - Open (signoff/pending, noise_wideband). vref_noise to 1 MHz at 125 C is 141.1 / 143.5 /
-       139.1 uV at tt / ss_cold / ff_hot on the extracted core (run X), against 135.1 / 137.6 /
+     - Open (signoff/pending, noise_wideband). vref_noise to 1 MHz at 125 C is 141.1 / 143.4 /
+       139.1 uV at tt / ss_cold / ff_hot on the extracted core (run C), against 135.1 / 137.6 /
        133.0 uV for the landed design (schematic, run R).
    * - R24
      - serious
@@ -227,28 +232,33 @@ and signoff/pending lists it.
      - On the schematic (run H) rshunt=1e13 moved VREF by 14.4 / 15.5 / 13.5 uV at tt / ss_cold /
        ff_hot, PSRR by at most 0.001 dB, noise by less than 0.01 uV and the phase margins by at
        most 0.001 degree where both runs converged. On the extracted macro at tt, 1e14 in place of
-       1e13 moved VREF by 14 uV (listing bench).
+       1e13 moved VREF by 15 uV (listing bench).
    * - R26
      - serious
      - A disable copied from sense2 partly measures the injection and can hold the core near zero
        current at ff, 2.97 V, 125 C.
      - The disable copies load1 (sense1). sense2 carries an equal copy as its gate load.
      - startup_ends (project row, startup bench from 0 V, 1 us ramp, both supply ends): every
-       corner starts; startup_margin at ff_hot and 2.97 V puts the trip at VBG 0.51 V (run X).
-       STARTUP_ENDS_FIGURES
+       corner starts, VREF within 0.5% after 67.1 / 59.0 us at tt, 74.2 / 64.3 us at ss_cold and
+       60.0 / 53.6 us at ff_hot for 2.97 / 3.63 V (run C). At ff_hot and 2.97 V the trip is at VBG
+       0.51 V, 15% of the operating current (startup_trip on the extracted core before the cascode
+       gate's resistor was redrawn, 2026-12-25).
    * - R27
      - serious
      - With the core's layout key set, a fault that patches only the schematic goes blind.
      - r1_short and r2_short patch the schematic and layout/core.py alike and rebuild the GDS
        (``build`` of each [[fault]]). The model keeps the design values.
-     - faults check of signoff/paitra.toml on the extracted core: FAULTS_FIGURES
+     - faults check of signoff/paitra.toml on the extracted core (run C): r1_short caught by
+       vref_tc (86.6 ppm/C at ff_hot, 2.97 V), r2_short by model_vref (138.3 mV at ss_cold).
    * - R28
      - moderate
      - CI time with the extracted core, vref_tc_mismatch and the start-up rows.
      - tc was not made cheaper: shorter power-ups read VREF short at ss_cold, a 1 us step limit
        stopped in an npn13G2, and a DC temperature sweep finds no operating point. It has a 13th
        point at 115 C instead. The static benches time out after 2 minutes.
-     - CI_TIME_FIGURES
+     - .ci/run on a clean clone, run C: 2593 s of wall time and 220 CPU minutes on 8 cores, over
+       the 30 minutes aimed at. The main bench holds it (17 to 21 minutes a corner with the
+       extracted core); the README says so.
    * - R29
      - moderate
      - More npn units alone do not bring VREF's sigma to 8.0 mV.

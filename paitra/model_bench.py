@@ -13,7 +13,7 @@ from . import measure, model
 
 DECKS = Path(__file__).resolve().parent.parent / "benches" / "model"
 
-# the macro's temperatures, as in the tc bench; the core's devices also at 27 C for the offsets
+# the macro's temperatures, the tc bench's 15 C grid; the core's devices also at 27 C for the offsets
 TEMPERATURES = (-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125)
 DEVICE_TEMPERATURES = (-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125)
 DEVICE_DECKS = ("pair.sp", "resistors.sp", "load.sp", "follower.sp", "tempamp.sp", "refp_ac.sp", "core_listing.sp", "macro.sp")

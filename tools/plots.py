@@ -140,7 +140,7 @@ def vref_against_temperature(spec, output, label):
     axes.grid(True, alpha=0.3)
     supplies = [Line2D([], [], color="grey", label=f"VDD {supply} V", **supply_style(supply)) for supply in SUPPLIES]
     outside_legend(axes, corner_handles() + supplies)
-    title(axes, "VREF against temperature, three corners at three supplies", "schematic", label)
+    title(axes, "VREF against temperature, three corners at three supplies", "extracted core", label)
     save(figure, output, "vref_tc.png")
 
 
@@ -173,7 +173,7 @@ def refp_rejection(spec, output, label):
     if model:
         handles.append(Line2D([], [], color="grey", linestyle="--", label="model"))
     outside_legend(axes, handles)
-    source = "schematic and model (dashed)" if model else "schematic"
+    source = "extracted core and model (dashed)" if model else "extracted core"
     title(axes, "REFP supply rejection, both ranges", source, label)
     save(figure, output, "refp_psrr.png")
 
@@ -200,7 +200,7 @@ def vref_noise(spec, output, label):
     axes.set_ylabel("VREF noise (V/sqrt(Hz))")
     axes.grid(True, which="both", alpha=0.3)
     outside_legend(axes, title="1 Hz to 1 MHz", title_fontsize=7)
-    source = "schematic .noise and model (dashed)" if model else "schematic .noise"
+    source = "extracted core .noise and model (dashed)" if model else "extracted core .noise"
     title(axes, "VREF output noise density at 125 C", source, label)
     save(figure, output, "vref_noise.png")
 
@@ -273,7 +273,7 @@ def settling(spec, output, label):
         Line2D([], [], color="grey", alpha=0.25, linewidth=6, label="switch open")]
     figure.legend(handles=handles, fontsize=7, loc="lower center", ncol=6, frameon=False)
     figure.suptitle(f"REFP and REFN after a 2 pF sampling kick, against their value before the next kick"
-                    f"\nschematic, {label}", fontsize=9)
+                    f"\nextracted core, {label}", fontsize=9)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(output / "settle.png", dpi=DPI)
     plt.close(figure)
@@ -338,7 +338,7 @@ def vref_model_agreement(sweeps, output, label):
                                               Line2D([], [], color="grey", linestyle="--", label="model")])
     outside_legend(lower, [Line2D([], [], color="k", linestyle="--", linewidth=0.8,
                                   label=f"{ROWS['model_vref']:g} mV limit")])
-    title(upper, "VREF of the macro and of the model", "schematic (macro) and model", label)
+    title(upper, "VREF of the macro and of the model", "extracted core (macro) and model", label)
     save(figure, output, "vref_model.png")
 
 
@@ -366,7 +366,7 @@ def main_transient(spec, output, label):
     axes.set_ylabel("V at each sampling instant")
     axes.grid(True, alpha=0.3)
     outside_legend(axes)
-    title(axes, "Whole macro at tt, power-up and RANGE change", "schematic", label)
+    title(axes, "Whole macro at tt, power-up and RANGE change", "extracted core", label)
     save(figure, output, "main.png")
 
 

@@ -44,66 +44,72 @@ stages whose Miller capacitors also refer to VSS.
 Every row of the specification at the three corners. Where a row runs at several points
 (supplies, ranges, ramps), the worst one is given. Corners: tt is 3.3 V and 27 C, ss_cold 2.97 V and
 -40 C with slow MOS and worst-case passives and npn13G2, ff_hot 3.63 V and 125 C with fast MOS and
-best-case ones. Every transistor figure in this table comes from the schematic netlists at
-ngspice's default gmin (the core's extraction is not yet simulated in the macro's benches, see
-signoff/pending), and the model figures from the error model at the same corner. The run is
-`signoff run signoff/paitra.toml --release` on commit adab94d (2026-12-25), called run R below. It
-ended in SIGNOFF PASS, with both planted faults caught. Every transistor figure in it is the same
-as in the CI runs of the three commits before the error model.
+best-case ones. Every transistor figure comes from the macro with the core's extracted layout
+(capacitance only) and the other blocks from their schematic netlists, at ngspice's default gmin;
+signoff labels such a row "met on the schematic", since not all its blocks are drawn. The run is
+the `signoff run signoff/paitra.toml` of the clean-clone CI run on commit 5d24d78 (2026-12-25),
+called run C. It ended in SIGNOFF PASS, with both planted faults caught (r1_short by vref_tc,
+86.6 ppm/C at ff_hot and 2.97 V; r2_short by model_vref, 138.3 mV at ss_cold). The last column gives
+the landed design's figure from its release run on commit adab94d, schematic (run R), where the
+row existed.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Run | Status |
-|---|---|---|---|---|---|---|---|
-| main_tt: largest output error at the sampling instants | at most 1% | 0.72% (AGND) | | | schematic | R | met |
-| main: the same at every corner | at most 3% | 0.72% | 1.53% (TOUT) | 1.40% (TOUT) | schematic | R | met |
-| vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 6.6 | 30.1 | 17.6 | schematic | R | met |
-| vref_sigma: 40 mismatch samples | at most 10 mV | 8.68 mV | | | schematic | R | met |
-| refp_psrr_10k, both ranges | at least 40 dB | 62.3 | 60.1 | 60.0 | schematic | R | met |
-| refp_psrr_100k | at least 26 dB | 57.6 | 56.9 | 56.7 | schematic | R | met |
-| refp_psrr_1m (stretch) | at least 20 dB | 45.5 | 44.8 | 46.8 | schematic | R | met |
-| vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 135.1 | 137.6 | 133.0 | schematic | R | met |
-| refp_settle: to span/2048 after the kick, both ranges | at most 500 ns | 188 | 221 | 174 | schematic | R | met |
-| refn_settle | at most 500 ns | 206 | 221 | 203 | schematic | R | met |
-| idd: sampled loads running | at most 150 uA | 108.6 uA | | | schematic | R | met |
-| startup: VREF within 0.5% after the ramp | at most 200 us | 49.8 | 68.5 | 44.1 | schematic | R | met |
-| npn_vce: largest VCE of any npn13G2 | at most 1.5 V | 0.97 | 1.06 | 0.79 | schematic | R | met |
-| pm_core | at least 45 deg | 84.0 | 72.4 | 88.9 | schematic | R | met |
-| pm_agnd | at least 45 deg | 90.2 | 90.2 | 90.3 | schematic | R | met |
-| pm_vref | at least 45 deg | 62.6 | 64.2 | 60.4 | schematic | R | met |
-| pm_refp, both ranges | at least 45 deg | 70.9 | 73.0 | 68.2 | schematic | R | met |
-| pm_refn, both ranges | at least 45 deg | 59.1 | 59.8 | 57.2 | schematic | R | met |
-| pm_tamp | at least 45 deg | 60.0 | 58.9 | 59.5 | schematic | R | met |
-| powerup (the project's row): VREF from -0.1 V against 0 V | at most 0.5 mV | 0.0003 | 0.0035 | 0.0001 | schematic | R | met |
-| model_vref: largest model minus macro VREF, -40 C to 125 C | at most 1.5 mV | 0.19 | 0.15 | 0.27 | model and schematic | R | met |
-| tout_nonlin (stretch): TOUT after a line through -40 C and 125 C | at most 0.5 C | 1.69 | 1.77 | 1.63 | model | R | missed (stretch, signoff/pending) |
+| Row | Limit | tt | ss_cold | ff_hot | Status | Run R (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|---|---|
+| main_tt: largest output error at the sampling instants | at most 1% | 0.62% (AGND) | | | met | 0.72% |
+| main: the same at every corner | at most 3% | 0.62% | 1.58% (TOUT) | 1.57% (TOUT) | met | 0.72 / 1.53 / 1.40% |
+| vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 5.9 | 31.1 | 16.8 | met | 6.6 / 30.1 / 17.6 |
+| vref_tc_mismatch: the same in each of 10 samples at tt | at most 60 ppm/C | 41.4 (sample 7) | | | met | not a row then |
+| vref_sigma: 40 mismatch samples | at most 10 mV | 8.42 mV | | | met | 8.68 mV |
+| refp_psrr_10k, both ranges | at least 40 dB | 62.6 | 60.2 | 60.7 | met | 62.3 / 60.1 / 60.0 |
+| refp_psrr_100k | at least 26 dB | 53.8 | 53.7 | 52.6 | met | 57.6 / 56.9 / 56.7 |
+| refp_psrr_1m (stretch) | at least 20 dB | 45.0 | 44.5 | 46.0 | met | 45.5 / 44.8 / 46.8 |
+| vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 141.1 | 143.4 | 139.1 | met | 135.1 / 137.6 / 133.0 |
+| refp_settle: to span/2048 after the kick, both ranges | at most 500 ns | 191 | 247 | 174 | met | 188 / 221 / 174 |
+| refn_settle | at most 500 ns | 207 | 229 | 205 | met | 206 / 221 / 203 |
+| idd: sampled loads running | at most 150 uA | 112.0 uA | | | met | 108.6 uA |
+| startup: VREF within 0.5% after a 1 us or 100 us ramp | at most 200 us | 62.7 | 74.2 | 53.6 | met | 49.8 / 68.5 / 44.1 |
+| npn_vce: largest VCE of any npn13G2 | at most 1.5 V | 0.97 | 1.06 | 0.75 | met | 0.97 / 1.06 / 0.79 |
+| pm_core | at least 45 deg | 93.1 | 90.1 | 94.7 | met | 84.0 / 72.4 / 88.9 |
+| pm_agnd | at least 45 deg | 90.2 | 90.2 | 90.3 | met | 90.2 / 90.2 / 90.3 |
+| pm_vref | at least 45 deg | 62.5 | 64.1 | 60.3 | met | 62.6 / 64.2 / 60.4 |
+| pm_refp, both ranges | at least 45 deg | 70.8 | 73.0 | 68.1 | met | 70.9 / 73.0 / 68.2 |
+| pm_refn, both ranges | at least 45 deg | 59.0 | 59.7 | 57.2 | met | 59.1 / 59.8 / 57.2 |
+| pm_tamp | at least 45 deg | 59.9 | 58.8 | 59.4 | met | 60.0 / 58.9 / 59.5 |
+| powerup (project row): VREF from -0.1 V against 0 V | at most 0.5 mV | 0.0017 | 0.0075 | 0.0002 | met | 0.0003 / 0.0035 / 0.0001 |
+| startup_margin (project row): operating VBG less the start-up's trip, 2.97 V / 3.63 V | at least 200 mV | 455.8 / 417.4 | 311.2 / 274.6 | 683.4 / 643.5 | met | not a row then |
+| startup_ends (project row): startup after a 1 us ramp, 2.97 V / 3.63 V | at most 200 us | 67.1 / 59.0 | 74.2 / 64.3 | 60.0 / 53.6 | met | not a row then |
+| model_vref: largest model minus macro VREF, -40 C to 125 C | at most 1.5 mV | 0.32 | 0.33 | 0.28 | met | 0.19 / 0.15 / 0.27 |
+| tout_nonlin (stretch): TOUT after a line through -40 C and 125 C | at most 0.5 C | 1.69 | 1.77 | 1.63 | missed (stretch, signoff/pending) | 1.69 / 1.77 / 1.63 |
 
-The rows that the specification asks for on the extracted layout were also run with the extracted
-core and the other blocks from their schematics (`make extracted-rows`, 2026-12-25, outside CI):
-vref_tc 6.1 / 30.9 / 16.9 ppm/C at tt / ss_cold / ff_hot, and REFP PSRR at ss_cold 55.5 dB at
-10 kHz, 50.7 dB at 100 kHz and 44.5 dB at 1 MHz. At tt and ff_hot psrr finds no operating point with
-the extracted core (doc/design_notes.rst). The core alone gives core_vbg 1196.0 / 1200.3 /
-1189.2 mV extracted (signoff/core.toml in the CI run of 2026-12-25 before the error model; the
-core has not changed since).
+The core alone (signoff/core.toml, same CI run) passes DRC and LVS (202 devices and 6 ports match)
+and reads core_vbg 1189.4 to 1200.5 mV on its extraction. REFP's rejection at 100 kHz is 3 to 4 dB
+below the landed design's schematic figure: the extracted core's own figure, not a change of circuit
+(the schematic of this cut reads 56.4 dB worst at 100 kHz). The stronger output source of the core
+amplifier (doc/design_notes.rst) and the start-up's two copies add 3.4 uA of supply current at tt,
+and the output source about 6 uV of VREF noise at 125 C.
 
-Outside the sign-off, on the same day and from the schematic unless said otherwise:
+Outside the sign-off, on the same day. "Extracted" means the core's extraction in the macro, as in
+run C; runs on the landed design (commit 762371d) are marked so and were not repeated:
 
 | Run | Command | Result |
 |---|---|---|
-| mismatch at ss_cold | `make mismatch-cold` (dc, 20 samples, seed 1) | every sample converged; sigma 8.00 mV, mean 1199.38 mV, worst sample 10019 at 1215.64 mV |
-| load margin | `make load-margin` (main with every sampled load at 4 pF) | tt 1.32%, ss_cold 2.04%, ff_hot 1.34%, AGND the worst output at each: within 3% |
-| gmin and reltol | dc and psrr at tt with gmin 1e-13 S, and with reltol 1e-5 | VREF 1195.518 mV, 1195.482 mV and 1195.518 mV; REFP PSRR at 10 kHz 62.301, 62.302 and 62.301 dB |
-| crossed corners | `make crossings` (each block's shortest bench at six crossings) | 84 entries pass, none misses, none fails to run: doc/crossings.rst |
-| mismatch at tt, 200 samples | `make mismatch-200` (dc, seed 1) | all 200 converge; sigma 9.26 mV (limit 10 mV), mean 1195.08 mV, lowest sample 10176 at 1168.25 mV, highest 10102 at 1216.11 mV. With the dc bench's former 1 us ramp, sample 10067 stopped (doc/design_notes.rst) and the other 199 read the same VREF within 1 uV |
-| start-up sweep | `make startup-sweep` (ramps of 1 us, 10 us, 100 us, 1 ms) | every ramp at every corner within 200 us; worst 68.5 us after a 1 us ramp at ss_cold, largest VCE 1.06 V there. With 1 ms VREF settles before the ramp ends |
-| block benches | `make block-kicks` (tempamp and the REFP/REFN buffers alone, 2 pF sampled loads, ideal VPTAT, V09 and PTAT bias) | held at the switch openings: TOUT -0.19% / -0.26% / -0.14%, REFP within -0.07% to -0.13%, REFN within -0.13% to -0.29% of nominal at tt / ss_cold / ff_hot, both ranges |
-| model under tighter settings | the model bench at tt with gmin 1e-13 S, and with reltol 1e-5 | model_vref 0.201 mV and 0.189 mV against 0.189 mV; the macro's VREF moves by at most 38 uV |
-| extracted core | `make extracted-rows` (vref_tc and the PSRR rows with the extracted core, the other blocks from their schematics) | vref_tc 6.1 / 30.9 / 16.9 ppm/C at tt / ss_cold / ff_hot, worst of three supplies (schematic 6.6 / 30.1 / 17.6), `signoff sim` of tc with 90-minute bounds, 2026-12-25, about 20 minutes a run. REFP PSRR at ss_cold 55.5 dB at 10 kHz, 50.7 dB at 100 kHz and 44.5 dB at 1 MHz (worst range, 4 to 7 dB below the schematic), from a first run; psrr at tt and ff_hot found no operating point from the schematic's nodesets, so those are not measured |
+| start-up at the tilted corner | `make startup-tilt` (ss, 3.63 V, -40 C, best-case npn13G2, worst-case rppd; 20 samples, seed 1; schematic) | VREF 0 mV peak to peak over the last 150 us in every sample (limit 0.1 mV), VREF 1172.5 to 1202.5 mV |
+| sample 10176 at the tilted corner | the still bench with the run's seed set to 10176 (schematic) | VREF 0 mV peak to peak; the landed design's core reads 6.13 mV (VBG 6.14 mV, TOUT 10.8 mV) in the same deck |
+| start-up trip at the crossings | `signoff sim signoff/crossings.toml startup_trip --corner tilt,ss_high_cold,ff_low_hot` (schematic) | margin 278.1 / 278.3 / 689.1 mV, trip at 36%, 36% and 14% of the operating current |
+| rshunt on the schematic | listing, psrr, noise and the stab benches with and without rshunt=1e13, `--schematic`, three corners | VREF moves 14.4 / 15.5 / 13.5 uV at tt / ss_cold / ff_hot; PSRR, noise and margins within 0.001 dB, 0.01 uV and 0.001 deg where both converge. stab_refp at ff_hot finds no operating point in one range on the schematic, rng=0 with rshunt and rng=1 without; stab_core at ff_hot without rshunt none |
+| rshunt 1e14 | listing at tt, extracted, rshunt=1e14 against 1e13 | VREF 1195.859 mV against 1195.874 mV (15 uV). With 1e14 the startup_trip bench did not finish within its 2 minutes, where it takes about 30 s with 1e13 |
+| gmin and reltol | listing, psrr (rng=0) and startup_trip at tt, extracted, with gmin 1e-13 S and with reltol 1e-5 | VREF 1195.874 mV, 1195.837 mV (gmin) and 1195.874 mV (reltol); REFP PSRR at 10 kHz 63.754 dB in all three; startup_margin 436.16, 436.13 and 436.17 mV |
+| main at ss_cold, 100 us | the former main bench (RANGE change at 80 us), schematic of this cut | 2.69%, TOUT 0.7181 V and AGND 0.8821 V in the first window, still rising; the 145 us bench reads 1.68% there (schematic) and 1.58% (run C) |
+| mismatch at tt, 200 samples | `make mismatch-200` (dc, seed 1), landed design | all 200 converge; sigma 9.26 mV, lowest sample 10176 at 1168.25 mV |
+| mismatch at ss_cold | `make mismatch-cold`, landed design | every sample converged; sigma 8.00 mV |
+| load margin | `make load-margin` (4 pF loads), landed design | tt 1.32%, ss_cold 2.04%, ff_hot 1.34%, AGND the worst output at each |
+| crossed corners | `make crossings`, landed design | 84 entries pass: doc/crossings.rst |
+| start-up sweep | `make startup-sweep`, landed design | every ramp at every corner within 200 us; worst 68.5 us |
+| block benches | `make block-kicks`, landed design | TOUT, REFP and REFN held within 0.3% of nominal at the switch openings |
 
-Both configurations end in SIGNOFF PASS (the core alone and the macro, in CI on a clean clone,
-2026-12-25). signoff/pending still lists, under the project's own keys, what is not done and what
-signoff does not judge: the extracted core inside the macro's benches (the extraction writes every
-rppd body as a node of its own, which makes the macro's transients five times slower), main's first
-window at ss_cold, which sits on the tail of the start-up, and the stretch row tout_nonlin, which
-is missed and gates nothing.
+signoff/pending lists, under the project's own keys, what is not built yet: a wideband noise row
+for the sampled outputs (noise_wideband), a transistor mismatch run of every output (output_sigma),
+and the stretch row tout_nonlin, which is missed and gates nothing.
 
 ## The error model
 
@@ -114,11 +120,12 @@ block transfer. It also carries the kit's mismatch figures through the circuit's
 sigmas of every output, combines the core's, the V09 filter's and the REFP loop's supply paths into
 REFP's rejection, and adds the core's and the follower's noise densities. paitra/model_bench.py is
 the model bench: one command bench that runs the block decks of benches/model/ through the
-sign-off's header and netlist at its corner, powers the macro up at the tc bench's 12 temperatures,
+sign-off's header and netlist at its corner, powers the macro up at 12 temperatures (the tc bench's 15 C grid),
 and prints the model against the macro. doc/datasheet.rst sets each model figure beside the
-transistor figure it predicts. A planted slip in the core (tests/faults/r2_short.patch, R2 one of
-its six units short) leaves the model at its design values and moves the macro's VREF by about
-140 mV, so model_vref catches it.
+transistor figure it predicts. A planted slip in the core (tests/faults/r2_short.patch, R2 drawn
+140 um for 168 um in the schematic and in layout/core.py alike, so LVS still matches) leaves the
+model at its design values and moves the extracted macro's VREF by about 138 mV, so model_vref
+catches it. The r1_short slip is drawn both ways too, and both faults rebuild the core's GDS.
 
 ## Cells
 
@@ -152,7 +159,7 @@ finds no transistor in them: a VBIC npn13G2 with all four terminals on VSS never
 Newton iteration. Every bench of the macro simulates the extracted core (its layout key in
 signoff/paitra.toml), with `rshunt=1e13` in the options for the body net that the extraction gives
 every rppd unit. tools/layout_rules.py measures LU.b and the wide-line spacing rules on the GDS as well
-(`make layout-rules`). doc/plots/core_layout.png shows the drawn core (323 um x 472 um), drawn by
+(`make layout-rules`). doc/plots/core_layout.png shows the drawn core (332 um x 482 um), drawn by
 `make plots` from the GDS through tools/layout_plot.py.
 
 Paitra holds no digital logic beyond the RANGE inverter, which is an analog cell of reftree (two hv
@@ -215,12 +222,15 @@ means that everything that failed stands in signoff/pending, with its reason.
 | `make block-kicks` | the temperature amplifier and the REFP/REFN buffers alone with their sampled loads |
 | `make nodeset` | the static benches' nodesets from power-ups of the extracted macro and of its schematic at each corner, merged into one file a set |
 
-.ci/run installs what it uses and calls `make check`. The main bench at tt takes 3.2 CPU seconds
-per simulated microsecond (100 us in 317 s of user time on one thread, measured on 2026-12-24 with
-the same deck). A whole .ci/run on a clean clone with an empty HOME took 1496 s of wall time and
-115 CPU minutes on 8 cores on 2026-12-25 (commit "Datasheet: model_vref figures of the release
-run"), with the same figures as run R. Before the error model it took 1249 s and 90 CPU minutes; the
-model bench takes 2.5 to 4 minutes of one core at each corner, and its planted fault as much again.
+.ci/run installs what it uses and calls `make check`. A whole .ci/run on a clean clone with an
+empty HOME took 2593 s of wall time (43 minutes) and 220 CPU minutes on 8 cores on 2026-12-25
+(commit 5d24d78, run C), against the 30 minutes that CI aims at. The macro's spec check took
+1858 s and its two faults 657 s. The main bench holds it: with the extracted core and the RANGE
+change at 130 us, its three corners ran 17, 21 and 19 minutes at tt, ss_cold and ff_hot in parallel
+(11 min 45 s at ss_cold on the schematic), starting about 10 minutes into the macro's check. tc runs 28 times (vref_tc at
+three supplies, vref_tc_mismatch in 10 samples, and the r1_short fault at every corner and supply),
+each 180 us power-ups at 13 temperatures; no cheaper tc held its figure (doc/design_notes.rst, tc
+no cheaper).
 
 ## Documents
 
