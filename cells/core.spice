@@ -34,6 +34,8 @@ XRfilter sense2 pbias VSS rppd w=0.5u l=240u
 XCfilter pbias VDD cap_cmim w=51.6u l=51.6u
 
 * cascode gate, one VGS above the base side
+* XRcascode_source is drawn as one bent rppd. As a string of units its joint nets near VDD folded
+* gmin stepping at 125 C, and the extracted macro found no operating point there.
 XMcascode_source cascode_gate pbias cascode_source VDD sg13_hv_pmos w=4u l=10u
 XRcascode_source VDD cascode_source VSS rppd w=0.5u l=770u
 XMcascode_diode cascode_gate cascode_gate cascode_foot VSS sg13_hv_nmos w=2u l=2u
@@ -69,6 +71,8 @@ XMmirror1 mirror mirror VSS VSS sg13_hv_nmos w=4u l=10u
 XMmirror2 high_z mirror VSS VSS sg13_hv_nmos w=4u l=10u
 
 * output stage
+* The source gives about three times VBG's divider load at the operating point, so the loop still
+* holds VBG once the start-up lets go at a third of the branch current.
 XMoutput VBG high_z VSS VSS sg13_hv_nmos w=8u l=2u
 XMoutput_source VBG pbias output_source VDD sg13_hv_pmos w=60u l=10u ng=12
 XRoutput_source VDD output_source VSS rppd w=1u l=154u
