@@ -9,13 +9,8 @@
 .include ../cells/divider.spice
 .include ../cells/bias.spice
 
-.subckt core_load vdd vbg vptat
-XDIVIDER vbg v09 0 divider
-XCVBG1 vbg 0 cap_cmim w=57.7u l=57.7u
-XCVBG2 vbg 0 cap_cmim w=57.7u l=57.7u
-XCVBG3 vbg 0 cap_cmim w=57.7u l=57.7u
-XCVBG4 vbg 0 cap_cmim w=57.7u l=57.7u
-CFOLLOWER vbg 0 50f
+* IREF into a bias diode, every mirror output to the supply
+.subckt core_bias vdd iref
 XBIAS vdd 0 iref ib_agnd ib_vref ib_refp ib_refn ib_temp bias
 VAGND vdd ib_agnd 0
 VVREF vdd ib_vref 0
@@ -24,28 +19,27 @@ VREFN vdd ib_refn 0
 VTEMP vdd ib_temp 0
 .ends
 
+* VBG's loads in the macro: divider, decap, the follower's gate
+.subckt core_load vbg
+XDIVIDER vbg v09 0 divider
+XCVBG1 vbg 0 cap_cmim w=57.7u l=57.7u
+XCVBG2 vbg 0 cap_cmim w=57.7u l=57.7u
+XCVBG3 vbg 0 cap_cmim w=57.7u l=57.7u
+XCVBG4 vbg 0 cap_cmim w=57.7u l=57.7u
+CFOLLOWER vbg 0 50f
+.ends
+
 VSUPPLY vdd 0 PWL(0 0 1u 0 21u {vdd})
 
 * the core in its loop
 XLOOP vdd 0 vbg_loop vbg_loop vptat_loop iref_loop core
-XLOADLOOP vdd vbg_loop vptat_loop core_load
-* its IREF into a bias diode of its own
-XBIASLOOP vdd 0 iref_loop l1 l2 l3 l4 l5 bias
-VL1 vdd l1 0
-VL2 vdd l2 0
-VL3 vdd l3 0
-VL4 vdd l4 0
-VL5 vdd l5 0
+XLOADLOOP vbg_loop core_load
+XBIASLOOP vdd iref_loop core_bias
 
 * the core at a forced VBG
 VFORCE vbg_forced 0 PWL(0 0.3 150u 0.3 650u 1.4)
 XFORCED vdd 0 vbg_forced vbg_forced vptat_forced iref_forced core
-XBIASFORCED vdd 0 iref_forced f1 f2 f3 f4 f5 bias
-VF1 vdd f1 0
-VF2 vdd f2 0
-VF3 vdd f3 0
-VF4 vdd f4 0
-VF5 vdd f5 0
+XBIASFORCED vdd iref_forced core_bias
 
 .control
 save v(vdd) v(vbg_loop) v(vptat_loop) v(vbg_forced) v(vptat_forced) v(xforced.startup_gate) v(xloop.startup_gate)
