@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/paitra.toml
 GENERATED := cells/core_pair.spice benches/ripple.spice
 
-.PHONY: check unit gds layout-rules signoff main bench generated generated-check nodeset plots clean powerup load-margin mismatch-cold mismatch-200 startup-sweep startup-tilt block-kicks crossings
+.PHONY: check unit gds layout-rules signoff main bench generated generated-check nodeset plots clean powerup load-margin mismatch-cold mismatch-200 output-sigma startup-sweep startup-tilt block-kicks crossings
 
 # the test command: unit tests, generated files, the drawn core, whole sign-off
 check: unit generated-check gds layout-rules signoff
@@ -134,6 +134,11 @@ mismatch-cold:
 # the rows with samples (vref_sigma) at typical with 200 samples in place of the sign-off's 40
 mismatch-200:
 	signoff sim $(CONFIG) dc --corner tt --samples 200 --seed 1 -j $(JOBS) --out build/mismatch_200
+
+# every output's untrimmed spread: 40 fixed-seed mismatch samples at typical in both ranges; the
+# summary line of each range gives the sigma of VREF, AGND, REFP, REFN, the span and TOUT
+output-sigma:
+	signoff sim $(CONFIG) dc --corner tt --samples 40 --seed 1 --at rng=0,1 -j $(JOBS) --out build/output_sigma
 
 # start-up from supply ramps of 1 us to 1 ms at the three corners
 STARTUP_RAMPS := 1e-6,1e-5,1e-4,1e-3
