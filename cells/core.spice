@@ -8,31 +8,6 @@ Xpair collector1 collector2 base VPTAT emitter2 VSS core_pair
 XR2 emitter2 VPTAT VSS rppd w=2u l=168u
 XR1 VPTAT VSS VSS rppd w=2u l=645u
 
-* Q2's 112 extra units leak about 85 pA each from collector to substrate at 125 C, and the loads
-* balance collector currents, so Q1's collector gets the same leakage from units with no emitter
-* current. An Nx=10 unit leaks as 5.2 Nx=1 units from 110 C to 125 C, so 21 of them carry 110.
-XQleak1 collector1 base base VSS npn13G2 Nx=10
-XQleak2 collector1 base base VSS npn13G2 Nx=10
-XQleak3 collector1 base base VSS npn13G2 Nx=10
-XQleak4 collector1 base base VSS npn13G2 Nx=10
-XQleak5 collector1 base base VSS npn13G2 Nx=10
-XQleak6 collector1 base base VSS npn13G2 Nx=10
-XQleak7 collector1 base base VSS npn13G2 Nx=10
-XQleak8 collector1 base base VSS npn13G2 Nx=10
-XQleak9 collector1 base base VSS npn13G2 Nx=10
-XQleak10 collector1 base base VSS npn13G2 Nx=10
-XQleak11 collector1 base base VSS npn13G2 Nx=10
-XQleak12 collector1 base base VSS npn13G2 Nx=10
-XQleak13 collector1 base base VSS npn13G2 Nx=10
-XQleak14 collector1 base base VSS npn13G2 Nx=10
-XQleak15 collector1 base base VSS npn13G2 Nx=10
-XQleak16 collector1 base base VSS npn13G2 Nx=10
-XQleak17 collector1 base base VSS npn13G2 Nx=10
-XQleak18 collector1 base base VSS npn13G2 Nx=10
-XQleak19 collector1 base base VSS npn13G2 Nx=10
-XQleak20 collector1 base base VSS npn13G2 Nx=10
-XQleak21 collector1 base base VSS npn13G2 Nx=10
-
 * base divider, fed from VSENSE, which the macro joins to VBG
 XRtop VSENSE base VSS rppd w=0.5u l=302u
 XRbottom base VSS VSS rppd w=0.5u l=2010u

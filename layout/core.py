@@ -318,41 +318,6 @@ def npn_array():
     return row
 
 
-# leakage units: npn13G2 with Nx = 10, base and emitter on the base net, collector on Q1's
-
-LEAK_NX = 10
-LEAK_PITCH = 23.35  # the Nx = 10 cell's pSD outlines abut
-
-
-def leak_row(name, count):
-    """count leakage units in a line, inside the substrate ring that the array's units use."""
-    row = Row(name)
-    cell = row.cell
-    npn = pcell('npn13G2', Nx=LEAK_NX)
-    left, y = 1.5, 3.33
-    width = count * LEAK_PITCH
-    for i in range(count):
-        x = left + 3.35 + i * LEAK_PITCH
-        place(cell, npn, x, y)
-        for ring_y in (3.33, -2.88):
-            for k in range(63):
-                contact = x - 2.88 + k * 0.36
-                rect(cell, 'Cont', contact - 0.08, y + ring_y - 0.08, contact + 0.08, y + ring_y + 0.08)
-        row.pin('collector1', x + 17.0, y + 1.24)
-        # The base via sits between two emitter stripes, and its Metal2 merges with the emitter's,
-        # so both are on the base net.
-        row.pin('base', x + 0.925, y - 1.14, 'down')
-        rect(cell, 'Metal2', x + 0.725, y - 1.34, x + 1.125, y - 0.6)
-    rect(cell, 'Metal1', left - 1.5, y + 3.16, left + width + 0.5, y + 3.5)
-    rect(cell, 'Metal1', left - 1.5, y - 3.05, left + width + 0.5, y - 2.71)
-    rect(cell, 'Metal1', left - 1.5, y - 3.05, left - 0.5, y + 3.5)
-    rect(cell, 'Metal1', left + width - 0.5, y - 3.05, left + width + 0.5, y + 3.5)
-    row.pin('VSS', left - 1.0, y)
-    row.height = 7.11
-    row.width = left + width + 1.0
-    return row
-
-
 # cmim units, plates tapped below: Metal5 for the bottom plate, TopMetal1 then TopVia1 for the top
 
 def capacitor_row(name, capacitors, gap=4.0):
@@ -442,7 +407,7 @@ MILLER = (57.7, 'miller', 'VBG')
 CAPACITORS1 = [MILLER] * 4 + [(25.8, 'pcascode', 'VDD')]
 CAPACITORS2 = [MILLER] * 2 + [(51.6, 'pbias', 'VDD'), (44.7, 'sense1', 'VDD'), (36.5, 'sense2', 'VDD')]
 
-rows = [npn_array(), leak_row('leak1', 7), leak_row('leak2', 7), leak_row('leak3', 7), brokaw_resistors(),
+rows = [npn_array(), brokaw_resistors(),
         mos_row('nmos_branch', 'n', NMOS_BRANCH), mos_row('nmos_input', 'n', NMOS_INPUT),
         mos_row('pmos_loads', 'p', PMOS_LOADS), mos_row('pmos_fold', 'p', PMOS_FOLD),
         mos_row('pmos_start1', 'p', PMOS_START1), mos_row('pmos_start2', 'p', PMOS_START2),
