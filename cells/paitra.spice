@@ -3,6 +3,7 @@
 .include bias.spice
 .include divider.spice
 .include refamp.spice
+.include vrefamp.spice
 .include reftree.spice
 .include agndbuf.spice
 .include tempamp.spice
@@ -18,7 +19,7 @@ XBIAS VDD VSS IREF IB_AGND IB_VREF IB_REFP IB_REFN IB_TEMP bias
 XDIVIDER VBG V09 VSS divider
 
 * output buffers
-XVREF VDD VSS VBG VREF_INN VREF IB_VREF refamp
+XVREF VDD VSS VBG VREF_INN VREF IB_VREF vrefamp
 XAGND VDD VSS V09 AGND_INN AGND IB_AGND agndbuf
 XREFP VDD VSS V09 FB_INN REFP IB_REFP refamp
 XTREE VDD VSS REFP RANGE FB TAPN reftree
@@ -30,6 +31,19 @@ XCVBG1 VBG VSS cap_cmim w=57.7u l=57.7u
 XCVBG2 VBG VSS cap_cmim w=57.7u l=57.7u
 XCVBG3 VBG VSS cap_cmim w=57.7u l=57.7u
 XCVBG4 VBG VSS cap_cmim w=57.7u l=57.7u
+
+* VREF decap, 55 pF: the follower's output pole sits on it
+XCVREF1 VREF VSS cap_cmim w=57.7u l=57.7u
+XCVREF2 VREF VSS cap_cmim w=57.7u l=57.7u
+XCVREF3 VREF VSS cap_cmim w=57.7u l=57.7u
+XCVREF4 VREF VSS cap_cmim w=57.7u l=57.7u
+XCVREF5 VREF VSS cap_cmim w=57.7u l=57.7u
+XCVREF6 VREF VSS cap_cmim w=57.7u l=57.7u
+XCVREF7 VREF VSS cap_cmim w=57.7u l=57.7u
+XCVREF8 VREF VSS cap_cmim w=57.7u l=57.7u
+XCVREF9 VREF VSS cap_cmim w=57.7u l=57.7u
+XCVREF10 VREF VSS cap_cmim w=57.7u l=57.7u
+XCVREF11 VREF VSS cap_cmim w=57.7u l=57.7u
 
 * AGND decap, 20 pF
 XCAGND1 AGND VSS cap_cmim w=57.7u l=57.7u
