@@ -31,14 +31,18 @@ set wr_singlescale
 set wr_vecnames
 
 * operating point, with the sampling switch open
+* Both poles are estimates: the output devices' gm over 57 pF (decap and sampler), and the pair's
+* gm over the 12 pF Miller capacitor.
 op
 let supply_ua = i(vsense) * 1e6
 let offset_mv = (v(vref) - v(vbg)) * 1e3
 let gm_output = @n.xvref.xmon.nsg13_hv_nmos[gm] + @n.xvref.xmop.nsg13_hv_pmos[gm]
 let output_pole_mhz = gm_output / (2 * pi * 57e-12) * 1e-6
+let gbw_mhz = @n.xvref.xmp2.nsg13_hv_pmos[gm] / (2 * pi * 12e-12) * 1e-6
 echo "supply_ua = $&supply_ua"
 echo "offset_mv = $&offset_mv"
 echo "output_pole_mhz = $&output_pole_mhz"
+echo "gbw_mhz = $&gbw_mhz"
 
 * loop gain by Tian's method
 alter @vprobe[acmag]=1

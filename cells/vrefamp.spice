@@ -14,8 +14,8 @@ XMP1 mirror INN tail tail sg13_hv_pmos w=200u l=1u ng=20
 XMP2 first INP tail tail sg13_hv_pmos w=200u l=1u ng=20
 
 * mirror load, 1:1
-* Long and narrow, so its gm is under a third of the pair's. At 2u/2u the mirror gave more noise
-* and offset than the pair itself.
+* Long and narrow, so its gm is under a third of the pair's. At the refamp's 2 um length the
+* mirror gave more noise and offset than the pair itself.
 XMN1 mirror mirror VSS VSS sg13_hv_nmos w=8u l=16u ng=2
 XMN2 first mirror VSS VSS sg13_hv_nmos w=8u l=16u ng=2
 
@@ -48,8 +48,8 @@ XMFP first vbp gate_p VDD sg13_hv_pmos w=3u l=2u ng=1
 XMCL VDD VDD gate_p VSS sg13_hv_nmos w=2u l=0.5u ng=1
 
 * class-AB output
-* 18 times the stacks, about 7.6 uA at tt. The width keeps both devices near weak inversion, so
-* their gm puts the output pole near 1.1 MHz on the 55 pF decap.
+* 54 fingers against the stacks' 3, about 7.6 uA at tt. The width keeps both devices near weak
+* inversion, so their gm puts the output pole near 1.1 MHz on the 55 pF decap.
 XMON OUT first VSS VSS sg13_hv_nmos w=54u l=0.5u ng=54
 XMOP OUT gate_p VDD VDD sg13_hv_pmos w=216u l=0.5u ng=54
 
