@@ -27,29 +27,31 @@ XMAB gate_p IB VDD VDD sg13_hv_pmos w=8u l=8u ng=2
 XMAB2 mirror IB VDD VDD sg13_hv_pmos w=8u l=8u ng=2
 
 * class-AB bias stacks, 0.25 uA each
+* The translinear devices are 1 um and longer, because their mismatch sets the quiescent current
+* (supply sigma still about 1.6 uA at tt).
 * Both gate lines carry a cap to their rail, because their noise reaches the output devices
 * directly and the loop has no gain left to remove it near 1 MHz.
 XMSN vbn IB VDD VDD sg13_hv_pmos w=1u l=2u ng=1
-XMNS2 vbn vbn nref VSS sg13_hv_nmos w=1u l=2u ng=1
-XMNS1 nref nref VSS VSS sg13_hv_nmos w=3u l=0.5u ng=3
+XMNS2 vbn vbn nref VSS sg13_hv_nmos w=4u l=4u ng=1
+XMNS1 nref nref VSS VSS sg13_hv_nmos w=6u l=1u ng=3
 XMSS nsink IB VDD VDD sg13_hv_pmos w=1u l=2u ng=1
 XMNB nsink nsink VSS VSS sg13_hv_nmos w=1u l=2u ng=1
-XMPS1 pref pref VDD VDD sg13_hv_pmos w=12u l=0.5u ng=3
-XMPS2 vbp vbp pref VDD sg13_hv_pmos w=3u l=2u ng=1
+XMPS1 pref pref VDD VDD sg13_hv_pmos w=36u l=1u ng=3
+XMPS2 vbp vbp pref VDD sg13_hv_pmos w=6u l=4u ng=1
 XMSP vbp nsink VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XCBN vbn VSS cap_cmim w=50u l=50u
 XCBP vbp VDD cap_cmim w=50u l=50u
 
 * floating class-AB control
-XMFN gate_p vbn first VSS sg13_hv_nmos w=1u l=2u ng=1
-XMFP first vbp gate_p VDD sg13_hv_pmos w=3u l=2u ng=1
+XMFN gate_p vbn first VSS sg13_hv_nmos w=4u l=4u ng=1
+XMFP first vbp gate_p VDD sg13_hv_pmos w=6u l=4u ng=1
 
 * PMOS gate clamp
 XMCL VDD VDD gate_p VSS sg13_hv_nmos w=2u l=0.5u ng=1
 
 * class-AB output
-* 54 fingers against the stacks' 3, about 7.6 uA at tt. The width keeps both devices near weak
-* inversion, so their gm puts the output pole near 1.1 MHz on the 55 pF decap.
+* About 8.5 uA at tt. The width keeps both devices near weak inversion, so their gm puts the
+* output pole near 1.1 MHz on the 55 pF decap.
 XMON OUT first VSS VSS sg13_hv_nmos w=54u l=0.5u ng=54
 XMOP OUT gate_p VDD VDD sg13_hv_pmos w=216u l=0.5u ng=54
 
