@@ -1,4 +1,4 @@
-* noise: VREF noise density from 1 Hz to 1 MHz, integrated by the post script
+* noise: VREF, AGND, REFP and REFN noise density from 1 Hz to 100 MHz, integrated by the post script
 .include ../cells/paitra.spice
 .include fixtures.spice
 .include static_macro.spice
@@ -12,8 +12,19 @@ XDUT vdd_pin 0 range vref agnd refp refn tout paitra
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(vref) vsupply dec 20 1 1meg
+* The converter's 2 pF sampler has tens of MHz of bandwidth, so each output is integrated to 100 MHz
+* as well as to the specification's 1 MHz.
+noise v(vref) vsupply dec 20 1 100meg
 setplot noise1
 wrdata noise.dat onoise_spectrum
+noise v(agnd) vsupply dec 20 1 100meg
+setplot noise3
+wrdata noise_agnd.dat onoise_spectrum
+noise v(refp) vsupply dec 20 1 100meg
+setplot noise5
+wrdata noise_refp.dat onoise_spectrum
+noise v(refn) vsupply dec 20 1 100meg
+setplot noise7
+wrdata noise_refn.dat onoise_spectrum
 .endc
 .end

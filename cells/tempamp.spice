@@ -63,7 +63,10 @@ XRIN6 input5 input6 VSS rhigh w=0.5u l=245u
 XRIN7 input6 input7 VSS rhigh w=0.5u l=245u
 XRIN8 input7 input VSS rhigh w=0.5u l=245u
 XCIN input VSS cap_cmim w=30u l=30u
-XQLEAK input VSS VSS VSS npn13G2 m=4
+XQLEAK1 input VSS VSS VSS npn13G2
+XQLEAK2 input VSS VSS VSS npn13G2
+XQLEAK3 input VSS VSS VSS npn13G2
+XQLEAK4 input VSS VSS VSS npn13G2
 
 * gain network from SENSE, which the macro joins to TOUT, G = 2.248 at 27 C
 * About a seventh of RF is rhigh, so G falls by about 200 ppm/K and takes out the rest of

@@ -104,8 +104,10 @@ def psrr_bench(arguments):
 
 def noise_bench(arguments):
     check_alive()
-    frequency, density = measure.read_table(folder() / "noise.dat", ["frequency", "onoise_spectrum"])
-    print(f"vref_uv = {measure.rms_noise(frequency, density, 1, 1e6) * 1e6:.3f}")
+    for output, table in (("vref", "noise.dat"), ("agnd", "noise_agnd.dat"), ("refp", "noise_refp.dat"), ("refn", "noise_refn.dat")):
+        frequency, density = measure.read_table(folder() / table, ["frequency", "onoise_spectrum"])
+        print(f"{output}_uv = {measure.rms_noise(frequency, density, 1, 1e6) * 1e6:.3f}")
+        print(f"{output}_wide_uv = {measure.rms_noise(frequency, density, 1, 100e6) * 1e6:.3f}")
 
 
 def dc_bench(arguments):
