@@ -58,6 +58,8 @@ $(EXTRA_CONFIG): $(CONFIG)
 	printf '\n[[bench]]\nname = "main_4pf"\ndeck = "benches/main_4pf.sp"\npost = "python3 -m paitra.post main --toggle 130e-6 --stop 145e-6"\nminutes = 90\n' >> $@
 	printf '\n[[bench]]\nname = "tempamp_kick"\ndeck = "benches/tempamp_kick.sp"\npost = "python3 -m paitra.post kick --record tempamp_kick"\nminutes = 20\n' >> $@
 	printf '\n[[bench]]\nname = "refamp_kick"\ndeck = "benches/refamp_kick.sp"\npost = "python3 -m paitra.post kick --record refamp_kick"\nminutes = 20\n' >> $@
+	printf '\n[[bench]]\nname = "agnd_kick"\ndeck = "benches/agnd_kick.sp"\nminutes = 20\n' >> $@
+	printf '\n[[bench]]\nname = "vrefamp_block"\ndeck = "benches/vrefamp_block.sp"\nminutes = 20\n' >> $@
 
 # the crossed corners with the power-up listing
 CROSSINGS_EXTRA := build/crossings_extra.toml
@@ -117,14 +119,18 @@ load-margin: $(EXTRA_CONFIG)
 startup-tilt:
 	signoff sim signoff/crossings.toml still --corner tilt --samples 20 --seed 1 -j $(JOBS) --out build/startup_tilt
 
-# the temperature amplifier and the REFP/REFN buffers alone with their sampled loads, fed from ideal
-# VPTAT, V09 and bias currents; the bias is PTAT, so 0.71 of typical at ss_cold and 1.3 at ff_hot
+# the temperature amplifier, the REFP/REFN buffers, the AGND buffer (4 pF) and the VREF follower
+# alone with their sampled loads, fed from ideal VPTAT, V09, VBG and bias currents; the bias is PTAT,
+# so 0.71 of typical at ss_cold and 1.3 at ff_hot, and the VREF follower takes half
 BLOCK_BIAS := tt:1e-6 ss_cold:0.71e-6 ff_hot:1.3e-6
 block-kicks: $(EXTRA_CONFIG)
 	for pair in $(BLOCK_BIAS); do \
 	    corner=$${pair%%:*}; bias=$${pair#*:}; \
 	    signoff sim $(EXTRA_CONFIG) tempamp_kick --corner $$corner --at bias=$$bias --out build/block_kicks/tempamp_$$corner || exit 1; \
 	    signoff sim $(EXTRA_CONFIG) refamp_kick --corner $$corner --at bias=$$bias --at rng=0,1 -j $(JOBS) --out build/block_kicks/refamp_$$corner || exit 1; \
+	    signoff sim $(EXTRA_CONFIG) agnd_kick --corner $$corner --at bias=$$bias --out build/block_kicks/agnd_$$corner || exit 1; \
+	    half=$$(awk -v bias=$$bias 'BEGIN { print bias / 2 }'); \
+	    signoff sim $(EXTRA_CONFIG) vrefamp_block --corner $$corner --at bias=$$half --out build/block_kicks/vrefamp_$$corner || exit 1; \
 	done
 
 # 20 mismatch samples of the operating point at ss_cold; a sample that does not converge fails the run

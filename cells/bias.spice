@@ -17,7 +17,7 @@ XMSTACKBOT stack stack VSS VSS sg13_hv_nmos w=1u l=4u
 XMAGND agnd_source IREF VSS VSS sg13_hv_nmos w=2u l=4u
 XCAGND IB_AGND cascode agnd_source VSS sg13_hv_nmos w=4u l=1u
 
-* VREF refamp, half current
+* VREF follower, half current
 * VREF carries no settling row, and the follower keeps its margin at half
 * current, so its share of the supply budget goes to REFP and REFN.
 XMVREF vref_source IREF VSS VSS sg13_hv_nmos w=1u l=4u

@@ -4,7 +4,9 @@ Design notes
 Each entry is a failure met while the circuit was built, with its cause and the fix that is now
 in the netlist or bench. Figures are from schematic simulations in the block's own bench unless a
 sign-off run is named. The entries under "Operating point at the default gmin", "Class-AB
-reference buffer" and "Core layout" come from the second cut (2026-12-25).
+reference buffer" and "Core layout" come from the second cut (2026-12-25). The entries dated
+2026-12-26 come from the third cut, which widened the margins of noise, spread, AGND under load
+and TOUT's bow.
 
 Bandgap core
 ------------
@@ -71,6 +73,25 @@ Operating point of the npn13G2 at 125 C
    Every npn13G2 instance carries selft=0. The pair runs below 3 uA per side, so self-heating is
    negligible.
 
+Leakage units on Q1's collector (2026-12-26)
+   VREF at ss_cold, 2.97 V rises 1.5 mV from 110 C to 125 C, because Q2's 112 extra units leak
+   about 89 pA each from collector to substrate at 125 C and the loads balance collector currents.
+   An npn13G2 with base and emitter on the base net leaks like an active unit (88.8 against 89 pA
+   at 125 C, every hbt corner), and an Nx=10 unit like 5.2 of them, so 21 Nx=10 units on
+   collector1 were drawn. On the extracted core vref_tc at ss_cold fell from 30.9 to 20.2 ppm/C
+   and at ff_hot rose to 24.4 ppm/C (the leakage had hidden its falling tilt), but no static bench
+   found its operating point at 125 C any more, on the schematic or the extracted core: dynamic
+   and true gmin stepping and source stepping all failed. Three units converge and eight do not,
+   and neither base and emitter on VSS, nor emitter on VSS, nor collector, base and emitter on one
+   net, nor 1 Mohm in series with the collector, nor the self-heating nodes' nodesets helped. The
+   units were taken out again, and the upturn stays open (signoff/pending, vref_upturn).
+
+NMOS mirror of the core amplifier (2026-12-26)
+   A DC source in series with each gate (every MOS of the macro, tt, schematic) showed the
+   core amplifier's 4u/10u mirror as the largest MOS share of VREF's spread after the follower
+   (1.41 mV per device, gate sensitivity 1.28 against the pair's 1.15). It is now 8u/20u, which
+   halves that share at the same inversion level.
+
 Temperature amplifier
 ---------------------
 
@@ -114,12 +135,34 @@ Supply current over the limit
    Three refamps at 35 uA put the macro over 150 uA. The VREF follower, which has no settling
    row, now takes half of the bias current from the bias block.
 
+VREF follower noise (2026-12-26)
+   The refamp as VREF's follower showed 90 nV/rtHz at 1 MHz and 125 C alone, and with no decap its
+   loop crossed near 6 MHz, so VREF carried about 400 uV to 100 MHz. .noise's contributors put 54%
+   of the power in the 5u/2u and 7u/2u mirror, which sits in moderate inversion with a gm close to
+   the pair's, and 39% in the 8u/2u pair, which at 1.25 uA a side is not in weak inversion either.
+   The nulling resistor gave 2.2 nV/rtHz and the control source 20 nV/rtHz. VREF now has its own
+   follower (cells/vrefamp.spice): a 200u/1u pair in weak inversion on a 4 uA tail, a 1:1 8u/16u
+   mirror with under a third of the pair's gm, a twin of the control source on the mirror diode,
+   caps on the bias lines, 12 pF Miller with 20 kohm, and 55 pF on VREF. Alone it gives 37 nV/rtHz
+   in band, and VREF to 100 MHz read 102.7 uV at tt (schematic). The same mirror gave 5.9 mV of the
+   old follower's offset sigma, against 0.58 mV for the new one (24 block samples).
+
 AGND buffer
 -----------
 
 Bandwidth too low for the sampled load
    A w=40u l=1u input pair gave 790 kHz of unity-gain bandwidth and 7.2 mV of error at the
    sampling instant. A wider, shorter pair (w=80u l=0.5u) gives 1.16 MHz and 2.3 mV at tt.
+
+4 pF sampled load (2026-12-26)
+   With every sampled load at 4 pF (``make load-margin``) AGND read 1.32% off at tt, 2.04% at
+   ss_cold and 1.34% at ff_hot. The buffer's Gm at 20 uA is about 162 uS, so the average load
+   current over Gm does not explain it: the 150 mV step on 24 pF and its recovery within the
+   phase set the error. In the buffer's own bench (benches/agnd_kick.sp) a 30 uA tail took it to
+   0.14 / 0.47 / 0.04%, and a 160u/0.5u pair, which keeps the pair near weak inversion at 15 uA a
+   side, to 0.05 / 0.27 / 0.01%. A 240u pair or 32 uA gained under 0.1% more. In the macro
+   (main_4pf, schematic) AGND then reads -0.36 / -0.23 / -0.80%. At ff_hot the rest is V09
+   itself (0.8921 V, because VBG is 1.189 V at 125 C), not the buffer.
 
 Divider
 -------
@@ -474,9 +517,26 @@ A faulted core refused as not powered
    missed row. The band is now 0.9 V to 1.5 V, which still refuses the state near zero current.
 
 Temperature output nonlinearity
-   TOUT after a straight line through -40 C and 125 C bows by 1.69 C at tt (model) against the
+   TOUT after a straight line through -40 C and 125 C bowed by 1.69 C at tt (model) against the
    stretch row's 0.5 C. The kit's npn13G2 gives its emission coefficient a temperature coefficient
    (tnf = 1.5e-4 per kelvin), and the pair's ΔVBE over VT ln 8 rises from 1.012 at -40 C to 1.042
-   at 125 C, so VPTAT and TOUT = G x VPTAT curve upward. The
-   temperature amplifier has no curvature correction. The row is a stretch row and stays missed
-   (signoff/pending).
+   at 125 C, so VPTAT and TOUT = G x VPTAT curve upward. Above 95 C VPTAT also turns up, because
+   the Q2 array's substrate leakage reaches R1. Three attempts were made (2026-12-26, model bench
+   on the schematic, tt, and a block deck of the temperature amplifier driven with the model's
+   VPTAT at ss_cold and ff_hot):
+
+   1. About a quarter of RF drawn in rhigh (tc1 -2300 ppm/K), so G falls with temperature: 0.53 C
+      at tt, 0.65 C at ss_cold and 0.54 C at ff_hot. rhigh's own second-order coefficient works
+      against the correction, and a smooth gain law cannot follow the leakage turn above 95 C.
+      rhigh's 25% sheet corners against rppd's 10% moved G by +2.1% and -2.7%, which would put
+      TOUT 4.4% low at 125 C, ff_hot.
+   2. 6.6 Mohm of rhigh from TOUT to the feedback tap, a current of rhigh's law into the tap:
+      0.43 C at tt, but 0.57 C at ss_cold and at ff_hot, where the rhigh corners pull the
+      correction the wrong way, and TOUT -2.5% at ff_hot.
+   3. A seventh of RF in rhigh for the nf term, and a copy of the core's leakage on the input:
+      four npn13G2 units pull XPIN's gate below VPTAT through 5.8 Mohm of rhigh, by 1.8 mV at
+      125 C, 0.5 mV at 110 C and under 50 uV below 65 C. This one is kept: 0.030 / 0.213 /
+      0.304 C at tt / ss_cold / ff_hot (model bench, schematic), TOUT +1.22% at ss_cold and
+      -1.59% at ff_hot in main, pm_tamp 60.3 / 59.6 / 59.4 degrees. A first form with 0.5 Mohm
+      of rppd and 36 units drew 3 nA from VPTAT at 125 C and moved VREF by 0.26 mV, and was
+      dropped. The 1.35 pF cmim on the gate holds it still while the sampling kicks swing stage1.

@@ -275,11 +275,61 @@ class CoreDevices:
     load_degeneration: float  # the volts across its resistor
 
 
+# ---- amplifier offsets ----
+
+
+@dataclass(frozen=True)
+class Device:
+    """One MOS whose threshold error the amplifier's loop must cancel.
+
+    gain is the input-referred volts per volt of its threshold: 1 for a pair device, and for a
+    device whose current the pair must balance, its gm over the pair device's, degeneration included
+    (operating point at tt on the schematic, by a DC source in series with each gate).
+    """
+
+    kind: str
+    width_um: float
+    length_um: float
+    gain: float
+
+    def __post_init__(self):
+        if self.kind not in ("n", "p") or not (self.width_um > 0 and self.length_um > 0 and self.gain >= 0):
+            raise ModelError(f"not a device: {self}")
+
+    @property
+    def sigma(self):
+        return self.gain * vth_sigma(NMOS_VTH_UM if self.kind == "n" else PMOS_VTH_UM, self.width_um, self.length_um)
+
+
+def pair_of(device):
+    """Both sides of a matched pair, each with its own draw."""
+    return [device, device]
+
+
+def amplifier_sigma(devices):
+    """Input-referred offset sigma of an amplifier: every listed device's threshold, uncorrelated."""
+    return float(np.sqrt(sum(device.sigma ** 2 for device in devices)))
+
+
+# core amplifier: NMOS input pair, degenerated PMOS folding sources, PMOS folding cascodes, NMOS mirror
+CORE_AMPLIFIER = (pair_of(Device("n", 20, 10, 1.0)) + pair_of(Device("p", 6, 10, 0.236))
+                  + pair_of(Device("p", 4, 2, 0.120)) + pair_of(Device("n", 8, 20, 1.103)))
+# VREF follower: pair, 1:1 mirror, and the control source with its twin on the mirror diode
+VREF_FOLLOWER = (pair_of(Device("p", 200, 1, 1.0)) + pair_of(Device("n", 8, 16, 0.297))
+                 + pair_of(Device("p", 8, 8, 0.086)))
+# REFP and REFN refamps: pair, 5:7 mirror, tail and the class-AB control source, whose currents
+# reach the first-stage node unequally
+REFAMP = (pair_of(Device("p", 8, 2, 1.0)) + [Device("n", 5, 2, 1.559), Device("n", 7, 2, 1.572),
+                                              Device("p", 10, 2, 0.271), Device("p", 2, 2, 0.286)])
+# AGND buffer: pair and mirror
+AGND_BUFFER = pair_of(Device("p", 160, 0.5, 1.0)) + pair_of(Device("n", 4, 2, 0.258))
+
+
 def vbg_departures(core):
     """Each mismatch source of the core as (name, sigma of VBG in volts)."""
     load_current_sigma = core.load_gain * np.hypot(vth_sigma(PMOS_VTH_UM, 20, 10),
                                                    core.load_degeneration * rppd_sigma(1, 308)) * np.sqrt(2)
-    amplifier_current_sigma = core.load_gain * vth_sigma(NMOS_VTH_UM, 20, 10) * np.sqrt(2)
+    amplifier_current_sigma = core.load_gain * amplifier_sigma(CORE_AMPLIFIER)
     sensitivity = {name: abs(value) for name, value in core.sensitivity.items()}
     return [
         ("npn Q1 (16 units)", sensitivity["area1"] * NPN_AREA_SIGMA / np.sqrt(Q1_UNITS)),
@@ -288,7 +338,7 @@ def vbg_departures(core):
         ("R2", sensitivity["r2"] * rppd_sigma(2, 168)),
         ("base divider", np.hypot(sensitivity["top"] * rppd_sigma(0.5, 302), sensitivity["bottom"] * rppd_sigma(0.5, 2010))),
         ("PMOS loads", sensitivity["collector_ratio"] * load_current_sigma),
-        ("core amplifier pair", sensitivity["collector_ratio"] * amplifier_current_sigma),
+        ("core amplifier", sensitivity["collector_ratio"] * amplifier_current_sigma),
     ]
 
 
@@ -300,8 +350,7 @@ def offset_table(core):
     """
     divider = DIVIDER_TAP / DIVIDER_UNITS
     unit_divider, unit_tree = rppd_sigma(0.5, 197), rppd_sigma(0.5, 97)
-    refamp_pair = vth_sigma(PMOS_VTH_UM, 8, 2) * np.sqrt(2)
-    agnd_pair = vth_sigma(PMOS_VTH_UM, 80, 0.5) * np.sqrt(2)
+    refamp = amplifier_sigma(REFAMP)
     tables = {}
     for tree in RANGES:
         refp = core.vbg * divider / tree.feedback
@@ -313,18 +362,18 @@ def offset_table(core):
         rows = {}
         for name, vbg in vbg_departures(core):
             rows[name] = through_v09(vbg * divider) | {"vref": vbg}
-        rows["VREF refamp pair"] = {"vref": refamp_pair, "agnd": 0.0, "refp": 0.0, "refn": 0.0, "span": 0.0}
+        rows["VREF follower"] = {"vref": amplifier_sigma(VREF_FOLLOWER), "agnd": 0.0, "refp": 0.0, "refn": 0.0, "span": 0.0}
         rows["V09 divider"] = through_v09(core.vbg * tap_sigma(DIVIDER_TAP, DIVIDER_UNITS - DIVIDER_TAP, unit_divider))
-        rows["AGND buffer pair"] = {"vref": 0.0, "agnd": agnd_pair, "refp": 0.0, "refn": 0.0, "span": 0.0}
-        rows["REFP refamp pair"] = {"vref": 0.0, "agnd": 0.0, "refp": refamp_pair / tree.feedback,
-                                    "refn": refamp_pair * tree.refn / tree.feedback,
-                                    "span": refamp_pair * (1 - tree.refn) / tree.feedback}
+        rows["AGND buffer"] = {"vref": 0.0, "agnd": amplifier_sigma(AGND_BUFFER), "refp": 0.0, "refn": 0.0, "span": 0.0}
+        rows["REFP refamp"] = {"vref": 0.0, "agnd": 0.0, "refp": refamp / tree.feedback,
+                               "refn": refamp * tree.refn / tree.feedback,
+                               "span": refamp * (1 - tree.refn) / tree.feedback}
         feedback = refp / tree.feedback * tap_sigma(tree.feedback_tap, tree.units - tree.feedback_tap, unit_tree)
         # REFN's tap divides the units below the feedback tap, which the loop holds at V09
         rows["REFP tree, feedback tap"] = {"vref": 0.0, "agnd": 0.0, "refp": feedback, "refn": 0.0, "span": feedback}
         refn_tap = core.vbg * divider * tap_sigma(tree.refn_tap, tree.feedback_tap - tree.refn_tap, unit_tree)
         rows["REFP tree, REFN tap"] = {"vref": 0.0, "agnd": 0.0, "refp": 0.0, "refn": refn_tap, "span": refn_tap}
-        rows["REFN refamp pair"] = {"vref": 0.0, "agnd": 0.0, "refp": 0.0, "refn": refamp_pair, "span": refamp_pair}
+        rows["REFN refamp"] = {"vref": 0.0, "agnd": 0.0, "refp": 0.0, "refn": refamp, "span": refamp}
         tables[tree.name] = rows
     return tables
 

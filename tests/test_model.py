@@ -235,3 +235,20 @@ def test_a_clean_block_run_passes():
            "OSDI(debug) n.xcore.xr2.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax\n"
            "Note: Simulation executed from .control section\n")
     assert not model_bench.FAILED.search(log)
+
+
+def test_amplifier_offset_sums_each_device_by_its_gain():
+    pair = model.pair_of(model.Device("n", 20, 10, 1.0))
+    assert model.amplifier_sigma(pair) == pytest.approx(7.0e-3 / np.sqrt(200) * np.sqrt(2))
+    # a mirror device of gain 2 counts twice its own threshold sigma, a PMOS by the PMOS figure
+    mirror = model.Device("n", 8, 20, 2.0)
+    assert mirror.sigma == pytest.approx(2 * 7.0e-3 / np.sqrt(160))
+    assert model.Device("p", 8, 20, 2.0).sigma == pytest.approx(2 * 4.5e-3 / np.sqrt(160))
+    assert model.amplifier_sigma(pair + [mirror]) == pytest.approx(np.hypot(model.amplifier_sigma(pair), mirror.sigma))
+    assert model.amplifier_sigma([]) == 0
+
+
+@pytest.mark.parametrize("fields", [("x", 1, 1, 1.0), ("n", 0, 1, 1.0), ("n", 1, -2, 1.0), ("p", 1, 1, -0.5), ("n", 1, 1, float("nan"))])
+def test_amplifier_device_refuses_a_garbled_entry(fields):
+    with pytest.raises(model.ModelError):
+        model.Device(*fields)

@@ -354,3 +354,31 @@ def test_kick_fails_on_a_missing_or_garbled_record(corner, capsys):
     (corner / "tempamp_kick.dat").write_text("time v(phi1_gate) v(phi1_gate_b) v(tout)\n0 0 3.3 x\n1e-9 0 3.3 0.9\n")
     assert post.run(["kick", "--record", "tempamp_kick"]) == 1
     assert "error:" in capsys.readouterr().err
+
+
+def write_noise(folder, density, skip=None):
+    frequency = np.logspace(0, 8, 161)
+    for output, table in (("vref", "noise.dat"), ("agnd", "noise_agnd.dat"), ("refp", "noise_refp.dat"), ("refn", "noise_refn.dat")):
+        if output != skip:
+            write_table(folder / table, ["frequency", "onoise_spectrum"], [frequency, np.full_like(frequency, density[output])])
+
+
+def test_noise_integrates_each_output_to_1_mhz_and_to_100_mhz(corner, capsys):
+    # a flat density d gives d sqrt(f2 - f1): 10 nV/rtHz is 10 uV to 1 MHz and 100 uV to 100 MHz
+    write_noise(corner, {"vref": 10e-9, "agnd": 20e-9, "refp": 5e-9, "refn": 40e-9})
+    assert post.run(["noise"]) == 0
+    found = figures(capsys)
+    assert float(found["vref_uv"]) == pytest.approx(10.0, rel=1e-3)
+    assert float(found["vref_wide_uv"]) == pytest.approx(100.0, rel=1e-3)
+    assert float(found["agnd_wide_uv"]) == pytest.approx(200.0, rel=1e-3)
+    assert float(found["refp_uv"]) == pytest.approx(5.0, rel=1e-3)
+    assert float(found["refn_wide_uv"]) == pytest.approx(400.0, rel=1e-3)
+
+
+def test_noise_fails_on_a_missing_output_or_a_short_sweep(corner, capsys):
+    write_noise(corner, {"vref": 10e-9, "agnd": 20e-9, "refp": 5e-9, "refn": 40e-9}, skip="refn")
+    assert post.run(["noise"]) != 0
+    frequency = np.logspace(0, 6, 121)
+    for table in ("noise.dat", "noise_agnd.dat", "noise_refp.dat", "noise_refn.dat"):
+        write_table(corner / table, ["frequency", "onoise_spectrum"], [frequency, np.full_like(frequency, 1e-8)])
+    assert post.run(["noise"]) != 0

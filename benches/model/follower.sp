@@ -1,12 +1,25 @@
-* model: the VREF refamp as a follower of VBG, its output against its input at each temperature
+* model: the VREF follower of VBG, its output against its input at each temperature
 .include header.spice
 .include cells.spice
 
 VDD vdd 0 {vdd}
 VIN vbg 0 1.195 ac 1
-XVREF vdd 0 vbg vref vref ib refamp
+XVREF vdd 0 vbg vref vref ib vrefamp
 
-* The bias block gives this refamp half of IREF, which is PTAT, about 1 uA at 27 C.
+* VREF decap as in the macro, on which the follower is compensated
+XCVREF1 vref 0 cap_cmim w=57.7u l=57.7u
+XCVREF2 vref 0 cap_cmim w=57.7u l=57.7u
+XCVREF3 vref 0 cap_cmim w=57.7u l=57.7u
+XCVREF4 vref 0 cap_cmim w=57.7u l=57.7u
+XCVREF5 vref 0 cap_cmim w=57.7u l=57.7u
+XCVREF6 vref 0 cap_cmim w=57.7u l=57.7u
+XCVREF7 vref 0 cap_cmim w=57.7u l=57.7u
+XCVREF8 vref 0 cap_cmim w=57.7u l=57.7u
+XCVREF9 vref 0 cap_cmim w=57.7u l=57.7u
+XCVREF10 vref 0 cap_cmim w=57.7u l=57.7u
+XCVREF11 vref 0 cap_cmim w=57.7u l=57.7u
+
+* The bias block gives the follower half of IREF, which is PTAT, about 1 uA at 27 C.
 IBIAS ib 0 dc 0.5u
 
 .control
