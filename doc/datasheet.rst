@@ -21,9 +21,23 @@ benches simulate its extraction with the other blocks from their schematics; thi
    * - Run
      - Command
      - Date and netlists
-   * - C
+   * - D
      - ``signoff run signoff/paitra.toml`` in the CI run on a clean clone
-     - 2026-12-25, commit 5d24d78, extracted core, and the model
+     - 2026-12-26, commit abf6186, extracted core, and the model
+   * - O
+     - ``make output-sigma`` (dc bench, 40 samples at tt in both ranges, seed 1)
+     - 2026-12-26, extracted core, the circuit of run D
+   * - M2
+     - ``make mismatch-200`` (dc bench, 200 samples at tt, seed 1)
+     - 2026-12-26, extracted core, the circuit of run D
+   * - L
+     - ``make load-margin`` (main with every sampled load at 4 pF)
+     - 2026-12-26, extracted core, the circuit of run D
+   * - C
+     - ``signoff run signoff/paitra.toml`` in the CI run on a clean clone, the circuit before this
+       cut's VREF follower, AGND buffer and temperature amplifier
+     - 2026-12-25, commit 5d24d78, extracted core, and the model; its noise to 100 MHz is the
+       noise bench of run D on commit 3e21f6b (the same circuit), 2026-12-26
    * - T
      - ``make startup-tilt`` (20 samples at ss, 3.63 V, -40 C, best-case npn13G2, worst-case rppd)
      - 2026-12-25, schematic of the same circuit
@@ -104,7 +118,7 @@ Outputs
 -------
 
 Each output as a converter holds it: read where its sampling switch starts to open, over the last
-five cycles in each range of the main bench (extracted, run C).
+five cycles in each range of the main bench (extracted, run D).
 
 .. list-table::
    :header-rows: 1
@@ -116,19 +130,19 @@ five cycles in each range of the main bench (extracted, run C).
      - ff_hot
    * - VREF (0.4 V / 0.8 V range)
      - 1.200 V
-     - 1.1959 / 1.1959 V
-     - 1.2003 / 1.2003 V
-     - 1.1889 / 1.1889 V
+     - 1.1984 / 1.1984 V
+     - 1.2055 / 1.2055 V
+     - 1.1904 / 1.1903 V
    * - AGND
      - 0.900 V
-     - 0.8944 / 0.8944 V
-     - 0.8947 / 0.8948 V
-     - 0.8908 / 0.8908 V
+     - 0.8975 / 0.8975 V
+     - 0.9000 / 0.9001 V
+     - 0.8931 / 0.8931 V
    * - REFP
      - 1.100 / 1.300 V
-     - 1.0955 / 1.2945 V
+     - 1.0955 / 1.2946 V
      - 1.0995 / 1.2995 V
-     - 1.0887 / 1.2864 V
+     - 1.0887 / 1.2865 V
    * - REFN
      - 0.700 / 0.500 V
      - 0.6967 / 0.4976 V
@@ -136,12 +150,14 @@ five cycles in each range of the main bench (extracted, run C).
      - 0.6919 / 0.4940 V
    * - TOUT
      - 0.950 / 0.738 / 1.260 V
-     - 0.9463 / 0.9464 V
-     - 0.7263 / 0.7263 V
-     - 1.2799 / 1.2800 V
+     - 0.9484 / 0.9485 V
+     - 0.7454 / 0.7475 V
+     - 1.2415 / 1.2416 V
 
 Both windows now lie after the core has settled, 125 us to 130 us and 140 us to 145 us after
-power-up, so the two ranges agree within 0.1 mV on VREF, AGND and TOUT at every corner.
+power-up, so the two ranges agree within 0.2 mV on VREF and AGND at every corner. TOUT's input
+filter (5.8 Mohm and 1.35 pF) settles with a time constant of about 8 us, so TOUT at ss_cold still
+moves 2.1 mV between the windows.
 
 Characteristics
 ---------------
@@ -163,214 +179,261 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      - Run
    * - main_tt: largest output error at the sampling instants
      - 1%
-     - 0.62% (AGND)
+     - 0.47% (REFN)
      -
      -
      - tt
      - extracted
-     - C
+     - D
    * - main: the same at every corner
      - 3%
-     - 0.62%
-     - 1.58% (TOUT)
-     - 1.57% (TOUT)
-     - ss_cold
+     - 0.47%
+     - 1.30% (TOUT)
+     - 1.48% (TOUT)
+     - ff_hot
      - extracted
-     - C
+     - D
    * - vref_tc: box method, -40 C to 125 C, 2.97 V to 3.63 V
      - 60 ppm/C
-     - 5.9
-     - 31.1
-     - 16.8
+     - 7.3
+     - 28.5
+     - 18.9
      - ss_cold, 3.63 V
      - extracted
-     - C
+     - D
    * - vref_tc_mismatch: the same in each of 10 samples at tt, 3.3 V
      - 60 ppm/C
-     - 41.4
+     - 39.9
      -
      -
-     - sample 7
+     - sample 6
      - extracted
-     - C
+     - D
    * - vref_sigma: 40 samples at tt
      - 10 mV
-     - 8.42 mV
+     - 6.74 mV
      -
      -
      - tt
      - extracted
-     - C
+     - D
    * - refp_psrr_10k, both ranges
      - 40 dB
-     - 62.6
-     - 60.2
-     - 60.7
-     - ss_cold, 0.8 V range
+     - 61.6
+     - 59.6
+     - 59.8
+     - ss_cold, 0.8 V
      - extracted
-     - C
+     - D
    * - refp_psrr_100k
      - 26 dB
-     - 53.8
+     - 53.9
      - 53.7
-     - 52.6
-     - ff_hot, 0.8 V range
+     - 52.7
+     - ff_hot, 0.8 V
      - extracted
-     - C
+     - D
    * - refp_psrr_1m (stretch)
      - 20 dB
-     - 45.0
-     - 44.5
-     - 46.0
-     - ss_cold, 0.8 V range
+     - 44.8
+     - 44.3
+     - 45.7
+     - ss_cold, 0.8 V
      - extracted
-     - C
+     - D
    * - vref_noise: 1 Hz to 1 MHz at 125 C, estimate from .noise
      - 150 uV
-     - 141.1
-     - 143.4
-     - 139.1
-     - ss_cold
+     - 93.2 uV
+     - 91.8 uV
+     - 93.4 uV
+     - ff_hot
      - extracted
-     - C
+     - D
    * - refp_settle: to span/2048 after the 2 pF kick
      - 500 ns
-     - 191
-     - 247
-     - 174
-     - ss_cold, 0.8 V range
+     - 198 ns
+     - 249 ns
+     - 172 ns
+     - ss_cold, 0.8 V
      - extracted
-     - C
+     - D
    * - refn_settle
      - 500 ns
-     - 207
-     - 229
-     - 205
-     - ss_cold, 0.4 V range
+     - 206 ns
+     - 230 ns
+     - 201 ns
+     - ss_cold, 0.4 V
      - extracted
-     - C
+     - D
    * - idd: every output sampled
      - 150 uA
-     - 112.0 uA
+     - 123.8 uA
      -
      -
-     - tt
+     - tt, 0.4 V
      - extracted
-     - C
+     - D
    * - startup: VREF within 0.5% after a 1 us or 100 us ramp
      - 200 us
-     - 62.7 us
-     - 74.2 us
-     - 53.6 us
+     - 64.5 us
+     - 75.8 us
+     - 55.3 us
      - ss_cold, 1 us
      - extracted
-     - C
+     - D
    * - npn_vce: largest VCE of any npn13G2
      - 1.5 V
      - 0.97 V
      - 1.06 V
      - 0.75 V
-     - ss_cold, 1 us
+     - ss_cold
      - extracted
-     - C
+     - D
    * - pm_core
      - 45 deg
-     - 93.1
+     - 93.0
      - 90.1
-     - 94.7
+     - 94.8
      - ss_cold
      - extracted
-     - C
+     - D
    * - pm_agnd
      - 45 deg
+     - 90.1
+     - 90.0
      - 90.2
-     - 90.2
-     - 90.3
      - ss_cold
      - extracted
-     - C
+     - D
    * - pm_vref
      - 45 deg
-     - 62.5
-     - 64.1
-     - 60.3
+     - 85.4
+     - 84.8
+     - 81.2
      - ff_hot
      - extracted
-     - C
+     - D
    * - pm_refp, both ranges
      - 45 deg
      - 70.8
      - 73.0
      - 68.1
-     - ff_hot, 0.4 V range
+     - ff_hot, 0.4 V
      - extracted
-     - C
+     - D
    * - pm_refn, both ranges
      - 45 deg
      - 59.0
      - 59.7
      - 57.2
-     - ff_hot, 0.8 V range
+     - ff_hot, 0.8 V
      - extracted
-     - C
+     - D
    * - pm_tamp
      - 45 deg
-     - 59.9
-     - 58.8
+     - 60.3
+     - 59.5
      - 59.4
-     - ss_cold
+     - ff_hot
      - extracted
-     - C
+     - D
    * - model_vref: largest model minus macro VREF, -40 C to 125 C
      - 1.5 mV
-     - 0.32
-     - 0.33
-     - 0.28
+     - 0.27 mV
+     - 0.27 mV
+     - 0.25 mV
      - ss_cold
      - model and extracted
-     - C
+     - D
    * - tout_nonlin (stretch): TOUT after a line through -40 C and 125 C
      - 0.5 C
-     - 1.69
-     - 1.77
-     - 1.63
-     - ss_cold (missed)
+     - 0.030 C
+     - 0.213 C
+     - 0.305 C
+     - ff_hot
      - model
-     - C
+     - D
    * - powerup (the project's row): VREF from -0.1 V against 0 V
      - 0.5 mV
-     - 0.0017
-     - 0.0075
-     - 0.0002
+     - 0.0022
+     - 0.0085
+     - 0.0004
      - ss_cold
      - extracted
-     - C
+     - D
    * - startup_margin (the project's row): operating VBG less the trip, 2.97 V / 3.63 V
      - 200 mV
-     - 455.8 / 417.4
-     - 311.2 / 274.6
-     - 683.4 / 643.5
+     - 454.9 / 416.8
+     - 310.5 / 274.1
+     - 682.4 / 642.7
      - ss_cold, 3.63 V
      - extracted
-     - C
+     - D
    * - startup_ends (the project's row): startup after a 1 us ramp, 2.97 V / 3.63 V
      - 200 us
-     - 67.1 / 59.0
-     - 74.2 / 64.3
-     - 60.0 / 53.6
+     - 69.0 / 60.7
+     - 75.8 / 66.0
+     - 61.8 / 55.3
      - ss_cold, 2.97 V
      - extracted
-     - C
+     - D
 
-The README gives the landed design's schematic figures (run R) beside these.
-REFP's rejection at 100 kHz reads 3 to 4 dB lower on the extracted core than on the schematic, and
-VREF's noise about 6 uV higher than in run R, because the core's output source is twice as wide.
+The README gives the figures of the earlier circuits beside these.
 
-tout_nonlin misses its stretch limit. The kit's npn13G2 gives its emission coefficient a
-temperature coefficient (tnf = 1.5e-4 per kelvin), so the pair's ΔVBE over VT ln 8 rises from
-1.012 at -40 C to 1.042 at 125 C, VPTAT and TOUT bow upward, and the temperature amplifier carries
-no curvature correction. The macro's own TOUT bows by 1.69 / 1.76 /
-1.62 C in the same run (run C), within 0.01 C of the model.
+tout_nonlin meets its stretch limit since the temperature amplifier corrects TOUT's bow. The kit's
+npn13G2 gives its emission coefficient a temperature coefficient (tnf = 1.5e-4 per kelvin), so the
+pair's ΔVBE over VT ln 8 rises from 1.012 at -40 C to 1.042 at 125 C, and above 95 C the Q2
+array's substrate leakage lifts VPTAT further. A seventh of the gain network's upper leg is rhigh,
+so the gain falls by about 200 ppm/K, and four npn13G2 units pull the amplifier's input below VPTAT
+through 5.8 Mohm of rhigh by the same leakage law (1.8 mV at 125 C, under 50 uV below 65 C). The
+macro's own TOUT bows by 0.024 / 0.244 / 0.289 C in the same run (run D), within 0.04 C of the
+model.
+
+VREF still turns up above 110 C, by 0.76 / 1.43 / 0.24 mV from 110 C to 125 C at tt / ss_cold
+(2.97 V) / ff_hot (3.63 V) in the tc bench (run D), against 0.88 / 1.54 / 0.42 mV in run C. The Q2
+array's 112 extra units leak about 89 pA each to the substrate at 125 C, and R1 sees that. vref_tc
+at ss_cold is therefore 28.5 ppm/C, where about 20 ppm/C would be left without the upturn; the
+limit is 60 ppm/C.
+
+Noise at the sampler
+--------------------
+
+The specification bounds VREF's noise from 1 Hz to 1 MHz. The converter's sampler, a 2 pF
+capacitor behind a CMOS switch, has tens of MHz of bandwidth, so the voltage it holds carries the
+output's noise integrated far beyond 1 MHz: to 100 MHz is the figure that the converter sees. VREF
+has a 55 pF decap and a follower whose loop crosses near 0.7 MHz, so its noise hardly grows beyond
+1 MHz. AGND sits on 20 pF behind a one-stage buffer. REFP and REFN keep their fast refamps (loop at
+5 MHz or more for the settling rows) and no decap, so their noise keeps growing to tens of MHz. RMS
+noise at 125 C in the 0.4 V range, from the noise bench (.noise at the operating point, extracted
+core, run D), beside the same bench on the circuit of run C (commit 3e21f6b):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output, 125 C
+     - 1 Hz to 1 MHz, tt / ss_cold / ff_hot
+     - 1 Hz to 100 MHz, tt / ss_cold / ff_hot
+     - 1 Hz to 100 MHz, circuit of run C
+   * - VREF
+     - 93.2 / 91.8 / 93.4 uV
+     - 100.3 / 94.4 / 107.8 uV
+     - 421.3 / 410.2 / 437.8 uV
+   * - AGND
+     - 43.6 / 43.1 / 44.5 uV
+     - 48.1 / 47.0 / 49.6 uV
+     - 52.8 / 52.2 / 53.9 uV
+   * - REFP
+     - 143.4 / 147.8 / 139.3 uV
+     - 469.0 / 461.5 / 485.1 uV
+     - 469.4 / 461.9 / 485.4 uV
+   * - REFN
+     - 139.7 / 144.7 / 135.0 uV
+     - 509.1 / 488.5 / 534.4 uV
+     - 509.2 / 488.7 / 534.5 uV
+
+Only VREF's noise has a limit. The project's row noise_wideband holds VREF to the specification's
+150 uV from 1 Hz to 100 MHz. REFP and REFN carry about 0.5 mV to the sampler's bandwidth, which no
+row bounds; a decap there would cost the settling rows their margin.
 
 Untrimmed offsets
 -----------------
@@ -379,8 +442,12 @@ One sigma of each output at the corner's temperature. The model carries the kit'
 through its gains: every npn13G2 instance draws its own emitter area (10%), MOS thresholds go as
 4.5 mV um (PMOS) and 7 mV um (NMOS) over the square root of the gate area, and rppd draws its sheet
 resistance, width and length. It counts the npn arrays, R1, R2, the base divider, the PMOS loads
-(threshold and resistor), the core amplifier's input pair, each buffer's input pair, the V09 divider
-and the REFP tree. It leaves out the mirrors and folding sources of the amplifiers.
+(threshold and resistor), the V09 divider, the REFP tree, and each amplifier's input pair, mirror
+and the current sources whose currents the pair must balance, each weighted by its gm over the
+pair's (the weights come from a DC source in series with each gate at tt, schematic). It carries
+no offset to TOUT. The transistor figures are the dc bench's mismatch runs at tt on the extracted
+core: 40 samples in each range (``make output-sigma``, run O) and 200 samples in the 0.4 V range
+(``make mismatch-200``, run M2).
 
 .. list-table::
    :header-rows: 1
@@ -389,37 +456,51 @@ and the REFP tree. It leaves out the mirrors and folding sources of the amplifie
      - Model tt
      - Model ss_cold
      - Model ff_hot
-     - Transistors, tt
+     - Transistors, tt, 40 samples (run O)
+     - Transistors, tt, 200 samples (run M2)
    * - VREF
-     - 7.58 mV
-     - 5.95 mV
-     - 10.07 mV
-     - 8.42 mV (40 samples, run C); 9.26 mV (200 samples, run M, landed design)
+     - 7.51 mV
+     - 5.85 mV
+     - 10.01 mV
+     - 8.08 mV
+     - 7.19 mV
    * - AGND
-     - 5.66 mV
-     - 4.42 mV
-     - 7.53 mV
-     -
+     - 5.74 mV
+     - 4.53 mV
+     - 7.59 mV
+     - 6.12 mV
+     - 5.55 mV
    * - REFP, 0.4 / 0.8 V range
-     - 7.09 / 8.39 mV
-     - 5.63 / 6.67 mV
-     - 9.34 / 11.05 mV
-     -
+     - 9.09 / 10.76 mV
+     - 8.01 / 9.47 mV
+     - 10.94 / 12.93 mV
+     - 10.8 / 12.7 mV
+     - 8.51 mV (0.4 V)
    * - REFN, 0.4 / 0.8 V range
-     - 4.79 / 3.62 mV
-     - 3.93 / 3.04 mV
-     - 6.16 / 4.55 mV
-     -
+     - 7.56 / 6.39 mV
+     - 7.04 / 6.08 mV
+     - 8.49 / 6.96 mV
+     - 8.49 / 7.02 mV
+     - 7.00 mV (0.4 V)
    * - span, 0.4 / 0.8 V range
-     - 3.08 / 5.45 mV
-     - 2.65 / 4.46 mV
-     - 3.79 / 7.02 mV
+     - 5.90 / 8.24 mV
+     - 5.69 / 7.62 mV
+     - 6.30 / 9.35 mV
+     - 6.49 / 9.31 mV
+     - 5.52 mV (0.4 V)
+   * - TOUT
+     - not modelled
      -
+     -
+     - 16.3 mV
+     - 16.3 mV
 
-At tt the Q1 array gives 6.98 mV of VREF's 7.58 mV, Q2 2.20 mV, the VREF refamp's pair 1.59 mV and
-the core amplifier's pair 0.81 mV. The model reads 1.68 mV below the 200-sample run. To close
-that, the devices it leaves out would have to add 5.3 mV in quadrature; where that comes from has
-not been traced.
+The model reads 4.4% above the 200-sample run for VREF, 3.4% for AGND and 7 to 8% for REFP, REFN
+and the span. Forty samples estimate a sigma to about 11%, so the 40-sample column is the coarser
+check. At tt the Q1 array gives most of VREF's spread; the MOS devices add 1.53 mV in quadrature
+(gate-source run, schematic), most of it the core amplifier's mirror and input pair. REFP's and
+REFN's spread is mostly their refamps' 5:7 mirror (2 um long). TOUT's 16.3 mV (about 5 K) is mostly
+the temperature amplifier's own 1u/2u mirror, which no row bounds.
 
 The model against the transistors
 ---------------------------------
@@ -449,50 +530,51 @@ adds the core block's VBG density and the follower's own at 125 C.
      - Transistors tt / ss_cold / ff_hot
      - Difference
    * - VREF, largest model minus macro over temperature
-     - 0.32 / 0.33 / 0.28 mV (model_vref)
+     - 0.27 / 0.27 / 0.25 mV (model_vref)
      - the macro's VREF at the tc bench's temperatures
-     - model higher at every temperature and corner
+     - within 0.3 mV
    * - VREF box TC at the corner's supply
-     - 6.44 / 29.66 / 17.13 ppm/C
-     - 5.83 / 30.88 / 16.40 ppm/C (tc)
-     - within 1.3 ppm/C
+     - 7.77 / 27.48 / 19.02 ppm/C
+     - 7.25 / 28.41 / 18.79 ppm/C (tc)
+     - within 1 ppm/C
    * - REFP PSRR at 10 kHz, worse range
-     - 62.5 / 60.1 / 60.6 dB
-     - 62.6 / 60.2 / 60.7 dB
+     - 61.5 / 59.5 / 59.8 dB
+     - 61.6 / 59.6 / 59.8 dB
      - within 0.1 dB
    * - REFP PSRR at 100 kHz
-     - 54.0 / 53.8 / 52.9 dB
-     - 53.8 / 53.7 / 52.6 dB
-     - model up to 0.3 dB higher
+     - 54.1 / 53.8 / 52.9 dB
+     - 53.9 / 53.7 / 52.7 dB
+     - model up to 0.2 dB higher
    * - REFP PSRR at 1 MHz
-     - 47.0 / 46.0 / 48.8 dB
-     - 45.0 / 44.5 / 46.0 dB
-     - model 1.5 to 2.8 dB higher
+     - 46.9 / 45.9 / 48.5 dB
+     - 44.8 / 44.3 / 45.7 dB
+     - model 1.6 to 2.9 dB higher
    * - VREF noise, 1 Hz to 1 MHz at 125 C
-     - 140.8 / 141.8 / 140.2 uV
-     - 141.1 / 143.4 / 139.1 uV
-     - within 1.7 uV
+     - 95.1 / 92.6 / 97.1 uV
+     - 93.2 / 91.8 / 93.4 uV
+     - model up to 3.7 uV higher
    * - VREF sigma at tt
-     - 7.58 mV
-     - 8.42 mV (40 samples, run C); 9.26 mV (200 samples, run M, landed design)
-     - model low, see above
+     - 7.51 mV
+     - 7.19 mV (200 samples, run M2); 6.74 mV (40 samples, run D); 8.08 mV (40 samples, run O)
+     - model 4.4% above the 200-sample run
    * - TOUT nonlinearity
-     - 1.69 / 1.77 / 1.63 C
-     - 1.69 / 1.76 / 1.62 C
-     - within 0.01 C
+     - 0.030 / 0.213 / 0.305 C
+     - 0.024 / 0.244 / 0.289 C
+     - within 0.04 C
 
-Every figure of this table is from run C: the model from its block runs at the corner, the
-transistors from the macro with the extracted core. Of VREF's noise at 125 C, the core gives 87 uV
-and the VREF follower 111 uV at tt (model). At 1 MHz the model's rejection is 1.5 dB to 2.8 dB
-higher than the macro's. Its block runs take ideal
-bias currents and an ideal supply, where the macro has the bias block, the board path and the wire
-loads; which of these makes the difference was not run.
+Every figure of this table is from run D unless it names another: the model from its block runs at
+the corner, the transistors from the macro with the extracted core. Of VREF's noise at 125 C, the
+core gives 84 uV and the VREF follower 44 uV at tt (model), where the former follower gave 111 uV.
+At 1 MHz the model's rejection is 1.6 dB to 2.9 dB higher than the macro's. Its block runs take
+ideal bias currents and an ideal supply, where the macro has the bias block, the board path and the
+wire loads; which of these makes the difference was not run.
 
 On the landed design a change of 1e-12 S to 1e-13 S in gmin moved model_vref at tt from 0.189 mV
 to 0.201 mV and the macro's VREF by at most 38 uV, and reltol 1e-5 left it at 0.189 mV (``signoff
 sim`` of the model bench at tt with each setting, 2026-12-25). On this cut's extracted macro at tt,
-gmin 1e-13 S moves VREF by 37 uV and reltol 1e-5 by less than 1 uV, and leaves REFP's rejection at
-10 kHz and the start-up margin unchanged within 0.01 dB and 0.05 mV.
+gmin 1e-13 S moves VREF by 36 uV and reltol 1e-5 by less than 1 uV, and leaves REFP's rejection
+(10 kHz, 100 kHz and 1 MHz) and VREF's noise to 1 MHz and to 100 MHz unchanged in their printed
+digits (listing, psrr and noise benches, 2026-12-26).
 
 Start-up
 --------
@@ -500,11 +582,13 @@ Start-up
 The start-up pulls sense2 down through an NMOS injector whenever the core carries little current.
 A quarter copy of load1 sinks the current of a weak PMOS chain at the injector's gate, so the
 injector is off once Q1's collector current is a fraction of its operating value, whatever VDD. The
-trip lies 274.6 mV below the operating VBG at ss_cold and 3.63 V, the nearest of the six corner and
-supply points, and at 36% of the operating current (startup_margin, run C). In run T every one of
+trip lies 274.1 mV below the operating VBG at ss_cold and 3.63 V, the nearest of the six corner and
+supply points (startup_margin, run D), at 36% of the operating current (run C). In run T every one of
 the 20 samples at ss, 3.63 V, -40 C with best-case npn13G2 and worst-case rppd holds VREF still
 (0 mV peak to peak over the last 150 us of a 400 us power-up, against 0.1 mV). From 0 V and a 1 us
-ramp, VREF is within 0.5% after 74.2 us at worst (ss_cold, 2.97 V, run C).
+ramp, VREF is within 0.5% after 75.8 us at worst (ss_cold, 2.97 V, run D). Run T was made on the
+circuit of run C; the core and its start-up have not changed since but for the core amplifier's
+mirror.
 
 Run S, on the landed design with its former start-up: VREF within 0.5% of its final value, counted
 from the end of the supply ramp, and the largest npn13G2 VCE. It has not been repeated on this cut.
@@ -539,7 +623,7 @@ With a 1 ms ramp VREF is within 0.5% of its final value before the ramp ends, on
 Curves
 ------
 
-Every plot is drawn by ``make plots`` from the folder of run C, and names that run.
+Every plot is drawn by ``make plots`` from the folder of run D, and names that run.
 
 .. figure:: plots/vref_tc.png
 
@@ -582,5 +666,5 @@ Notes
 VREF noise is an estimate from .noise at the operating point, because ngspice has no periodic noise
 analysis and its devices are silent in a transient. The supply current is the average over the last
 8 us of a transient with every output sampled. The macro's benches simulate the core's extraction,
-and the core's own sign-off (signoff/core.toml, run C) reads core_vbg 1189.4 to 1200.5 mV over
+and the core's own sign-off (signoff/core.toml, run D) reads core_vbg 1189.4 to 1200.5 mV over
 the three corners.

@@ -486,6 +486,14 @@ Substrate leakage of the Q2 array at 125 C
    leakage than Q2's, and R1 sees it. The unit's block run now records its emitter current, and
    the model uses that. The largest difference at tt fell to 0.19 mV.
 
+Offsets short of the mismatch run (2026-12-26)
+   The model's offset sum counted each buffer's input pair alone and read VREF's sigma at 7.58 mV
+   against 9.26 mV in 200 transistor samples. A DC source in series with each gate of the macro
+   (tt, schematic) showed the missing part: the follower's 2 um mirror alone gave 4.4 mV of VREF's
+   spread, the core amplifier's mirror 2.0 mV. The model now counts each amplifier's pair, mirror
+   and the current sources that the pair must balance, each weighted by its gm over the pair's from
+   that run. On the circuit of run D it reads 7.51 mV against 7.19 mV in ``make mismatch-200``.
+
 Unit sweep stopped near zero current
    The unit transistor's VBE sweep from 0.2 V stopped at -40 C with worst-case npn13G2, where the
    self-heating network returned NaN near zero current. Swept from the top it stopped at

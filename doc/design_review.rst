@@ -199,19 +199,25 @@ blocks from their schematics), run X, ``signoff sim`` of the static benches on t
      - serious
      - Mismatch reached only vref_sigma. Sample 10176 gave a box TC of 49.8 ppm/C at tt and
        67.2 ppm/C at ff_hot, 3.63 V, and twelve samples gave TOUT a sigma of 17.7 mV.
-     - The locked row vref_tc_mismatch: tc in each of 10 fixed-seed samples at tt. The transistor
-       mismatch run of every output is not built yet.
-     - vref_tc_mismatch: 6.1 to 41.4 ppm/C over the 10 samples, the largest in sample 7 (limit
-       60 ppm/C, run C). vref_tc without mismatch: 5.9 / 31.1 / 16.8 ppm/C (run C). The run of every output's sigma is
-       open (signoff/pending, output_sigma).
+     - The locked row vref_tc_mismatch: tc in each of 10 fixed-seed samples at tt. ``make
+       output-sigma`` runs the dc bench, which now prints every output and the span, in 40
+       fixed-seed samples at tt in both ranges, and the datasheet quotes each sigma beside the
+       model's, which now counts every amplifier's mirror and current sources.
+     - vref_tc_mismatch: 6.1 to 39.9 ppm/C over the 10 samples, the largest in sample 6 (limit 60 ppm/C) (run D). ``make output-sigma`` (run O, extracted): VREF 8.08, AGND
+       6.12, REFP 10.8 / 12.7, REFN 8.49 / 7.02, span 6.49 / 9.31 and TOUT 16.3 mV in the 0.4 /
+       0.8 V range, against the model's 7.51, 5.74, 9.09 / 10.76, 7.56 / 6.39 and 5.90 / 8.24 mV
+       (model bench at tt). The model carries no TOUT offset; TOUT's spread is the temperature
+       amplifier's own 1u/2u mirror (8.8 mV of it, one device, by its gate sensitivity).
    * - R23
      - moderate
      - vref_noise is met from 1 Hz to 1 MHz, but VREF has no decap and its follower crosses near
        6 MHz, so the sampled VREF carries roughly 330 to 400 uV.
-     - Open: band-limiting the follower and a wideband noise row belong to the next cut.
-     - Open (signoff/pending, noise_wideband). vref_noise to 1 MHz at 125 C is 141.1 / 143.4 /
-       139.1 uV at tt / ss_cold / ff_hot on the extracted core (run C), against 135.1 / 137.6 /
-       133.0 uV for the landed design (schematic, run R).
+     - VREF has its own follower (vrefamp) on a 55 pF decap (R30), and the project row
+       noise_wideband bounds VREF's noise from 1 Hz to 100 MHz at 125 C by the specification's
+       150 uV. The noise bench prints AGND, REFP and REFN to both bandwidths beside it.
+     - noise_wideband: 100.3 / 94.4 / 107.8 uV at tt / ss_cold / ff_hot (run D, extracted), against 421.3 / 410.2 /
+       437.8 uV for the circuit of run C (the same bench on commit 3e21f6b, extracted). vref_noise
+       to 1 MHz: 93.2 / 91.8 / 93.4 uV (run D) against 141.1 / 143.4 / 139.1 uV (run C).
    * - R24
      - serious
      - No operating point with the extracted core at tt and ff_hot. The 52 ring dummies were drawn
@@ -262,12 +268,76 @@ blocks from their schematics), run X, ``signoff sim`` of the static benches on t
    * - R29
      - moderate
      - More npn units alone do not bring VREF's sigma to 8.0 mV.
-     - Open: the MOS share of the offset and the model's offset sum belong to the next cut.
-     - Open. vref_sigma is still met (9.26 mV in ``make mismatch-200`` on the landed design); it
-       has not been rerun on this cut.
+     - A DC source in series with each gate (every MOS of the macro, tt, schematic) ranked the MOS
+       shares: the follower's 5u/2u and 7u/2u mirror gave 4.4 mV, the core amplifier's 4u/10u
+       mirror 2.0 mV. VREF has its own follower (vrefamp, 0.52 mV input-referred in the model) and
+       the core's mirror is 8u/20u. The MOS share of VREF is now 1.53 mV, against 5.26 mV. The
+       model's offset sum counts each amplifier's pair, mirror and current sources by their gm.
+     - ``make mismatch-200`` (run M2, extracted): VREF sigma 7.19 mV, against 9.26 mV for the
+       landed design, and the model's 7.51 mV (4.4% above). vref_sigma, 40 samples: 6.74 mV (run D).
    * - R30
      - moderate
      - A decap alone does not band-limit a two-stage Miller follower: its noise bandwidth follows
        its GBW.
-     - Open, with R23.
-     - Open (signoff/pending, noise_wideband).
+     - The new follower's own density was first brought from 90 to 37 nV/rtHz (the old one's
+       mirror and pair, not its nulling resistor, made the noise), then compensated for 55 pF on
+       VREF (11 cmim units, 36,620 um2; its 12 pF Miller capacitor takes 7,990 um2 more): loop
+       crossing 0.56 to 0.82 MHz, output pole estimated at 1.7 to 1.9 times the GBW.
+     - pm_vref 85.4 / 84.8 / 81.2 degrees (run D). noise_wideband as in R23. main at 2 pF: 0.47 / 1.30 / 1.48%, VREF read at -0.13 / +0.46 / -0.80% (VBG itself sits 0.8% low at ff_hot) (run D).
+
+The changes of the third cut (a follower of VREF's own, the MOS share of VREF's spread, AGND under a
+4 pF load, TOUT's bow and VREF's upturn above 110 C) went first to one more reviewer, who had no part
+in them and read only the specification, the plan and the changes. Rows R31 to R36 are that review.
+Run D is the sign-off of the CI run on commit abf6186 (2026-12-26, extracted core); runs M2, O and L
+are ``make mismatch-200``, ``make output-sigma`` and ``make load-margin`` on the same circuit
+(extracted, 2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Tag
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with figures
+   * - R31
+     - moderate
+     - The follower's 0.7 MHz, an output pole at 1.7 times the GBW on 60 pF and 15 uA do not fit
+       together with the refamp's output stage: at 125 C its 8 uA give 238 uS, a pole at
+       611 kHz, 1.22 times a 0.5 MHz GBW. A 24 pF Miller capacitor is not in the area.
+     - vrefamp's output devices are 54u/0.5u and 216u/0.5u, near weak inversion at 8.5 uA, so their
+       gm puts the pole near 1.1 MHz on 57 pF; the GBW is 0.58 to 0.63 MHz with a 12 pF Miller
+       capacitor and a 20 kohm zero. The cell draws 14.9 uA at tt, 1.6 uA sigma over mismatch.
+     - pm_vref (run D); vrefamp_block in ``make block-kicks`` prints the estimated pole and GBW.
+   * - R32
+     - moderate
+     - Leakage units on Q1's collector make ff_hot the worst corner of vref_tc (24.6 ppm/C).
+     - The units did not stay: with them no static bench found its operating point at 125 C
+       (design notes). vref_tc is judged at every corner and supply as before.
+     - vref_tc: 7.3 / 28.5 / 18.9 ppm/C at tt / ss_cold / ff_hot (run D); vref_upturn stays in signoff/pending.
+   * - R33
+     - moderate
+     - 112 unit-sized leakage units would add about 50% to CI's CPU time.
+     - 21 Nx=10 units were drawn instead, and then removed with R32.
+     - CI time of run D: 2645 s of wall time (44 minutes) and 230 CPU minutes on 8 cores, against 2593 s for run C.
+   * - R34
+     - moderate
+     - A predicted 7.84 mV leaves no statistical margin against 8.0 mV in a 200-sample run (standard
+       error 0.39 mV).
+     - The MOS share went from 5.26 to 1.53 mV, so the model predicts 7.51 mV.
+     - ``make mismatch-200``: 7.19 mV (run M2).
+   * - R35
+     - minor
+     - The AGND buffer's error at 4 pF is not the load current over Gm: its Gm at 20 uA is 162 uS,
+       and the kick's recovery sets the figure.
+     - Sized in its own kick bench (benches/agnd_kick.sp) at ss_cold: a 30 uA tail and a 160u/0.5u
+       pair; class AB was not needed.
+     - ``make load-margin`` (run L): AGND -0.35 / -0.24 / -0.78% at tt / ss_cold / ff_hot, where
+       V09 itself sits at -0.8% at ff_hot; pm_agnd 90.1 / 90.0 / 90.2 degrees (run D).
+   * - R36
+     - minor
+     - An 11% rhigh share of RF cancels only the tnf part of TOUT's bow, and rhigh's corners move G.
+     - Three attempts (design notes). The kept one has a seventh of RF in rhigh and copies the
+       core's leakage onto the amplifier's input, G centred between the rhigh corners.
+     - tout_nonlin 0.030 / 0.213 / 0.305 C (run D); TOUT in main -0.17 / +1.30 / -1.48% at tt / ss_cold / ff_hot (run D).

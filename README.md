@@ -14,7 +14,7 @@ stages whose Miller capacitors also refer to VSS.
 
 ```
             +--------------------- core ----------------------+
- VDD ------>| start-up   Brokaw pair 16:128   core amplifier   |-- VBG --+--> refamp (follower) ------------> VREF
+ VDD ------>| start-up   Brokaw pair 16:128   core amplifier   |-- VBG --+--> vrefamp (follower) -----------> VREF
             |            (cascoded)           (NMOS input)     |         |
             |            node E = VPTAT ----------------------|--+      +--> divider -- V09 --+--> agndbuf ---> AGND
             +--------------------------|-------------------------+  |                          |
@@ -47,69 +47,66 @@ Every row of the specification at the three corners. Where a row runs at several
 best-case ones. Every transistor figure comes from the macro with the core's extracted layout
 (capacitance only) and the other blocks from their schematic netlists, at ngspice's default gmin;
 signoff labels such a row "met on the schematic", since not all its blocks are drawn. The run is
-the `signoff run signoff/paitra.toml` of the clean-clone CI run on commit 5d24d78 (2026-12-25),
-called run C. It ended in SIGNOFF PASS, with both planted faults caught (r1_short by vref_tc,
-86.6 ppm/C at ff_hot and 2.97 V; r2_short by model_vref, 138.3 mV at ss_cold). The last column gives
-the landed design's figure from its release run on commit adab94d, schematic (run R), where the
-row existed.
+the `signoff run signoff/paitra.toml` of the clean-clone CI run on commit abf6186 (2026-12-26),
+called run D. It ended in SIGNOFF PASS, with both planted faults caught (r1_short by vref_tc, 89.8 ppm/C at ff_hot and 2.97 V; r2_short by model_vref, 138.3 mV at ss_cold). The last column gives run C, the same sign-off on commit 5d24d78
+(2026-12-25), the circuit before VREF had its own follower, AGND its 30 uA buffer and TOUT its
+curvature correction.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status | Run R (tt / ss_cold / ff_hot) |
+| Row | Limit | tt | ss_cold | ff_hot | Status | Run C (tt / ss_cold / ff_hot) |
 |---|---|---|---|---|---|---|
-| main_tt: largest output error at the sampling instants | at most 1% | 0.62% (AGND) | | | met | 0.72% |
-| main: the same at every corner | at most 3% | 0.62% | 1.58% (TOUT) | 1.57% (TOUT) | met | 0.72 / 1.53 / 1.40% |
-| vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 5.9 | 31.1 | 16.8 | met | 6.6 / 30.1 / 17.6 |
-| vref_tc_mismatch: the same in each of 10 samples at tt | at most 60 ppm/C | 41.4 (sample 7) | | | met | not a row then |
-| vref_sigma: 40 mismatch samples | at most 10 mV | 8.42 mV | | | met | 8.68 mV |
-| refp_psrr_10k, both ranges | at least 40 dB | 62.6 | 60.2 | 60.7 | met | 62.3 / 60.1 / 60.0 |
-| refp_psrr_100k | at least 26 dB | 53.8 | 53.7 | 52.6 | met | 57.6 / 56.9 / 56.7 |
-| refp_psrr_1m (stretch) | at least 20 dB | 45.0 | 44.5 | 46.0 | met | 45.5 / 44.8 / 46.8 |
-| vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 141.1 | 143.4 | 139.1 | met | 135.1 / 137.6 / 133.0 |
-| refp_settle: to span/2048 after the kick, both ranges | at most 500 ns | 191 | 247 | 174 | met | 188 / 221 / 174 |
-| refn_settle | at most 500 ns | 207 | 229 | 205 | met | 206 / 221 / 203 |
-| idd: sampled loads running | at most 150 uA | 112.0 uA | | | met | 108.6 uA |
-| startup: VREF within 0.5% after a 1 us or 100 us ramp | at most 200 us | 62.7 | 74.2 | 53.6 | met | 49.8 / 68.5 / 44.1 |
-| npn_vce: largest VCE of any npn13G2 | at most 1.5 V | 0.97 | 1.06 | 0.75 | met | 0.97 / 1.06 / 0.79 |
-| pm_core | at least 45 deg | 93.1 | 90.1 | 94.7 | met | 84.0 / 72.4 / 88.9 |
-| pm_agnd | at least 45 deg | 90.2 | 90.2 | 90.3 | met | 90.2 / 90.2 / 90.3 |
-| pm_vref | at least 45 deg | 62.5 | 64.1 | 60.3 | met | 62.6 / 64.2 / 60.4 |
-| pm_refp, both ranges | at least 45 deg | 70.8 | 73.0 | 68.1 | met | 70.9 / 73.0 / 68.2 |
-| pm_refn, both ranges | at least 45 deg | 59.0 | 59.7 | 57.2 | met | 59.1 / 59.8 / 57.2 |
-| pm_tamp | at least 45 deg | 59.9 | 58.8 | 59.4 | met | 60.0 / 58.9 / 59.5 |
-| powerup (project row): VREF from -0.1 V against 0 V | at most 0.5 mV | 0.0017 | 0.0075 | 0.0002 | met | 0.0003 / 0.0035 / 0.0001 |
-| startup_margin (project row): operating VBG less the start-up's trip, 2.97 V / 3.63 V | at least 200 mV | 455.8 / 417.4 | 311.2 / 274.6 | 683.4 / 643.5 | met | not a row then |
-| startup_ends (project row): startup after a 1 us ramp, 2.97 V / 3.63 V | at most 200 us | 67.1 / 59.0 | 74.2 / 64.3 | 60.0 / 53.6 | met | not a row then |
-| model_vref: largest model minus macro VREF, -40 C to 125 C | at most 1.5 mV | 0.32 | 0.33 | 0.28 | met | 0.19 / 0.15 / 0.27 |
-| tout_nonlin (stretch): TOUT after a line through -40 C and 125 C | at most 0.5 C | 1.69 | 1.77 | 1.63 | missed (stretch, signoff/pending) | 1.69 / 1.77 / 1.63 |
+| main_tt: largest output error at the sampling instants | at most 1% | 0.47% (REFN) | | | met | 0.62% |
+| main: the same at every corner | at most 3% | 0.47% | 1.30% (TOUT) | 1.48% (TOUT) | met | 0.62 / 1.58 / 1.57% |
+| vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 7.3 | 28.5 | 18.9 | met | 5.9 / 31.1 / 16.8 |
+| vref_tc_mismatch: the same in each of 10 samples at tt | at most 60 ppm/C | 39.9 (sample 6) | | | met | 41.4 (sample 7) |
+| vref_sigma: 40 mismatch samples | at most 10 mV | 6.74 mV | | | met | 8.42 mV |
+| refp_psrr_10k, both ranges | at least 40 dB | 61.6 | 59.6 | 59.8 | met | 62.6 / 60.2 / 60.7 |
+| refp_psrr_100k | at least 26 dB | 53.9 | 53.7 | 52.7 | met | 53.8 / 53.7 / 52.6 |
+| refp_psrr_1m (stretch) | at least 20 dB | 44.8 | 44.3 | 45.7 | met | 45.0 / 44.5 / 46.0 |
+| vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 93.2 | 91.8 | 93.4 | met | 141.1 / 143.4 / 139.1 |
+| noise_wideband (project row): VREF, 1 Hz to 100 MHz at 125 C | at most 150 uV | 100.3 | 94.4 | 107.8 | met | 421.3 / 410.2 / 437.8 (same bench on commit 3e21f6b) |
+| refp_settle: to span/2048 after the kick, both ranges | at most 500 ns | 198 | 249 | 172 | met | 191 / 247 / 174 |
+| refn_settle | at most 500 ns | 206 | 230 | 201 | met | 207 / 229 / 205 |
+| idd: sampled loads running | at most 150 uA | 123.8 uA | | | met | 112.0 uA |
+| startup: VREF within 0.5% after a 1 us or 100 us ramp | at most 200 us | 64.5 | 75.8 | 55.3 | met | 62.7 / 74.2 / 53.6 |
+| npn_vce: largest VCE of any npn13G2 | at most 1.5 V | 0.97 | 1.06 | 0.75 | met | 0.97 / 1.06 / 0.75 |
+| pm_core | at least 45 deg | 93.0 | 90.1 | 94.8 | met | 93.1 / 90.1 / 94.7 |
+| pm_agnd | at least 45 deg | 90.1 | 90.0 | 90.2 | met | 90.2 / 90.2 / 90.3 |
+| pm_vref | at least 45 deg | 85.4 | 84.8 | 81.2 | met | 62.5 / 64.1 / 60.3 |
+| pm_refp, both ranges | at least 45 deg | 70.8 | 73.0 | 68.1 | met | 70.8 / 73.0 / 68.1 |
+| pm_refn, both ranges | at least 45 deg | 59.0 | 59.7 | 57.2 | met | 59.0 / 59.7 / 57.2 |
+| pm_tamp | at least 45 deg | 60.3 | 59.5 | 59.4 | met | 59.9 / 58.8 / 59.4 |
+| powerup (project row): VREF from -0.1 V against 0 V | at most 0.5 mV | 0.0022 | 0.0085 | 0.0004 | met | 0.0017 / 0.0075 / 0.0002 |
+| startup_margin (project row): operating VBG less the start-up's trip, 2.97 V / 3.63 V | at least 200 mV | 454.9 / 416.8 | 310.5 / 274.1 | 682.4 / 642.7 | met | 455.8/417.4, 311.2/274.6, 683.4/643.5 |
+| startup_ends (project row): startup after a 1 us ramp, 2.97 V / 3.63 V | at most 200 us | 69.0 / 60.7 | 75.8 / 66.0 | 61.8 / 55.3 | met | 67.1/59.0, 74.2/64.3, 60.0/53.6 |
+| model_vref: largest model minus macro VREF, -40 C to 125 C | at most 1.5 mV | 0.27 | 0.27 | 0.25 | met | 0.32 / 0.33 / 0.28 |
+| tout_nonlin (stretch): TOUT after a line through -40 C and 125 C | at most 0.5 C | 0.030 | 0.213 | 0.305 | met | 1.69 / 1.77 / 1.63 (missed) |
 
-The core alone (signoff/core.toml, same CI run) passes DRC and LVS (202 devices and 6 ports match)
-and reads core_vbg 1189.4 to 1200.5 mV on its extraction. REFP's rejection at 100 kHz is 3 to 4 dB
-below the landed design's schematic figure: the extracted core's own figure, not a change of circuit
-(the schematic of this cut reads 56.4 dB worst at 100 kHz). The stronger output source of the core
-amplifier (doc/design_notes.rst) and the start-up's two copies add 3.4 uA of supply current at tt,
-and the output source about 6 uV of VREF noise at 125 C.
+The core alone (signoff/core.toml, same CI run) passes DRC and LVS (202 devices and 6 ports match) and reads core_vbg 1189.4 to 1200.5 mV on its extraction. idd rose by 11.8 uA: the AGND buffer's tail went from 18 to 30 uA and VREF's follower from
+about 8 to 15 uA. vref_sigma's 40 samples read 6.74 mV here and 8.08 mV in `make output-sigma`, whose
+seed is another; the 200-sample run below is the firmer figure.
 
-Outside the sign-off, on the same day. "Extracted" means the core's extraction in the macro, as in
-run C; runs on the landed design (commit 762371d) are marked so and were not repeated:
+Outside the sign-off. "Extracted" means the core's extraction in the macro, as in run D. Runs on
+earlier circuits are marked so and were not repeated:
 
 | Run | Command | Result |
 |---|---|---|
-| start-up at the tilted corner | `make startup-tilt` (ss, 3.63 V, -40 C, best-case npn13G2, worst-case rppd; 20 samples, seed 1; schematic) | VREF 0 mV peak to peak over the last 150 us in every sample (limit 0.1 mV), VREF 1172.5 to 1202.5 mV |
-| sample 10176 at the tilted corner | the still bench with the run's seed set to 10176 (schematic) | VREF 0 mV peak to peak; the landed design's core reads 6.13 mV (VBG 6.14 mV, TOUT 10.8 mV) in the same deck |
-| start-up trip at the crossings | `signoff sim signoff/crossings.toml startup_trip --corner tilt,ss_high_cold,ff_low_hot` (schematic) | margin 278.1 / 278.3 / 689.1 mV, trip at 36%, 36% and 14% of the operating current |
-| rshunt on the schematic | listing, psrr, noise and the stab benches with and without rshunt=1e13, `--schematic`, three corners | VREF moves 14.4 / 15.5 / 13.5 uV at tt / ss_cold / ff_hot; PSRR, noise and margins within 0.001 dB, 0.01 uV and 0.001 deg where both converge. stab_refp at ff_hot finds no operating point in one range on the schematic, rng=0 with rshunt and rng=1 without; stab_core at ff_hot without rshunt none |
-| rshunt 1e14 | listing at tt, extracted, rshunt=1e14 against 1e13 | VREF 1195.859 mV against 1195.874 mV (15 uV). With 1e14 the startup_trip bench did not finish within its 2 minutes, where it takes about 30 s with 1e13 |
-| gmin and reltol | listing, psrr (rng=0) and startup_trip at tt, extracted, with gmin 1e-13 S and with reltol 1e-5 | VREF 1195.874 mV, 1195.837 mV (gmin) and 1195.874 mV (reltol); REFP PSRR at 10 kHz 63.754 dB in all three; startup_margin 436.16, 436.13 and 436.17 mV |
-| main at ss_cold, 100 us | the former main bench (RANGE change at 80 us), schematic of this cut | 2.69%, TOUT 0.7181 V and AGND 0.8821 V in the first window, still rising; the 145 us bench reads 1.68% there (schematic) and 1.58% (run C) |
-| mismatch at tt, 200 samples | `make mismatch-200` (dc, seed 1), landed design | all 200 converge; sigma 9.26 mV, lowest sample 10176 at 1168.25 mV |
+| every output's spread | `make output-sigma` (dc, 40 samples at tt, seed 1, both ranges; extracted, 2026-12-26) | sigma of VREF 8.08, AGND 6.12, REFP 10.8 / 12.7, REFN 8.49 / 7.02, span 6.49 / 9.31, TOUT 16.3 mV (0.4 / 0.8 V range); supply 105 to 124 uA |
+| mismatch at tt, 200 samples | `make mismatch-200` (dc, seed 1; extracted, 2026-12-26) | all 200 converge; sigma of VREF 7.19 mV (model 7.51 mV), AGND 5.55, REFP 8.51, REFN 7.00, span 5.52, TOUT 16.3 mV (0.4 V range); 9.26 mV for VREF on the landed design |
+| load margin | `make load-margin` (4 pF loads; extracted, 2026-12-26) | tt 0.67% (VREF), ss_cold 0.94% (TOUT), ff_hot 1.57% (TOUT); AGND -0.35 / -0.24 / -0.78%, where the landed design read 1.32 / 2.04 / 1.34% with AGND the worst output |
+| noise of the former circuit | the noise bench of run D on commit 3e21f6b (extracted, 2026-12-26) | VREF to 100 MHz 421.3 / 410.2 / 437.8 uV at tt / ss_cold / ff_hot, to 1 MHz 141.1 / 143.4 / 139.1 uV |
+| leakage units on Q1's collector | tc at ss_cold and ff_hot, 2.97 V and 3.63 V, with 21 Nx=10 units (extracted, 2026-12-26, not kept) | vref_tc 20.2 / 20.5 ppm/C at ss_cold and 24.4 / 24.1 ppm/C at ff_hot; no static bench found its operating point at 125 C (doc/design_notes.rst) |
+| start-up at the tilted corner | `make startup-tilt` (ss, 3.63 V, -40 C, best-case npn13G2, worst-case rppd; 20 samples, seed 1; schematic, circuit of run C) | VREF 0 mV peak to peak over the last 150 us in every sample (limit 0.1 mV) |
+| start-up trip at the crossings | `signoff sim signoff/crossings.toml startup_trip --corner tilt,ss_high_cold,ff_low_hot` (schematic, circuit of run C) | margin 278.1 / 278.3 / 689.1 mV, trip at 36%, 36% and 14% of the operating current |
+| rshunt on the schematic | listing, psrr, noise and the stab benches with and without rshunt=1e13, `--schematic`, three corners, circuit of run C | VREF moves 14.4 / 15.5 / 13.5 uV at tt / ss_cold / ff_hot; PSRR, noise and margins within 0.001 dB, 0.01 uV and 0.001 deg where both converge |
+| gmin and reltol | listing, psrr (rng=0) and noise at tt, extracted, with gmin 1e-13 S and with reltol 1e-5 (2026-12-26, circuit of run D) | VREF 1195.867 mV, 1195.831 mV (gmin) and 1195.867 mV (reltol); REFP PSRR 62.837 / 56.341 / 51.873 dB at 10 kHz / 100 kHz / 1 MHz and VREF noise 93.159 uV to 1 MHz and 100.26 uV to 100 MHz in all three |
 | mismatch at ss_cold | `make mismatch-cold`, landed design | every sample converged; sigma 8.00 mV |
-| load margin | `make load-margin` (4 pF loads), landed design | tt 1.32%, ss_cold 2.04%, ff_hot 1.34%, AGND the worst output at each |
 | crossed corners | `make crossings`, landed design | 84 entries pass: doc/crossings.rst |
 | start-up sweep | `make startup-sweep`, landed design | every ramp at every corner within 200 us; worst 68.5 us |
 | block benches | `make block-kicks`, landed design | TOUT, REFP and REFN held within 0.3% of nominal at the switch openings |
 
-signoff/pending lists, under the project's own keys, what is not built yet: a wideband noise row
-for the sampled outputs (noise_wideband), a transistor mismatch run of every output (output_sigma),
-and the stretch row tout_nonlin, which is missed and gates nothing.
+signoff/pending lists, under the project's own key vref_upturn, what is missed: VREF still turns up
+above 110 C (1.43 mV from 110 C to 125 C at ss_cold, 2.97 V in run D), so vref_tc at ss_cold is
+28.5 ppm/C against the 22 ppm/C aimed at. The specification's limit is 60 ppm/C.
 
 ## The error model
 
@@ -117,7 +114,8 @@ paitra/model.py solves the Brokaw cell at each temperature from block runs of th
 devices (one npn13G2 unit swept in VBE, the core's rppd resistors at their bias), adds the VREF
 follower's offset from its own block run, and drives TOUT through the temperature amplifier's
 block transfer. It also carries the kit's mismatch figures through the circuit's gains to untrimmed
-sigmas of every output, combines the core's, the V09 filter's and the REFP loop's supply paths into
+sigmas of every output but TOUT, counting each amplifier's pair, mirror and current sources by their
+gm, combines the core's, the V09 filter's and the REFP loop's supply paths into
 REFP's rejection, and adds the core's and the follower's noise densities. paitra/model_bench.py is
 the model bench: one command bench that runs the block decks of benches/model/ through the
 sign-off's header and netlist at its corner, powers the macro up at 12 temperatures (the tc bench's 15 C grid),
@@ -134,11 +132,12 @@ catches it. The r1_short slip is drawn both ways too, and both faults rebuild th
 | core | cells/core.spice, cells/core_pair.spice | Brokaw pair (16 and 128 unit npn13G2 in a 12 x 12 common centroid), rppd R1, R2 and base divider, degenerated diode loads, NMOS cascodes, folded Miller amplifier, start-up (injector on sense2, disabled by a quarter copy of load1 against a weak leak), IREF copy |
 | bias | cells/bias.spice | cascoded NMOS mirrors of IREF for each amplifier |
 | divider | cells/divider.spice | rppd divider from VBG to V09 = 0.90 V, 32.4 pF cmim filter (pole 21.5 kHz at tt) |
-| refamp | cells/refamp.spice | two-stage Miller amplifier, PMOS input, class-AB output (NMOS and PMOS common-source devices under a floating control, about 10 uA quiescent), PMOS gate clamp; used for VREF, REFP and REFN |
+| refamp | cells/refamp.spice | two-stage Miller amplifier, PMOS input, class-AB output (NMOS and PMOS common-source devices under a floating control, about 10 uA quiescent), PMOS gate clamp; used for REFP and REFN |
+| vrefamp | cells/vrefamp.spice | VREF's follower: two-stage Miller amplifier with a 200u/1u weak-inversion PMOS pair, 1:1 8u/16u mirror, a twin of the class-AB control source on the mirror diode, 12 pF Miller capacitor, about 15 uA; compensated for the 55 pF on VREF, so its loop crosses near 0.7 MHz |
 | reftree | cells/reftree.spice | 13-unit and 11-unit rppd trees from REFP, RANGE inverter, transmission gates into the refamp inputs |
-| agndbuf | cells/agndbuf.spice | one-stage PMOS-input OTA at about 20 uA |
-| tempamp | cells/tempamp.spice | two-stage PMOS-input Miller amplifier with a class-AB output like the refamp's (about 4 uA quiescent), TOUT = 2.2431 x VPTAT, with 4.8 pF on TOUT |
-| paitra | cells/paitra.spice | the macro, with cmim decaps on VBG, AGND and TOUT and the estimated wire loads between blocks |
+| agndbuf | cells/agndbuf.spice | one-stage PMOS-input OTA, 30 uA cascoded tail, 160u/0.5u pair, about 31 uA |
+| tempamp | cells/tempamp.spice | two-stage PMOS-input Miller amplifier with a class-AB output like the refamp's (about 4 uA quiescent), TOUT = G x VPTAT with G = 2.248 at 27 C falling about 200 ppm/K (a seventh of RF in rhigh), an npn13G2 leakage replica on its input behind 5.8 Mohm of rhigh, 4.8 pF on TOUT |
+| paitra | cells/paitra.spice | the macro, with cmim decaps on VBG (20 pF), VREF (55 pF), AGND (20 pF) and TOUT (4.8 pF) and the estimated wire loads between blocks |
 
 cells/core_pair.spice is typed out by cells/core_pair.py, and benches/ripple.spice by
 tools/ripple.py; `make generated-check` compares both with their generators. benches/nodeset.spice,
@@ -217,17 +216,18 @@ means that everything that failed stands in signoff/pending, with its reason.
 | `make powerup`, `make mismatch-cold`, `make load-margin` | the powerup bench at the corners, dc with 20 samples at ss_cold, main with 4 pF loads |
 | `make crossings` | each block's shortest bench at the crossed corners, written to doc/crossings.rst |
 | `make mismatch-200` | the rows with samples (vref_sigma) with 200 samples at tt, seed 1 |
+| `make output-sigma` | the dc bench in 40 samples at tt, seed 1, in both ranges; its summary line gives each output's and the span's sigma |
 | `make startup-sweep` | the startup bench with supply ramps of 1 us, 10 us, 100 us and 1 ms at the three corners |
 | `make startup-tilt` | 20 fixed-seed samples of a 400 us power-up at ss, 3.63 V, -40 C with best-case npn13G2 and worst-case rppd; VREF must sit still (under 0.1 mV peak to peak) |
-| `make block-kicks` | the temperature amplifier and the REFP/REFN buffers alone with their sampled loads |
+| `make block-kicks` | the temperature amplifier, the REFP/REFN buffers, the AGND buffer (4 pF) and the VREF follower alone with their sampled loads |
 | `make nodeset` | the static benches' nodesets from power-ups of the extracted macro and of its schematic at each corner, merged into one file a set |
 
 .ci/run installs what it uses and calls `make check`. A whole .ci/run on a clean clone with an
-empty HOME took 2593 s of wall time (43 minutes) and 220 CPU minutes on 8 cores on 2026-12-25
-(commit 5d24d78, run C), against the 30 minutes that CI aims at. The macro's spec check took
-1858 s and its two faults 657 s. The main bench holds it: with the extracted core and the RANGE
-change at 130 us, its three corners ran 17, 21 and 19 minutes at tt, ss_cold and ff_hot in parallel
-(11 min 45 s at ss_cold on the schematic), starting about 10 minutes into the macro's check. tc runs 28 times (vref_tc at
+empty HOME took 2645 s of wall time (44 minutes) and 230 CPU minutes on 8 cores on 2026-12-26
+(commit abf6186, run D), against the 30 minutes that CI aims at. The macro's spec check took
+1961 s and its two faults 596 s. The main bench holds it: with the extracted core and the RANGE
+change at 130 us, its three corners ran 16, 20 and 14 minutes at tt, ss_cold and ff_hot, in
+parallel, starting about 10 minutes into the macro's check. tc runs 28 times (vref_tc at
 three supplies, vref_tc_mismatch in 10 samples, and the r1_short fault at every corner and supply),
 each 180 us power-ups at 13 temperatures; no cheaper tc held its figure (doc/design_notes.rst, tc
 no cheaper).
