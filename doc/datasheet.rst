@@ -41,13 +41,6 @@ benches simulate its extraction with the other blocks from their schematics; thi
    * - T
      - ``make startup-tilt`` (20 samples at ss, 3.63 V, -40 C, best-case npn13G2, worst-case rppd)
      - 2026-12-25, schematic of the same circuit
-   * - R
-     - ``signoff run signoff/paitra.toml --release``, the landed design before this cut's start-up
-       and output source
-     - 2026-12-25, commit adab94d, schematic and model
-   * - M
-     - ``make mismatch-200`` (dc bench, 200 samples at tt, seed 1), landed design
-     - 2026-12-25, schematic
    * - S
      - ``make startup-sweep`` (ramps of 1 us, 10 us, 100 us and 1 ms), landed design
      - 2026-12-25, schematic
@@ -158,6 +151,10 @@ Both windows now lie after the core has settled, 125 us to 130 us and 140 us to 
 power-up, so the two ranges agree within 0.2 mV on VREF and AGND at every corner. TOUT's input
 filter (5.8 Mohm and 1.35 pF) settles with a time constant of about 8 us, so TOUT at ss_cold still
 moves 2.1 mV between the windows.
+
+With every sampled load at 4 pF (run L) the largest error is 0.67% at tt (VREF), 0.94% at ss_cold
+and 1.57% at ff_hot (TOUT at both). AGND reads 0.8969 / 0.8978 / 0.8930 V there, within 0.8% at
+every corner; at ff_hot most of that is V09 itself, which follows VBG 0.8% low at 125 C.
 
 Characteristics
 ---------------

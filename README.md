@@ -98,6 +98,7 @@ earlier circuits are marked so and were not repeated:
 | start-up at the tilted corner | `make startup-tilt` (ss, 3.63 V, -40 C, best-case npn13G2, worst-case rppd; 20 samples, seed 1; schematic, circuit of run C) | VREF 0 mV peak to peak over the last 150 us in every sample (limit 0.1 mV) |
 | start-up trip at the crossings | `signoff sim signoff/crossings.toml startup_trip --corner tilt,ss_high_cold,ff_low_hot` (schematic, circuit of run C) | margin 278.1 / 278.3 / 689.1 mV, trip at 36%, 36% and 14% of the operating current |
 | rshunt on the schematic | listing, psrr, noise and the stab benches with and without rshunt=1e13, `--schematic`, three corners, circuit of run C | VREF moves 14.4 / 15.5 / 13.5 uV at tt / ss_cold / ff_hot; PSRR, noise and margins within 0.001 dB, 0.01 uV and 0.001 deg where both converge |
+| rshunt on the schematic, this circuit | listing and noise with and without rshunt=1e13, `--schematic`, tt and ff_hot (2026-12-26, circuit of run D) | VREF moves 14 / 13 uV at tt / ff_hot (1195.711 against 1195.697 mV at tt); every output's noise to 1 MHz and to 100 MHz within 0.01 uV |
 | gmin and reltol | listing, psrr (rng=0) and noise at tt, extracted, with gmin 1e-13 S and with reltol 1e-5 (2026-12-26, circuit of run D) | VREF 1195.867 mV, 1195.831 mV (gmin) and 1195.867 mV (reltol); REFP PSRR 62.837 / 56.341 / 51.873 dB at 10 kHz / 100 kHz / 1 MHz and VREF noise 93.159 uV to 1 MHz and 100.26 uV to 100 MHz in all three |
 | mismatch at ss_cold | `make mismatch-cold`, landed design | every sample converged; sigma 8.00 mV |
 | crossed corners | `make crossings`, landed design | 84 entries pass: doc/crossings.rst |
