@@ -356,7 +356,10 @@ def test_kick_fails_on_a_missing_or_garbled_record(corner, capsys):
     assert "error:" in capsys.readouterr().err
 
 
-def write_noise(folder, density, skip=None):
+NOISE_DENSITY = {"vref": 10e-9, "agnd": 20e-9, "refp": 5e-9, "refn": 40e-9}
+
+
+def write_noise(folder, density=NOISE_DENSITY, skip=None):
     frequency = np.logspace(0, 8, 161)
     for output, table in (("vref", "noise.dat"), ("agnd", "noise_agnd.dat"), ("refp", "noise_refp.dat"), ("refn", "noise_refn.dat")):
         if output != skip:
@@ -365,7 +368,7 @@ def write_noise(folder, density, skip=None):
 
 def test_noise_integrates_each_output_to_1_mhz_and_to_100_mhz(corner, capsys):
     # a flat density d gives d sqrt(f2 - f1): 10 nV/rtHz is 10 uV to 1 MHz and 100 uV to 100 MHz
-    write_noise(corner, {"vref": 10e-9, "agnd": 20e-9, "refp": 5e-9, "refn": 40e-9})
+    write_noise(corner)
     assert post.run(["noise"]) == 0
     found = figures(capsys)
     assert float(found["vref_uv"]) == pytest.approx(10.0, rel=1e-3)
@@ -376,7 +379,7 @@ def test_noise_integrates_each_output_to_1_mhz_and_to_100_mhz(corner, capsys):
 
 
 def test_noise_fails_on_a_missing_output_or_a_short_sweep(corner, capsys):
-    write_noise(corner, {"vref": 10e-9, "agnd": 20e-9, "refp": 5e-9, "refn": 40e-9}, skip="refn")
+    write_noise(corner, skip="refn")
     assert post.run(["noise"]) != 0
     frequency = np.logspace(0, 6, 121)
     for table in ("noise.dat", "noise_agnd.dat", "noise_refp.dat", "noise_refn.dat"):

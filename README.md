@@ -103,7 +103,7 @@ earlier circuits are marked so and were not repeated:
 | mismatch at ss_cold | `make mismatch-cold`, landed design | every sample converged; sigma 8.00 mV |
 | crossed corners | `make crossings`, landed design | 84 entries pass: doc/crossings.rst |
 | start-up sweep | `make startup-sweep`, landed design | every ramp at every corner within 200 us; worst 68.5 us |
-| block benches | `make block-kicks`, landed design | TOUT, REFP and REFN held within 0.3% of nominal at the switch openings |
+| block benches | `make block-kicks` (schematic blocks with ideal inputs and bias, 2026-12-26, circuit of run D) | REFP and REFN held within 0.3% of nominal at the switch openings; AGND at 4 pF -0.05 / -0.27 / +0.01% at tt / ss_cold / ff_hot; VREF's follower held within 0.37%, its loop at 86.6 / 86.2 / 80.7 deg, its own noise 35.6 / 32.7 / 43.9 uV to 1 MHz and 55.0 / 45.0 / 66.6 uV to 100 MHz at the corner's temperature; TOUT held +0.06 / +2.82 / -3.11% off the nominal law from an ideal VPTAT, because the gain now moves with the rhigh corners against the core's VPTAT (in the macro main reads TOUT -0.17 / +1.30 / -1.48%) |
 
 signoff/pending lists, under the project's own key vref_upturn, what is missed: VREF still turns up
 above 110 C (1.43 mV from 110 C to 125 C at ss_cold, 2.97 V in run D), so vref_tc at ss_cold is
