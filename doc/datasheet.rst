@@ -246,6 +246,14 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      - ff_hot
      - extracted
      - D
+   * - noise_wideband (the project's row): VREF, 1 Hz to 100 MHz at 125 C
+     - 150 uV
+     - 100.3 uV
+     - 94.4 uV
+     - 107.8 uV
+     - ff_hot
+     - extracted
+     - D
    * - refp_settle: to span/2048 after the 2 pF kick
      - 500 ns
      - 198 ns
