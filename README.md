@@ -100,7 +100,7 @@ earlier circuits are marked so and were not repeated:
 | rshunt on the schematic | listing, psrr, noise and the stab benches with and without rshunt=1e13, `--schematic`, three corners, circuit of run C | VREF moves 14.4 / 15.5 / 13.5 uV at tt / ss_cold / ff_hot; PSRR, noise and margins within 0.001 dB, 0.01 uV and 0.001 deg where both converge |
 | rshunt on the schematic, this circuit | listing and noise with and without rshunt=1e13, `--schematic`, tt and ff_hot (2026-12-26, circuit of run D) | VREF moves 14 / 13 uV at tt / ff_hot (1195.711 against 1195.697 mV at tt); every output's noise to 1 MHz and to 100 MHz within 0.01 uV |
 | gmin and reltol | listing, psrr (rng=0) and noise at tt, extracted, with gmin 1e-13 S and with reltol 1e-5 (2026-12-26, circuit of run D) | VREF 1195.867 mV, 1195.831 mV (gmin) and 1195.867 mV (reltol); REFP PSRR 62.837 / 56.341 / 51.873 dB at 10 kHz / 100 kHz / 1 MHz and VREF noise 93.159 uV to 1 MHz and 100.26 uV to 100 MHz in all three |
-| mismatch at ss_cold | `make mismatch-cold`, landed design | every sample converged; sigma 8.00 mV |
+| mismatch at ss_cold | `make mismatch-cold` (20 samples, extracted, 2026-12-26) | every sample converged; sigma of VREF 6.98 mV (8.00 mV on the landed design), AGND 5.36, REFP 8.68, REFN 6.70, TOUT 15.9 mV |
 | crossed corners | `make crossings`, landed design | 84 entries pass: doc/crossings.rst |
 | start-up sweep | `make startup-sweep`, landed design | every ramp at every corner within 200 us; worst 68.5 us |
 | block benches | `make block-kicks` (schematic blocks with ideal inputs and bias, 2026-12-26, circuit of run D) | REFP and REFN held within 0.3% of nominal at the switch openings; AGND at 4 pF -0.05 / -0.27 / +0.01% at tt / ss_cold / ff_hot; VREF's follower held within 0.37%, its loop at 86.6 / 86.2 / 80.7 deg, its own noise 35.6 / 32.7 / 43.9 uV to 1 MHz and 55.0 / 45.0 / 66.6 uV to 100 MHz at the corner's temperature; TOUT held +0.06 / +2.82 / -3.11% off the nominal law from an ideal VPTAT, because the gain now moves with the rhigh corners against the core's VPTAT (in the macro main reads TOUT -0.17 / +1.30 / -1.48%) |
