@@ -12,7 +12,10 @@ run signoff/paitra.toml --release``, commit adab94d, 2026-12-25), unless the row
 Rows R21 to R30 cite run C, the sign-off of the CI run on commit 5d24d78 (extracted core, the other
 blocks from their schematics), run X, ``signoff sim`` of the static benches on the extracted core
 (2026-12-25, the circuit of run C), and run H, the schematic with and without rshunt
-(2026-12-25). Where a finding is open, the row says so, and signoff/pending lists what is not built.
+(2026-12-25). Rows R22, R23, R29 and R30, closed in the third cut, and rows R31 to R36 cite run D,
+the sign-off of the CI run on commit abf6186 (2026-12-26, extracted core), and runs M2, O and L:
+``make mismatch-200``, ``make output-sigma`` and ``make load-margin`` on the same circuit (extracted,
+2026-12-26). Where a finding is open, the row says so, and signoff/pending lists what is not built.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +206,7 @@ blocks from their schematics), run X, ``signoff sim`` of the static benches on t
        output-sigma`` runs the dc bench, which now prints every output and the span, in 40
        fixed-seed samples at tt in both ranges, and the datasheet quotes each sigma beside the
        model's, which now counts every amplifier's mirror and current sources.
-     - vref_tc_mismatch: 6.1 to 39.9 ppm/C over the 10 samples, the largest in sample 6 (limit 60 ppm/C) (run D). ``make output-sigma`` (run O, extracted): VREF 8.08, AGND
+     - vref_tc_mismatch: 6.1 to 39.9 ppm/C over the 10 samples, the largest in sample 6, against 60 ppm/C (run D). ``make output-sigma`` (run O, extracted): VREF 8.08, AGND
        6.12, REFP 10.8 / 12.7, REFN 8.49 / 7.02, span 6.49 / 9.31 and TOUT 16.3 mV in the 0.4 /
        0.8 V range, against the model's 7.51, 5.74, 9.09 / 10.76, 7.56 / 6.39 and 5.90 / 8.24 mV
        (model bench at tt). The model carries no TOUT offset; TOUT's spread is the temperature
@@ -288,9 +291,6 @@ blocks from their schematics), run X, ``signoff sim`` of the static benches on t
 The changes of the third cut (a follower of VREF's own, the MOS share of VREF's spread, AGND under a
 4 pF load, TOUT's bow and VREF's upturn above 110 C) went first to one more reviewer, who had no part
 in them and read only the specification, the plan and the changes. Rows R31 to R36 are that review.
-Run D is the sign-off of the CI run on commit abf6186 (2026-12-26, extracted core); runs M2, O and L
-are ``make mismatch-200``, ``make output-sigma`` and ``make load-margin`` on the same circuit
-(extracted, 2026-12-26).
 
 .. list-table::
    :header-rows: 1
