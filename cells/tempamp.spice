@@ -8,7 +8,7 @@ XPBIAS IB IB VDD VDD sg13_hv_pmos w=2u l=2u ng=2
 * input stage, 1 uA tail
 XPTAIL tail IB VDD VDD sg13_hv_pmos w=2u l=2u ng=2
 XPFB mirror feedback tail tail sg13_hv_pmos w=20u l=1u ng=2
-XPIN stage1 input tail tail sg13_hv_pmos w=20u l=1u ng=2
+XPIN stage1 VPTAT tail tail sg13_hv_pmos w=20u l=1u ng=2
 
 * mirror load, 1:3
 * The class-AB control returns its 1 uA into stage1, so the output side sinks 1.5 uA against 0.5 uA.
@@ -48,29 +48,9 @@ XPDRIVE TOUT gate_p VDD VDD sg13_hv_pmos w=18u l=0.5u ng=6
 XCC TOUT miller cap_cmim w=16u l=16u
 XRZ miller stage1 VSS rppd w=0.5u l=100u
 
-* leakage replica on the input
-* Above 95 C VPTAT rises faster than nf(T) VT ln 8, because the collector-substrate leakage of
-* the core's pair reaches its R1. Four npn13G2 units draw the same leakage from the gate of XPIN
-* through 5.8 Mohm of rhigh, so the offset follows the core's own law: 1.8 mV at 125 C, 0.5 mV at
-* 110 C and under 50 uV below 65 C. The large resistor keeps the load on VPTAT under 0.4 nA, and
-* the cmim holds the gate still while the sampling kicks swing stage1.
-XRIN1 VPTAT input1 VSS rhigh w=0.5u l=245u
-XRIN2 input1 input2 VSS rhigh w=0.5u l=245u
-XRIN3 input2 input3 VSS rhigh w=0.5u l=245u
-XRIN4 input3 input4 VSS rhigh w=0.5u l=245u
-XRIN5 input4 input5 VSS rhigh w=0.5u l=245u
-XRIN6 input5 input6 VSS rhigh w=0.5u l=245u
-XRIN7 input6 input7 VSS rhigh w=0.5u l=245u
-XRIN8 input7 input VSS rhigh w=0.5u l=245u
-XCIN input VSS cap_cmim w=30u l=30u
-XQLEAK1 input VSS VSS VSS npn13G2
-XQLEAK2 input VSS VSS VSS npn13G2
-XQLEAK3 input VSS VSS VSS npn13G2
-XQLEAK4 input VSS VSS VSS npn13G2
-
 * gain network from SENSE, which the macro joins to TOUT, G = 2.248 at 27 C
-* About a seventh of RF is rhigh, so G falls by about 200 ppm/K and takes out the rest of
-* VPTAT's bow, most of it the TC of the pair's nf (tnf). rhigh spreads 25% over the corners
+* About a seventh of RF is rhigh, so G falls by about 200 ppm/K and takes out most of VPTAT's
+* bow below 95 C, the TC of the pair's nf (tnf). rhigh spreads 25% over the corners
 * against 10% for rppd, which moves G by +1.2% at ss_cold and -1.5% at ff_hot, so G sits 0.4%
 * above the nominal law to centre TOUT's error between them.
 * The feedforward cap cancels the pole of the 440 kohm tap with the pair and
