@@ -101,13 +101,15 @@ earlier circuits are marked so and were not repeated:
 | rshunt on the schematic, this circuit | listing and noise with and without rshunt=1e13, `--schematic`, tt and ff_hot (2026-12-26, circuit of run D) | VREF moves 14 / 13 uV at tt / ff_hot (1195.711 against 1195.697 mV at tt); every output's noise to 1 MHz and to 100 MHz within 0.01 uV |
 | gmin and reltol | listing, psrr (rng=0) and noise at tt, extracted, with gmin 1e-13 S and with reltol 1e-5 (2026-12-26, circuit of run D) | VREF 1195.867 mV, 1195.831 mV (gmin) and 1195.867 mV (reltol); REFP PSRR 62.837 / 56.341 / 51.873 dB at 10 kHz / 100 kHz / 1 MHz and VREF noise 93.159 uV to 1 MHz and 100.26 uV to 100 MHz in all three |
 | mismatch at ss_cold | `make mismatch-cold` (20 samples, extracted, 2026-12-26) | every sample converged; sigma of VREF 6.98 mV (8.00 mV on the landed design), AGND 5.36, REFP 8.68, REFN 6.70, TOUT 15.9 mV |
-| crossed corners | `make crossings`, landed design | 84 entries pass: doc/crossings.rst |
+| crossed corners | `make crossings` (schematic, 2026-12-26, the circuit of run E) | 84 entries pass, none missed or failed to run: doc/crossings.rst. With the temperature amplifier's leakage replica (commit abf6186), four static benches found no operating point at the sf crossing |
 | start-up sweep | `make startup-sweep`, landed design | every ramp at every corner within 200 us; worst 68.5 us |
 | block benches | `make block-kicks` (schematic blocks with ideal inputs and bias, 2026-12-26, circuit of run D) | REFP and REFN held within 0.3% of nominal at the switch openings; AGND at 4 pF -0.05 / -0.27 / +0.01% at tt / ss_cold / ff_hot; VREF's follower held within 0.37%, its loop at 86.6 / 86.2 / 80.7 deg, its own noise 35.6 / 32.7 / 43.9 uV to 1 MHz and 55.0 / 45.0 / 66.6 uV to 100 MHz at the corner's temperature; TOUT held +0.06 / +2.82 / -3.11% off the nominal law from an ideal VPTAT, because the gain now moves with the rhigh corners against the core's VPTAT (in the macro main reads TOUT -0.17 / +1.30 / -1.48%) |
 
-signoff/pending lists, under the project's own key vref_upturn, what is missed: VREF still turns up
-above 110 C (1.43 mV from 110 C to 125 C at ss_cold, 2.97 V in run D), so vref_tc at ss_cold is
-28.5 ppm/C against the 22 ppm/C aimed at. The specification's limit is 60 ppm/C.
+signoff/pending lists two misses, which gate nothing. Under the project's own key vref_upturn: VREF
+still turns up above 110 C (1.43 mV from 110 C to 125 C at ss_cold, 2.97 V in run D), so vref_tc at
+ss_cold is 28.5 ppm/C against the 22 ppm/C aimed at; the specification's limit is 60 ppm/C. And the
+stretch row tout_nonlin, missed after three attempts (doc/design_notes.rst): the third met it, but
+took the operating point at the sf crossing with it and was taken out.
 
 ## The error model
 
@@ -137,7 +139,7 @@ catches it. The r1_short slip is drawn both ways too, and both faults rebuild th
 | vrefamp | cells/vrefamp.spice | VREF's follower: two-stage Miller amplifier with a 200u/1u weak-inversion PMOS pair, 1:1 8u/16u mirror, a twin of the class-AB control source on the mirror diode, 12 pF Miller capacitor, about 15 uA; compensated for the 55 pF on VREF, so its loop crosses near 0.7 MHz |
 | reftree | cells/reftree.spice | 13-unit and 11-unit rppd trees from REFP, RANGE inverter, transmission gates into the refamp inputs |
 | agndbuf | cells/agndbuf.spice | one-stage PMOS-input OTA, 30 uA cascoded tail, 160u/0.5u pair, about 31 uA |
-| tempamp | cells/tempamp.spice | two-stage PMOS-input Miller amplifier with a class-AB output like the refamp's (about 4 uA quiescent), TOUT = G x VPTAT with G = 2.248 at 27 C falling about 200 ppm/K (a seventh of RF in rhigh), an npn13G2 leakage replica on its input behind 5.8 Mohm of rhigh, 4.8 pF on TOUT |
+| tempamp | cells/tempamp.spice | two-stage PMOS-input Miller amplifier with a class-AB output like the refamp's (about 4 uA quiescent), TOUT = G x VPTAT with G = 2.248 at 27 C falling about 200 ppm/K (a seventh of RF in rhigh), 4.8 pF on TOUT |
 | paitra | cells/paitra.spice | the macro, with cmim decaps on VBG (20 pF), VREF (55 pF), AGND (20 pF) and TOUT (4.8 pF) and the estimated wire loads between blocks |
 
 cells/core_pair.spice is typed out by cells/core_pair.py, and benches/ripple.spice by
