@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Layout of the Paitra bandgap core, written to build/gds/core.gds."""
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -13,6 +16,11 @@ sys.path.append(str(KLAYOUT / 'python'))
 sys.path.append(str(KLAYOUT / 'python' / 'pycell4klayout-api' / 'source' / 'python'))
 technology = db.Technology.create_technology('sg13g2')
 technology.load(str(KLAYOUT / 'tech' / 'sg13g2.lyt'))
+# The kit's PCell library writes and then deletes a preprocessed copy of each module in the temp
+# folder under a fixed name, so two builds at once (the faults rebuild the core in parallel) remove
+# each other's copies. Each build gets a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix='paitra-layout-')
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 LAYER = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'NWell': (31, 0), 'ThickGateOx': (44, 0),
