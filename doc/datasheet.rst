@@ -21,8 +21,11 @@ benches simulate its extraction with the other blocks from their schematics; thi
    * - Run
      - Command
      - Date and netlists
-   * - D
+   * - E
      - ``signoff run signoff/paitra.toml`` in the CI run on a clean clone
+     - 2026-12-26, commit cd10ecc, extracted core, and the model
+   * - D
+     - the same on the circuit before the temperature amplifier's leakage replica was taken out
      - 2026-12-26, commit abf6186, extracted core, and the model
    * - O
      - ``make output-sigma`` (dc bench, 40 samples at tt in both ranges, seed 1)
@@ -37,7 +40,7 @@ benches simulate its extraction with the other blocks from their schematics; thi
      - ``signoff run signoff/paitra.toml`` in the CI run on a clean clone, the circuit before this
        cut's VREF follower, AGND buffer and temperature amplifier
      - 2026-12-25, commit 5d24d78, extracted core, and the model; its noise to 100 MHz is the
-       noise bench of run D on commit 3e21f6b (the same circuit), 2026-12-26
+       noise bench of run E on commit 3e21f6b (the same circuit), 2026-12-26
    * - T
      - ``make startup-tilt`` (20 samples at ss, 3.63 V, -40 C, best-case npn13G2, worst-case rppd)
      - 2026-12-25, schematic of the same circuit
@@ -111,7 +114,7 @@ Outputs
 -------
 
 Each output as a converter holds it: read where its sampling switch starts to open, over the last
-five cycles in each range of the main bench (extracted, run D).
+five cycles in each range of the main bench (extracted, run E).
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +138,7 @@ five cycles in each range of the main bench (extracted, run D).
      - 1.100 / 1.300 V
      - 1.0955 / 1.2946 V
      - 1.0995 / 1.2995 V
-     - 1.0887 / 1.2865 V
+     - 1.0887 / 1.2864 V
    * - REFN
      - 0.700 / 0.500 V
      - 0.6967 / 0.4976 V
@@ -143,17 +146,15 @@ five cycles in each range of the main bench (extracted, run D).
      - 0.6919 / 0.4940 V
    * - TOUT
      - 0.950 / 0.738 / 1.260 V
-     - 0.9484 / 0.9485 V
-     - 0.7454 / 0.7475 V
-     - 1.2415 / 1.2416 V
+     - 0.9488 / 0.9488 V
+     - 0.7489 / 0.7490 V
+     - 1.2448 / 1.2448 V
 
 Both windows now lie after the core has settled, 125 us to 130 us and 140 us to 145 us after
-power-up, so the two ranges agree within 0.2 mV on VREF and AGND at every corner. TOUT's input
-filter (5.8 Mohm and 1.35 pF) settles with a time constant of about 8 us, so TOUT at ss_cold still
-moves 2.1 mV between the windows.
+power-up, so the two ranges agree within 0.2 mV on VREF, AGND and TOUT at every corner.
 
-With every sampled load at 4 pF (run L) the largest error is 0.67% at tt (VREF), 0.94% at ss_cold
-and 1.57% at ff_hot (TOUT at both). AGND reads 0.8969 / 0.8978 / 0.8930 V there, within 0.8% at
+With every sampled load at 4 pF (run L, on the circuit of run D) the largest error is 0.67% at tt
+(VREF), 0.94% at ss_cold and 1.57% at ff_hot (TOUT at both). AGND reads 0.8969 / 0.8978 / 0.8930 V there, within 0.8% at
 every corner; at ff_hot most of that is V09 itself, which follows VBG 0.8% low at 125 C.
 
 Characteristics
@@ -176,36 +177,36 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      - Run
    * - main_tt: largest output error at the sampling instants
      - 1%
-     - 0.47% (REFN)
+     - 0.48% (REFN)
      -
      -
      - tt
      - extracted
-     - D
+     - E
    * - main: the same at every corner
      - 3%
-     - 0.47%
-     - 1.30% (TOUT)
-     - 1.48% (TOUT)
-     - ff_hot
+     - 0.48%
+     - 1.50% (TOUT)
+     - 1.22% (TOUT)
+     - ss_cold
      - extracted
-     - D
+     - E
    * - vref_tc: box method, -40 C to 125 C, 2.97 V to 3.63 V
      - 60 ppm/C
-     - 7.3
-     - 28.5
-     - 18.9
+     - 7.2
+     - 28.7
+     - 18.8
      - ss_cold, 3.63 V
      - extracted
-     - D
+     - E
    * - vref_tc_mismatch: the same in each of 10 samples at tt, 3.3 V
      - 60 ppm/C
-     - 39.9
+     - 39.8
      -
      -
      - sample 6
      - extracted
-     - D
+     - E
    * - vref_sigma: 40 samples at tt
      - 10 mV
      - 6.74 mV
@@ -213,7 +214,7 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      -
      - tt
      - extracted
-     - D
+     - E
    * - refp_psrr_10k, both ranges
      - 40 dB
      - 61.6
@@ -221,15 +222,15 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      - 59.8
      - ss_cold, 0.8 V
      - extracted
-     - D
+     - E
    * - refp_psrr_100k
      - 26 dB
-     - 53.9
+     - 53.8
      - 53.7
-     - 52.7
+     - 52.6
      - ff_hot, 0.8 V
      - extracted
-     - D
+     - E
    * - refp_psrr_1m (stretch)
      - 20 dB
      - 44.8
@@ -237,39 +238,39 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      - 45.7
      - ss_cold, 0.8 V
      - extracted
-     - D
+     - E
    * - vref_noise: 1 Hz to 1 MHz at 125 C, estimate from .noise
      - 150 uV
-     - 93.2 uV
-     - 91.8 uV
      - 93.4 uV
+     - 92.0 uV
+     - 93.6 uV
      - ff_hot
      - extracted
-     - D
+     - E
    * - noise_wideband (the project's row): VREF, 1 Hz to 100 MHz at 125 C
      - 150 uV
-     - 100.3 uV
-     - 94.4 uV
-     - 107.8 uV
+     - 100.4 uV
+     - 94.5 uV
+     - 108.0 uV
      - ff_hot
      - extracted
-     - D
+     - E
    * - refp_settle: to span/2048 after the 2 pF kick
      - 500 ns
-     - 198 ns
-     - 249 ns
+     - 197 ns
+     - 247 ns
      - 172 ns
      - ss_cold, 0.8 V
      - extracted
-     - D
+     - E
    * - refn_settle
      - 500 ns
-     - 206 ns
-     - 230 ns
+     - 207 ns
+     - 228 ns
      - 201 ns
      - ss_cold, 0.4 V
      - extracted
-     - D
+     - E
    * - idd: every output sampled
      - 150 uA
      - 123.8 uA
@@ -277,15 +278,15 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      -
      - tt, 0.4 V
      - extracted
-     - D
+     - E
    * - startup: VREF within 0.5% after a 1 us or 100 us ramp
      - 200 us
-     - 64.5 us
-     - 75.8 us
-     - 55.3 us
+     - 63.7 us
+     - 75.3 us
+     - 54.7 us
      - ss_cold, 1 us
      - extracted
-     - D
+     - E
    * - npn_vce: largest VCE of any npn13G2
      - 1.5 V
      - 0.97 V
@@ -293,15 +294,15 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      - 0.75 V
      - ss_cold
      - extracted
-     - D
+     - E
    * - pm_core
      - 45 deg
-     - 93.0
-     - 90.1
-     - 94.8
+     - 92.6
+     - 89.8
+     - 94.2
      - ss_cold
      - extracted
-     - D
+     - E
    * - pm_agnd
      - 45 deg
      - 90.1
@@ -309,7 +310,7 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      - 90.2
      - ss_cold
      - extracted
-     - D
+     - E
    * - pm_vref
      - 45 deg
      - 85.4
@@ -317,7 +318,7 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      - 81.2
      - ff_hot
      - extracted
-     - D
+     - E
    * - pm_refp, both ranges
      - 45 deg
      - 70.8
@@ -325,7 +326,7 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      - 68.1
      - ff_hot, 0.4 V
      - extracted
-     - D
+     - E
    * - pm_refn, both ranges
      - 45 deg
      - 59.0
@@ -333,39 +334,39 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      - 57.2
      - ff_hot, 0.8 V
      - extracted
-     - D
+     - E
    * - pm_tamp
      - 45 deg
-     - 60.3
-     - 59.5
      - 59.4
+     - 58.7
+     - 58.4
      - ff_hot
      - extracted
-     - D
+     - E
    * - model_vref: largest model minus macro VREF, -40 C to 125 C
      - 1.5 mV
-     - 0.27 mV
-     - 0.27 mV
-     - 0.25 mV
+     - 0.31 mV
+     - 0.31 mV
+     - 0.26 mV
      - ss_cold
      - model and extracted
-     - D
+     - E
    * - tout_nonlin (stretch): TOUT after a line through -40 C and 125 C
      - 0.5 C
-     - 0.030 C
-     - 0.213 C
-     - 0.305 C
-     - ff_hot
+     - 0.94 C
+     - 0.96 C
+     - 0.94 C
+     - ss_cold, missed
      - model
-     - D
+     - E
    * - powerup (the project's row): VREF from -0.1 V against 0 V
      - 0.5 mV
-     - 0.0022
-     - 0.0085
-     - 0.0004
+     - 0.0019
+     - 0.0083
+     - 0.0003
      - ss_cold
      - extracted
-     - D
+     - E
    * - startup_margin (the project's row): operating VBG less the trip, 2.97 V / 3.63 V
      - 200 mV
      - 454.9 / 416.8
@@ -373,31 +374,31 @@ worst one at each corner is given, and the worst corner is marked in the last bu
      - 682.4 / 642.7
      - ss_cold, 3.63 V
      - extracted
-     - D
+     - E
    * - startup_ends (the project's row): startup after a 1 us ramp, 2.97 V / 3.63 V
      - 200 us
-     - 69.0 / 60.7
-     - 75.8 / 66.0
-     - 61.8 / 55.3
+     - 68.3 / 60.0
+     - 75.3 / 65.3
+     - 61.3 / 54.7
      - ss_cold, 2.97 V
      - extracted
-     - D
+     - E
 
 The README gives the figures of the earlier circuits beside these.
 
-tout_nonlin meets its stretch limit since the temperature amplifier corrects TOUT's bow. The kit's
-npn13G2 gives its emission coefficient a temperature coefficient (tnf = 1.5e-4 per kelvin), so the
-pair's ΔVBE over VT ln 8 rises from 1.012 at -40 C to 1.042 at 125 C, and above 95 C the Q2
-array's substrate leakage lifts VPTAT further. A seventh of the gain network's upper leg is rhigh,
-so the gain falls by about 200 ppm/K, and four npn13G2 units pull the amplifier's input below VPTAT
-through 5.8 Mohm of rhigh by the same leakage law (1.8 mV at 125 C, under 50 uV below 65 C). The
-macro's own TOUT bows by 0.024 / 0.244 / 0.289 C in the same run (run D), within 0.04 C of the
-model.
+tout_nonlin misses its stretch limit. The kit's npn13G2 gives its emission coefficient a
+temperature coefficient (tnf = 1.5e-4 per kelvin), so the pair's ΔVBE over VT ln 8 rises from
+1.012 at -40 C to 1.042 at 125 C, and above 95 C the Q2 array's substrate leakage lifts VPTAT
+further. A seventh of the gain network's upper leg is rhigh, so the gain falls by about 200 ppm/K
+and takes out most of the first part, which leaves 0.94 / 0.96 / 0.94 C at tt / ss_cold / ff_hot
+(model, run E) against 1.69 / 1.77 / 1.63 C before; the macro's own TOUT bows by 0.94 / 0.96 / 0.95 C. A copy of the leakage on the amplifier's input
+met the row (0.03 / 0.21 / 0.30 C in run D), but the macro then found no operating point in four
+static benches at the sf crossing, so it was taken out (design notes).
 
-VREF still turns up above 110 C, by 0.76 / 1.43 / 0.24 mV from 110 C to 125 C at tt / ss_cold
-(2.97 V) / ff_hot (3.63 V) in the tc bench (run D), against 0.88 / 1.54 / 0.42 mV in run C. The Q2
+VREF still turns up above 110 C, by 0.78 / 1.47 / 0.26 mV from 110 C to 125 C at tt / ss_cold
+(2.97 V) / ff_hot (3.63 V) in the tc bench (run E), against 0.88 / 1.54 / 0.42 mV in run C. The Q2
 array's 112 extra units leak about 89 pA each to the substrate at 125 C, and R1 sees that. vref_tc
-at ss_cold is therefore 28.5 ppm/C, where about 20 ppm/C would be left without the upturn; the
+at ss_cold is therefore 28.7 ppm/C, where about 20 ppm/C would be left without the upturn; the
 limit is 60 ppm/C.
 
 Noise at the sampler
@@ -410,7 +411,7 @@ has a 55 pF decap and a follower whose loop crosses near 0.7 MHz, so its noise h
 1 MHz. AGND sits on 20 pF behind a one-stage buffer. REFP and REFN keep their fast refamps (loop at
 5 MHz or more for the settling rows) and no decap, so their noise keeps growing to tens of MHz. RMS
 noise at 125 C in the 0.4 V range, from the noise bench (.noise at the operating point, extracted
-core, run D), beside the same bench on the circuit of run C (commit 3e21f6b):
+core, run E), beside the same bench on the circuit of run C (commit 3e21f6b):
 
 .. list-table::
    :header-rows: 1
@@ -420,19 +421,19 @@ core, run D), beside the same bench on the circuit of run C (commit 3e21f6b):
      - 1 Hz to 100 MHz, tt / ss_cold / ff_hot
      - 1 Hz to 100 MHz, circuit of run C
    * - VREF
-     - 93.2 / 91.8 / 93.4 uV
-     - 100.3 / 94.4 / 107.8 uV
+     - 93.4 / 92.0 / 93.6 uV
+     - 100.4 / 94.5 / 108.0 uV
      - 421.3 / 410.2 / 437.8 uV
    * - AGND
-     - 43.6 / 43.1 / 44.5 uV
-     - 48.1 / 47.0 / 49.6 uV
+     - 43.7 / 43.1 / 44.6 uV
+     - 48.2 / 47.1 / 49.7 uV
      - 52.8 / 52.2 / 53.9 uV
    * - REFP
      - 143.4 / 147.8 / 139.3 uV
      - 469.0 / 461.5 / 485.1 uV
      - 469.4 / 461.9 / 485.4 uV
    * - REFN
-     - 139.7 / 144.7 / 135.0 uV
+     - 139.7 / 144.7 / 135.1 uV
      - 509.1 / 488.5 / 534.4 uV
      - 509.2 / 488.7 / 534.5 uV
 
@@ -535,12 +536,12 @@ adds the core block's VBG density and the follower's own at 125 C.
      - Transistors tt / ss_cold / ff_hot
      - Difference
    * - VREF, largest model minus macro over temperature
-     - 0.27 / 0.27 / 0.25 mV (model_vref)
+     - 0.31 / 0.31 / 0.26 mV (model_vref)
      - the macro's VREF at the tc bench's temperatures
      - within 0.3 mV
    * - VREF box TC at the corner's supply
      - 7.77 / 27.48 / 19.02 ppm/C
-     - 7.25 / 28.41 / 18.79 ppm/C (tc)
+     - 7.20 / 28.66 / 18.74 ppm/C (tc)
      - within 1 ppm/C
    * - REFP PSRR at 10 kHz, worse range
      - 61.5 / 59.5 / 59.8 dB
@@ -548,26 +549,26 @@ adds the core block's VBG density and the follower's own at 125 C.
      - within 0.1 dB
    * - REFP PSRR at 100 kHz
      - 54.1 / 53.8 / 52.9 dB
-     - 53.9 / 53.7 / 52.7 dB
-     - model up to 0.2 dB higher
+     - 53.8 / 53.7 / 52.6 dB
+     - model up to 0.3 dB higher
    * - REFP PSRR at 1 MHz
      - 46.9 / 45.9 / 48.5 dB
      - 44.8 / 44.3 / 45.7 dB
      - model 1.6 to 2.9 dB higher
    * - VREF noise, 1 Hz to 1 MHz at 125 C
      - 95.1 / 92.6 / 97.1 uV
-     - 93.2 / 91.8 / 93.4 uV
-     - model up to 3.7 uV higher
+     - 93.4 / 92.0 / 93.6 uV
+     - model up to 3.5 uV higher
    * - VREF sigma at tt
      - 7.51 mV
-     - 7.19 mV (200 samples, run M2); 6.74 mV (40 samples, run D); 8.08 mV (40 samples, run O)
+     - 7.19 mV (200 samples, run M2); 6.74 mV (40 samples, run E); 8.08 mV (40 samples, run O)
      - model 4.4% above the 200-sample run
    * - TOUT nonlinearity
-     - 0.030 / 0.213 / 0.305 C
-     - 0.024 / 0.244 / 0.289 C
-     - within 0.04 C
+     - 0.941 / 0.960 / 0.945 C
+     - 0.944 / 0.962 / 0.946 C
+     - within 0.003 C
 
-Every figure of this table is from run D unless it names another: the model from its block runs at
+Every figure of this table is from run E unless it names another: the model from its block runs at
 the corner, the transistors from the macro with the extracted core. Of VREF's noise at 125 C, the
 core gives 84 uV and the VREF follower 44 uV at tt (model), where the former follower gave 111 uV.
 At 1 MHz the model's rejection is 1.6 dB to 2.9 dB higher than the macro's. Its block runs take
@@ -588,10 +589,10 @@ The start-up pulls sense2 down through an NMOS injector whenever the core carrie
 A quarter copy of load1 sinks the current of a weak PMOS chain at the injector's gate, so the
 injector is off once Q1's collector current is a fraction of its operating value, whatever VDD. The
 trip lies 274.1 mV below the operating VBG at ss_cold and 3.63 V, the nearest of the six corner and
-supply points (startup_margin, run D), at 36% of the operating current (run C). In run T every one of
+supply points (startup_margin, run E), at 36% of the operating current (run C). In run T every one of
 the 20 samples at ss, 3.63 V, -40 C with best-case npn13G2 and worst-case rppd holds VREF still
 (0 mV peak to peak over the last 150 us of a 400 us power-up, against 0.1 mV). From 0 V and a 1 us
-ramp, VREF is within 0.5% after 75.8 us at worst (ss_cold, 2.97 V, run D). Run T was made on the
+ramp, VREF is within 0.5% after 75.3 us at worst (ss_cold, 2.97 V, run E). Run T was made on the
 circuit of run C; the core and its start-up have not changed since but for the core amplifier's
 mirror.
 
@@ -628,7 +629,9 @@ With a 1 ms ramp VREF is within 0.5% of its final value before the ramp ends, on
 Curves
 ------
 
-Every plot is drawn by ``make plots`` from the folder of run D, and names that run.
+Every plot is drawn by ``make plots`` from the folder of a sign-off run, and names that run. They come from run D, whose temperature amplifier still carried the leakage replica, so
+the TOUT curves show that circuit (residual 0.03 to 0.30 C); the other curves match run E's figures
+within their printed digits or nearly so.
 
 .. figure:: plots/vref_tc.png
 
@@ -671,5 +674,5 @@ Notes
 VREF noise is an estimate from .noise at the operating point, because ngspice has no periodic noise
 analysis and its devices are silent in a transient. The supply current is the average over the last
 8 us of a transient with every output sampled. The macro's benches simulate the core's extraction,
-and the core's own sign-off (signoff/core.toml, run D) reads core_vbg 1189.4 to 1200.5 mV over
+and the core's own sign-off (signoff/core.toml, run E) reads core_vbg 1189.4 to 1200.5 mV over
 the three corners.

@@ -295,6 +295,14 @@ TOUT low at tt
 Core layout
 -----------
 
+Fault build lost a kit module (2026-12-26)
+   In one CI run the r2_short fault did not build: the faults rebuild the core's GDS at the same
+   time, and the kit's PCell library writes each module's preprocessed copy into the temp folder
+   under a fixed name and deletes it after loading, so one build removed the other's copy
+   (FileNotFoundError on via_stack_code_pre.py). layout/core.py now points Python's temp folder
+   at a folder of its own for each build and removes it at exit. Three builds at once then
+   wrote the same layout.
+
 Via pads under the minimum metal area
    Via pads of 0.3 um gave M2.d, M3.d and M4.d errors. They are 0.4 um.
 
@@ -543,8 +551,11 @@ Temperature output nonlinearity
       correction the wrong way, and TOUT -2.5% at ff_hot.
    3. A seventh of RF in rhigh for the nf term, and a copy of the core's leakage on the input:
       four npn13G2 units pull XPIN's gate below VPTAT through 5.8 Mohm of rhigh, by 1.8 mV at
-      125 C, 0.5 mV at 110 C and under 50 uV below 65 C. This one is kept: 0.030 / 0.213 /
-      0.304 C at tt / ss_cold / ff_hot (model bench, schematic), TOUT +1.22% at ss_cold and
-      -1.59% at ff_hot in main, pm_tamp 60.3 / 59.6 / 59.4 degrees. A first form with 0.5 Mohm
-      of rppd and 36 units drew 3 nA from VPTAT at 125 C and moved VREF by 0.26 mV, and was
-      dropped. The 1.35 pF cmim on the gate holds it still while the sampling kicks swing stage1.
+      125 C, 0.5 mV at 110 C and under 50 uV below 65 C: 0.030 / 0.213 / 0.304 C at tt / ss_cold /
+      ff_hot, TOUT +1.30% at ss_cold and -1.48% at ff_hot in main, pm_tamp 60.3 / 59.5 / 59.4
+      degrees (the CI sign-off on commit abf6186). With it, at the sf crossing (schematic),
+      stab_core, stab_tamp and stab_refn (0.4 V range) found no operating point and psrr (0.4 V
+      range) did not finish; with the four units deleted each of them converges. An off
+      npn13G2 on a high-impedance node is the same trouble as the core's leakage units. The
+      replica was taken out, and the seventh of RF in rhigh stays: 0.94 / 0.96 / 0.94 C (model
+      bench, extracted core, 2026-12-26). The row stays missed (signoff/pending).

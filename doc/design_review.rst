@@ -12,10 +12,11 @@ run signoff/paitra.toml --release``, commit adab94d, 2026-12-25), unless the row
 Rows R21 to R30 cite run C, the sign-off of the CI run on commit 5d24d78 (extracted core, the other
 blocks from their schematics), run X, ``signoff sim`` of the static benches on the extracted core
 (2026-12-25, the circuit of run C), and run H, the schematic with and without rshunt
-(2026-12-25). Rows R22, R23, R29 and R30, closed in the third cut, and rows R31 to R36 cite run D,
-the sign-off of the CI run on commit abf6186 (2026-12-26, extracted core), and runs M2, O and L:
-``make mismatch-200``, ``make output-sigma`` and ``make load-margin`` on the same circuit (extracted,
-2026-12-26). Where a finding is open, the row says so, and signoff/pending lists what is not built.
+(2026-12-25). Rows R22, R23, R29 and R30, closed in the third cut, and rows R31 to R36 cite run E,
+the sign-off of the CI run on commit cd10ecc (2026-12-26, extracted core), run D, the same on commit
+abf6186, whose temperature amplifier still carried a leakage replica on its input, and runs M2, O
+and L: ``make mismatch-200``, ``make output-sigma`` and ``make load-margin`` on the circuit of run D
+(extracted, 2026-12-26). Where a finding is open, the row says so, and signoff/pending lists what is not built.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +207,7 @@ the sign-off of the CI run on commit abf6186 (2026-12-26, extracted core), and r
        output-sigma`` runs the dc bench, which now prints every output and the span, in 40
        fixed-seed samples at tt in both ranges, and the datasheet quotes each sigma beside the
        model's, which now counts every amplifier's mirror and current sources.
-     - vref_tc_mismatch: 6.1 to 39.9 ppm/C over the 10 samples, the largest in sample 6, against 60 ppm/C (run D). ``make output-sigma`` (run O, extracted): VREF 8.08, AGND
+     - vref_tc_mismatch: 6.1 to 39.8 ppm/C over the 10 samples, the largest in sample 6, against 60 ppm/C (run E). ``make output-sigma`` (run O, extracted): VREF 8.08, AGND
        6.12, REFP 10.8 / 12.7, REFN 8.49 / 7.02, span 6.49 / 9.31 and TOUT 16.3 mV in the 0.4 /
        0.8 V range, against the model's 7.51, 5.74, 9.09 / 10.76, 7.56 / 6.39 and 5.90 / 8.24 mV
        (model bench at tt). The model carries no TOUT offset; TOUT's spread is the temperature
@@ -218,9 +219,9 @@ the sign-off of the CI run on commit abf6186 (2026-12-26, extracted core), and r
      - VREF has its own follower (vrefamp) on a 55 pF decap (R30), and the project row
        noise_wideband bounds VREF's noise from 1 Hz to 100 MHz at 125 C by the specification's
        150 uV. The noise bench prints AGND, REFP and REFN to both bandwidths beside it.
-     - noise_wideband: 100.3 / 94.4 / 107.8 uV at tt / ss_cold / ff_hot (run D, extracted), against 421.3 / 410.2 /
+     - noise_wideband: 100.4 / 94.5 / 108.0 uV at tt / ss_cold / ff_hot (run E, extracted), against 421.3 / 410.2 /
        437.8 uV for the circuit of run C (the same bench on commit 3e21f6b, extracted). vref_noise
-       to 1 MHz: 93.2 / 91.8 / 93.4 uV (run D) against 141.1 / 143.4 / 139.1 uV (run C).
+       to 1 MHz: 93.4 / 92.0 / 93.6 uV (run E) against 141.1 / 143.4 / 139.1 uV (run C).
    * - R24
      - serious
      - No operating point with the extracted core at tt and ff_hot. The 52 ring dummies were drawn
@@ -277,7 +278,7 @@ the sign-off of the CI run on commit abf6186 (2026-12-26, extracted core), and r
        the core's mirror is 8u/20u. The MOS share of VREF is now 1.53 mV, against 5.26 mV. The
        model's offset sum counts each amplifier's pair, mirror and current sources by their gm.
      - ``make mismatch-200`` (run M2, extracted): VREF sigma 7.19 mV, against 9.26 mV for the
-       landed design, and the model's 7.51 mV (4.4% above). vref_sigma, 40 samples: 6.74 mV (run D).
+       landed design, and the model's 7.51 mV (4.4% above). vref_sigma, 40 samples: 6.74 mV (run E).
    * - R30
      - moderate
      - A decap alone does not band-limit a two-stage Miller follower: its noise bandwidth follows
@@ -286,7 +287,7 @@ the sign-off of the CI run on commit abf6186 (2026-12-26, extracted core), and r
        mirror and pair, not its nulling resistor, made the noise), then compensated for 55 pF on
        VREF (11 cmim units, 36,620 um2; its 12 pF Miller capacitor takes 7,990 um2 more): loop
        crossing 0.56 to 0.82 MHz, output pole estimated at 1.7 to 1.9 times the GBW.
-     - pm_vref 85.4 / 84.8 / 81.2 degrees (run D). noise_wideband as in R23. main at 2 pF: 0.47 / 1.30 / 1.48%, VREF read at -0.13 / +0.46 / -0.80% (VBG itself sits 0.8% low at ff_hot) (run D).
+     - pm_vref 85.4 / 84.8 / 81.2 degrees (run E). noise_wideband as in R23. main at 2 pF: 0.48 / 1.50 / 1.22%, VREF read at -0.14 / +0.46 / -0.81% (VBG itself sits 0.8% low at ff_hot; run E).
 
 The changes of the third cut (a follower of VREF's own, the MOS share of VREF's spread, AGND under a
 4 pF load, TOUT's bow and VREF's upturn above 110 C) went first to one more reviewer, who had no part
@@ -309,13 +310,13 @@ in them and read only the specification, the plan and the changes. Rows R31 to R
      - vrefamp's output devices are 54u/0.5u and 216u/0.5u, near weak inversion at 8.5 uA, so their
        gm puts the pole near 1.1 MHz on 57 pF; the GBW is 0.58 to 0.63 MHz with a 12 pF Miller
        capacitor and a 20 kohm zero. The cell draws 14.9 uA at tt, 1.6 uA sigma over mismatch.
-     - pm_vref (run D); vrefamp_block in ``make block-kicks`` prints the estimated pole and GBW.
+     - pm_vref (run E); vrefamp_block in ``make block-kicks`` prints the estimated pole and GBW.
    * - R32
      - moderate
      - Leakage units on Q1's collector make ff_hot the worst corner of vref_tc (24.6 ppm/C).
      - The units did not stay: with them no static bench found its operating point at 125 C
        (design notes). vref_tc is judged at every corner and supply as before.
-     - vref_tc: 7.3 / 28.5 / 18.9 ppm/C at tt / ss_cold / ff_hot (run D); vref_upturn stays in signoff/pending.
+     - vref_tc: 7.2 / 28.7 / 18.8 ppm/C at tt / ss_cold / ff_hot (run E); vref_upturn stays in signoff/pending.
    * - R33
      - moderate
      - 112 unit-sized leakage units would add about 50% to CI's CPU time.
@@ -334,10 +335,13 @@ in them and read only the specification, the plan and the changes. Rows R31 to R
      - Sized in its own kick bench (benches/agnd_kick.sp) at ss_cold: a 30 uA tail and a 160u/0.5u
        pair; class AB was not needed.
      - ``make load-margin`` (run L): AGND -0.35 / -0.24 / -0.78% at tt / ss_cold / ff_hot, where
-       V09 itself sits at -0.8% at ff_hot; pm_agnd 90.1 / 90.0 / 90.2 degrees (run D).
+       V09 itself sits at -0.8% at ff_hot; pm_agnd 90.1 / 90.0 / 90.2 degrees (run E).
    * - R36
      - minor
      - An 11% rhigh share of RF cancels only the tnf part of TOUT's bow, and rhigh's corners move G.
-     - Three attempts (design notes). The kept one has a seventh of RF in rhigh and copies the
-       core's leakage onto the amplifier's input, G centred between the rhigh corners.
-     - tout_nonlin 0.030 / 0.213 / 0.305 C (run D); TOUT in main -0.17 / +1.30 / -1.48% at tt / ss_cold / ff_hot (run D).
+     - Three attempts (design notes). A seventh of RF in rhigh, with G centred between the rhigh
+       corners, stays. The third attempt added a copy of the core's leakage on the amplifier's
+       input and met the row (0.030 / 0.213 / 0.305 C, run D), but four static benches then found
+       no operating point at the sf crossing, so it was taken out. tout_nonlin stays pending.
+     - tout_nonlin 0.94 / 0.96 / 0.94 C (run E); TOUT in main -0.13 / +1.49 / -1.21% at tt / ss_cold / ff_hot (run E); the sf crossing's static benches
+       with the final cell: every entry of the sf crossing passes, and all 84 of ``make crossings`` (schematic, 2026-12-26).

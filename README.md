@@ -47,46 +47,54 @@ Every row of the specification at the three corners. Where a row runs at several
 best-case ones. Every transistor figure comes from the macro with the core's extracted layout
 (capacitance only) and the other blocks from their schematic netlists, at ngspice's default gmin;
 signoff labels such a row "met on the schematic", since not all its blocks are drawn. The run is
-the `signoff run signoff/paitra.toml` of the clean-clone CI run on commit abf6186 (2026-12-26),
-called run D. It ended in SIGNOFF PASS, with both planted faults caught (r1_short by vref_tc, 89.8 ppm/C at ff_hot and 2.97 V; r2_short by model_vref, 138.3 mV at ss_cold). The last column gives run C, the same sign-off on commit 5d24d78
+the `signoff run signoff/paitra.toml` of the clean-clone CI run on commit cd10ecc (2026-12-26),
+called run E. Its spec check passed 24 of 24 items. Its faults check caught r1_short
+(vref_tc, 89.8 ppm/C at ff_hot and 2.97 V in run D) but could not build r2_short: the two faults
+rebuild the core at once, and the kit's PCell library deletes a preprocessed module under a fixed
+name in the temp folder, which the other build had already removed. layout/core.py now gives each
+build a temp folder of its own (commit fbe4668, the GDS unchanged); in run D both faults were caught
+(r2_short by model_vref, 138.3 mV at ss_cold). The CI run on that commit (run F) had not finished when this page was written. The last column gives run C, the same sign-off on commit 5d24d78
 (2026-12-25), the circuit before VREF had its own follower, AGND its 30 uA buffer and TOUT its
 curvature correction.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run C (tt / ss_cold / ff_hot) |
 |---|---|---|---|---|---|---|
-| main_tt: largest output error at the sampling instants | at most 1% | 0.47% (REFN) | | | met | 0.62% |
-| main: the same at every corner | at most 3% | 0.47% | 1.30% (TOUT) | 1.48% (TOUT) | met | 0.62 / 1.58 / 1.57% |
-| vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 7.3 | 28.5 | 18.9 | met | 5.9 / 31.1 / 16.8 |
-| vref_tc_mismatch: the same in each of 10 samples at tt | at most 60 ppm/C | 39.9 (sample 6) | | | met | 41.4 (sample 7) |
+| main_tt: largest output error at the sampling instants | at most 1% | 0.48% (REFN) | | | met | 0.62% |
+| main: the same at every corner | at most 3% | 0.48% | 1.50% (TOUT) | 1.22% (TOUT) | met | 0.62 / 1.58 / 1.57% |
+| vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 7.2 | 28.7 | 18.8 | met | 5.9 / 31.1 / 16.8 |
+| vref_tc_mismatch: the same in each of 10 samples at tt | at most 60 ppm/C | 39.8 (sample 6) | | | met | 41.4 (sample 7) |
 | vref_sigma: 40 mismatch samples | at most 10 mV | 6.74 mV | | | met | 8.42 mV |
 | refp_psrr_10k, both ranges | at least 40 dB | 61.6 | 59.6 | 59.8 | met | 62.6 / 60.2 / 60.7 |
-| refp_psrr_100k | at least 26 dB | 53.9 | 53.7 | 52.7 | met | 53.8 / 53.7 / 52.6 |
+| refp_psrr_100k | at least 26 dB | 53.8 | 53.7 | 52.6 | met | 53.8 / 53.7 / 52.6 |
 | refp_psrr_1m (stretch) | at least 20 dB | 44.8 | 44.3 | 45.7 | met | 45.0 / 44.5 / 46.0 |
-| vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 93.2 | 91.8 | 93.4 | met | 141.1 / 143.4 / 139.1 |
-| noise_wideband (project row): VREF, 1 Hz to 100 MHz at 125 C | at most 150 uV | 100.3 | 94.4 | 107.8 | met | 421.3 / 410.2 / 437.8 (same bench on commit 3e21f6b) |
-| refp_settle: to span/2048 after the kick, both ranges | at most 500 ns | 198 | 249 | 172 | met | 191 / 247 / 174 |
-| refn_settle | at most 500 ns | 206 | 230 | 201 | met | 207 / 229 / 205 |
+| vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 93.4 | 92.0 | 93.6 | met | 141.1 / 143.4 / 139.1 |
+| noise_wideband (project row): VREF, 1 Hz to 100 MHz at 125 C | at most 150 uV | 100.4 | 94.5 | 108.0 | met | 421.3 / 410.2 / 437.8 (same bench on commit 3e21f6b) |
+| refp_settle: to span/2048 after the kick, both ranges | at most 500 ns | 197 | 247 | 172 | met | 191 / 247 / 174 |
+| refn_settle | at most 500 ns | 207 | 228 | 201 | met | 207 / 229 / 205 |
 | idd: sampled loads running | at most 150 uA | 123.8 uA | | | met | 112.0 uA |
-| startup: VREF within 0.5% after a 1 us or 100 us ramp | at most 200 us | 64.5 | 75.8 | 55.3 | met | 62.7 / 74.2 / 53.6 |
+| startup: VREF within 0.5% after a 1 us or 100 us ramp | at most 200 us | 63.7 | 75.3 | 54.7 | met | 62.7 / 74.2 / 53.6 |
 | npn_vce: largest VCE of any npn13G2 | at most 1.5 V | 0.97 | 1.06 | 0.75 | met | 0.97 / 1.06 / 0.75 |
-| pm_core | at least 45 deg | 93.0 | 90.1 | 94.8 | met | 93.1 / 90.1 / 94.7 |
+| pm_core | at least 45 deg | 92.6 | 89.8 | 94.2 | met | 93.1 / 90.1 / 94.7 |
 | pm_agnd | at least 45 deg | 90.1 | 90.0 | 90.2 | met | 90.2 / 90.2 / 90.3 |
 | pm_vref | at least 45 deg | 85.4 | 84.8 | 81.2 | met | 62.5 / 64.1 / 60.3 |
 | pm_refp, both ranges | at least 45 deg | 70.8 | 73.0 | 68.1 | met | 70.8 / 73.0 / 68.1 |
 | pm_refn, both ranges | at least 45 deg | 59.0 | 59.7 | 57.2 | met | 59.0 / 59.7 / 57.2 |
-| pm_tamp | at least 45 deg | 60.3 | 59.5 | 59.4 | met | 59.9 / 58.8 / 59.4 |
-| powerup (project row): VREF from -0.1 V against 0 V | at most 0.5 mV | 0.0022 | 0.0085 | 0.0004 | met | 0.0017 / 0.0075 / 0.0002 |
+| pm_tamp | at least 45 deg | 59.4 | 58.7 | 58.4 | met | 59.9 / 58.8 / 59.4 |
+| powerup (project row): VREF from -0.1 V against 0 V | at most 0.5 mV | 0.0019 | 0.0083 | 0.0003 | met | 0.0017 / 0.0075 / 0.0002 |
 | startup_margin (project row): operating VBG less the start-up's trip, 2.97 V / 3.63 V | at least 200 mV | 454.9 / 416.8 | 310.5 / 274.1 | 682.4 / 642.7 | met | 455.8/417.4, 311.2/274.6, 683.4/643.5 |
-| startup_ends (project row): startup after a 1 us ramp, 2.97 V / 3.63 V | at most 200 us | 69.0 / 60.7 | 75.8 / 66.0 | 61.8 / 55.3 | met | 67.1/59.0, 74.2/64.3, 60.0/53.6 |
-| model_vref: largest model minus macro VREF, -40 C to 125 C | at most 1.5 mV | 0.27 | 0.27 | 0.25 | met | 0.32 / 0.33 / 0.28 |
-| tout_nonlin (stretch): TOUT after a line through -40 C and 125 C | at most 0.5 C | 0.030 | 0.213 | 0.305 | met | 1.69 / 1.77 / 1.63 (missed) |
+| startup_ends (project row): startup after a 1 us ramp, 2.97 V / 3.63 V | at most 200 us | 68.3 / 60.0 | 75.3 / 65.3 | 61.3 / 54.7 | met | 67.1/59.0, 74.2/64.3, 60.0/53.6 |
+| model_vref: largest model minus macro VREF, -40 C to 125 C | at most 1.5 mV | 0.31 | 0.31 | 0.26 | met | 0.32 / 0.33 / 0.28 |
+| tout_nonlin (stretch): TOUT after a line through -40 C and 125 C | at most 0.5 C | 0.94 | 0.96 | 0.94 | missed (stretch, signoff/pending) | 1.69 / 1.77 / 1.63 (missed) |
 
 The core alone (signoff/core.toml, same CI run) passes DRC and LVS (202 devices and 6 ports match) and reads core_vbg 1189.4 to 1200.5 mV on its extraction. idd rose by 11.8 uA: the AGND buffer's tail went from 18 to 30 uA and VREF's follower from
 about 8 to 15 uA. vref_sigma's 40 samples read 6.74 mV here and 8.08 mV in `make output-sigma`, whose
 seed is another; the 200-sample run below is the firmer figure.
 
-Outside the sign-off. "Extracted" means the core's extraction in the macro, as in run D. Runs on
-earlier circuits are marked so and were not repeated:
+Outside the sign-off. "Extracted" means the core's extraction in the macro, as in run E. Run D is the
+same sign-off on commit abf6186, whose circuit differs from run E's only in the temperature
+amplifier: it then carried a leakage replica on its input (doc/design_notes.rst), so the TOUT figures
+of the runs on that circuit belong to it. Runs on earlier circuits are marked so and were not
+repeated:
 
 | Run | Command | Result |
 |---|---|---|
@@ -103,11 +111,11 @@ earlier circuits are marked so and were not repeated:
 | mismatch at ss_cold | `make mismatch-cold` (20 samples, extracted, 2026-12-26) | every sample converged; sigma of VREF 6.98 mV (8.00 mV on the landed design), AGND 5.36, REFP 8.68, REFN 6.70, TOUT 15.9 mV |
 | crossed corners | `make crossings` (schematic, 2026-12-26, the circuit of run E) | 84 entries pass, none missed or failed to run: doc/crossings.rst. With the temperature amplifier's leakage replica (commit abf6186), four static benches found no operating point at the sf crossing |
 | start-up sweep | `make startup-sweep`, landed design | every ramp at every corner within 200 us; worst 68.5 us |
-| block benches | `make block-kicks` (schematic blocks with ideal inputs and bias, 2026-12-26, circuit of run D) | REFP and REFN held within 0.3% of nominal at the switch openings; AGND at 4 pF -0.05 / -0.27 / +0.01% at tt / ss_cold / ff_hot; VREF's follower held within 0.37%, its loop at 86.6 / 86.2 / 80.7 deg, its own noise 35.6 / 32.7 / 43.9 uV to 1 MHz and 55.0 / 45.0 / 66.6 uV to 100 MHz at the corner's temperature; TOUT held +0.06 / +2.82 / -3.11% off the nominal law from an ideal VPTAT, because the gain now moves with the rhigh corners against the core's VPTAT (in the macro main reads TOUT -0.17 / +1.30 / -1.48%) |
+| block benches | `make block-kicks` (schematic blocks with ideal inputs and bias, 2026-12-26, circuit of run D) | REFP and REFN held within 0.3% of nominal at the switch openings; AGND at 4 pF -0.05 / -0.27 / +0.01% at tt / ss_cold / ff_hot; VREF's follower held within 0.37%, its loop at 86.6 / 86.2 / 80.7 deg, its own noise 35.6 / 32.7 / 43.9 uV to 1 MHz and 55.0 / 45.0 / 66.6 uV to 100 MHz at the corner's temperature; TOUT held +0.06 / +2.82 / -3.11% off the nominal law from an ideal VPTAT, because the gain now moves with the rhigh corners against the core's VPTAT (in that circuit's macro main read TOUT -0.17 / +1.30 / -1.48%) |
 
 signoff/pending lists two misses, which gate nothing. Under the project's own key vref_upturn: VREF
-still turns up above 110 C (1.43 mV from 110 C to 125 C at ss_cold, 2.97 V in run D), so vref_tc at
-ss_cold is 28.5 ppm/C against the 22 ppm/C aimed at; the specification's limit is 60 ppm/C. And the
+still turns up above 110 C (1.47 mV from 110 C to 125 C at ss_cold, 2.97 V in run E), so vref_tc at
+ss_cold is 28.7 ppm/C against the 22 ppm/C aimed at; the specification's limit is 60 ppm/C. And the
 stretch row tout_nonlin, missed after three attempts (doc/design_notes.rst): the third met it, but
 took the operating point at the sf crossing with it and was taken out.
 
@@ -227,8 +235,8 @@ means that everything that failed stands in signoff/pending, with its reason.
 
 .ci/run installs what it uses and calls `make check`. A whole .ci/run on a clean clone with an
 empty HOME took 2645 s of wall time (44 minutes) and 230 CPU minutes on 8 cores on 2026-12-26
-(commit abf6186, run D), against the 30 minutes that CI aims at. The macro's spec check took
-1961 s and its two faults 596 s. The main bench holds it: with the extracted core and the RANGE
+(commit abf6186, run D), against the 30 minutes that CI aims at; run E took 2819 s with the crossed
+corners running beside it. In run D the macro's spec check took 1961 s and its two faults 596 s. The main bench holds it: with the extracted core and the RANGE
 change at 130 us, its three corners ran 16, 20 and 14 minutes at tt, ss_cold and ff_hot, in
 parallel, starting about 10 minutes into the macro's check. tc runs 28 times (vref_tc at
 three supplies, vref_tc_mismatch in 10 samples, and the r1_short fault at every corner and supply),
