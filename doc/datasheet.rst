@@ -630,8 +630,8 @@ Curves
 ------
 
 Every plot is drawn by ``make plots`` from the folder of a sign-off run, and names that run. They come from run D, whose temperature amplifier still carried the leakage replica, so
-the TOUT curves show that circuit (residual 0.03 to 0.30 C); the other curves match run E's figures
-within their printed digits or nearly so.
+the TOUT curves show that circuit (residual 0.03 to 0.30 C). The other curves are of a circuit that
+differs from run E's only in the temperature amplifier.
 
 .. figure:: plots/vref_tc.png
 
