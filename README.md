@@ -48,14 +48,14 @@ best-case ones. Every transistor figure comes from the macro with the core's ext
 (capacitance only) and the other blocks from their schematic netlists, at ngspice's default gmin;
 signoff labels such a row "met on the schematic", since not all its blocks are drawn. The run is
 the `signoff run signoff/paitra.toml` of the clean-clone CI run on commit cd10ecc (2026-12-26),
-called run E. Its spec check passed 24 of 24 items. Its faults check caught r1_short
-(vref_tc, 89.8 ppm/C at ff_hot and 2.97 V in run D) but could not build r2_short: the two faults
+called run E. Its spec check passed 24 of 24 items. Its faults check caught r1_short by vref_tc
+but could not build r2_short: the two faults
 rebuild the core at once, and the kit's PCell library deletes a preprocessed module under a fixed
 name in the temp folder, which the other build had already removed. layout/core.py now gives each
-build a temp folder of its own (commit fbe4668, the GDS unchanged); in run D both faults were caught
-(r2_short by model_vref, 138.3 mV at ss_cold). The CI run on that commit (run F) had not finished when this page was written. The last column gives run C, the same sign-off on commit 5d24d78
-(2026-12-25), the circuit before VREF had its own follower, AGND its 30 uA buffer and TOUT its
-curvature correction.
+build a temp folder of its own (commit fbe4668, the GDS unchanged). In run D both faults were caught
+(r1_short by vref_tc, 89.8 ppm/C at ff_hot and 2.97 V; r2_short by model_vref, 138.3 mV at ss_cold). The CI run on that commit (run F) had not finished when this page was written. The last column gives run C, the same sign-off on commit 5d24d78
+(2026-12-25), the circuit before VREF had its own follower, AGND its 30 uA buffer and the
+temperature amplifier its rhigh share.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run C (tt / ss_cold / ff_hot) |
 |---|---|---|---|---|---|---|
