@@ -102,9 +102,13 @@ def psrr_bench(arguments):
         print(f"refp_{label}_db = {measure.rejection_db(frequency, refp / supply, at):.3f}")
 
 
+# the noise bench's spectra, one table an output
+NOISE_TABLES = {"vref": "noise.dat", "agnd": "noise_agnd.dat", "refp": "noise_refp.dat", "refn": "noise_refn.dat"}
+
+
 def noise_bench(arguments):
     check_alive()
-    for output, table in (("vref", "noise.dat"), ("agnd", "noise_agnd.dat"), ("refp", "noise_refp.dat"), ("refn", "noise_refn.dat")):
+    for output, table in NOISE_TABLES.items():
         frequency, density = measure.read_table(folder() / table, ["frequency", "onoise_spectrum"])
         print(f"{output}_uv = {measure.rms_noise(frequency, density, 1, 1e6) * 1e6:.3f}")
         print(f"{output}_wide_uv = {measure.rms_noise(frequency, density, 1, 100e6) * 1e6:.3f}")

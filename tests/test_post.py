@@ -361,7 +361,7 @@ NOISE_DENSITY = {"vref": 10e-9, "agnd": 20e-9, "refp": 5e-9, "refn": 40e-9}
 
 def write_noise(folder, density=NOISE_DENSITY, skip=None):
     frequency = np.logspace(0, 8, 161)
-    for output, table in (("vref", "noise.dat"), ("agnd", "noise_agnd.dat"), ("refp", "noise_refp.dat"), ("refn", "noise_refn.dat")):
+    for output, table in post.NOISE_TABLES.items():
         if output != skip:
             write_table(folder / table, ["frequency", "onoise_spectrum"], [frequency, np.full_like(frequency, density[output])])
 
@@ -382,6 +382,6 @@ def test_noise_fails_on_a_missing_output_or_a_short_sweep(corner, capsys):
     write_noise(corner, skip="refn")
     assert post.run(["noise"]) != 0
     frequency = np.logspace(0, 6, 121)
-    for table in ("noise.dat", "noise_agnd.dat", "noise_refp.dat", "noise_refn.dat"):
+    for table in post.NOISE_TABLES.values():
         write_table(corner / table, ["frequency", "onoise_spectrum"], [frequency, np.full_like(frequency, 1e-8)])
     assert post.run(["noise"]) != 0
