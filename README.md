@@ -53,7 +53,7 @@ but could not build r2_short: the two faults
 rebuild the core at once, and the kit's PCell library deletes a preprocessed module under a fixed
 name in the temp folder, which the other build had already removed. layout/core.py now gives each
 build a temp folder of its own (commit fbe4668, the GDS unchanged). In run D both faults were caught
-(r1_short by vref_tc, 89.8 ppm/C at ff_hot and 2.97 V; r2_short by model_vref, 138.3 mV at ss_cold). The CI run on that commit (run F) had not finished when this page was written. The last column gives run C, the same sign-off on commit 5d24d78
+(r1_short by vref_tc, 89.8 ppm/C at ff_hot and 2.97 V; r2_short by model_vref, 138.3 mV at ss_cold). The CI run on that commit (run F, clean clone, empty HOME) ended in SIGNOFF PASS with exit 0 after 2761 s: spec 24 of 24, both faults caught. The last column gives run C, the same sign-off on commit 5d24d78
 (2026-12-25), the circuit before VREF had its own follower, AGND its 30 uA buffer and the
 temperature amplifier its rhigh share.
 
