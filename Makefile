@@ -31,14 +31,14 @@ signoff: build/gds/core.gds
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
-# the main job: the whole macro at typical
-main:
+# the main job: the whole macro at typical, on the extracted core
+main: build/gds/core.gds
 	signoff sim $(CONFIG) main --corner tt
 
 # one bench at one corner while designing: make bench BENCH=psrr CORNER=ss_cold
 BENCH ?= dc
 CORNER ?= tt
-bench:
+bench: build/gds/core.gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 generated:
@@ -55,7 +55,7 @@ $(EXTRA_CONFIG): $(CONFIG)
 	mkdir -p build
 	cp $(CONFIG) $@
 	printf $(LISTING_BENCH) >> $@
-	printf '\n[[bench]]\nname = "main_4pf"\ndeck = "benches/main_4pf.sp"\npost = "python3 -m paitra.post main --toggle 130e-6 --stop 145e-6"\nminutes = 90\n' >> $@
+	printf '\n[[bench]]\nname = "main_4pf"\ndeck = "benches/main_4pf.sp"\npost = "python3 -m paitra.post main --toggle 7e-6 --stop 22e-6"\nminutes = 40\n' >> $@
 	printf '\n[[bench]]\nname = "tempamp_kick"\ndeck = "benches/tempamp_kick.sp"\npost = "python3 -m paitra.post kick --record tempamp_kick"\nminutes = 20\n' >> $@
 	printf '\n[[bench]]\nname = "refamp_kick"\ndeck = "benches/refamp_kick.sp"\npost = "python3 -m paitra.post kick --record refamp_kick"\nminutes = 20\n' >> $@
 	printf '\n[[bench]]\nname = "agnd_kick"\ndeck = "benches/agnd_kick.sp"\nminutes = 20\n' >> $@
@@ -99,12 +99,12 @@ plots: build/gds/core.gds
 	PYTHONPATH=. $(PYTHON) tools/plots.py $(RUN) doc/plots --label "$(LABEL)" --layout build/plots/core_layout.json
 
 # VREF from a supply that starts at 0 V and one that starts at -0.1 V, at the three corners
-powerup:
+powerup: build/gds/core.gds
 	signoff sim $(CONFIG) powerup --corner tt,ss_cold,ff_hot -j 2 --out build/powerup
 
 # main with every sampled load at 4 pF; each corner must stay within main's 3%
 LOAD_CORNERS := tt ss_cold ff_hot
-load-margin: $(EXTRA_CONFIG)
+load-margin: $(EXTRA_CONFIG) build/gds/core.gds
 	-signoff sim $(EXTRA_CONFIG) main_4pf --corner tt,ss_cold,ff_hot -j 2 --out build/load_margin
 	@status=0; for corner in $(LOAD_CORNERS); do \
 	    value=$$(sed -n 's/^err_pct = //p' build/load_margin/spec/main_4pf/$$corner/post.log 2>/dev/null); \
@@ -123,7 +123,7 @@ startup-tilt:
 # alone with their sampled loads, fed from ideal VPTAT, V09, VBG and bias currents; the bias is PTAT,
 # so 0.71 of typical at ss_cold and 1.3 at ff_hot, and the VREF follower takes half
 BLOCK_BIAS := tt:1e-6 ss_cold:0.71e-6 ff_hot:1.3e-6
-block-kicks: $(EXTRA_CONFIG)
+block-kicks: $(EXTRA_CONFIG) build/gds/core.gds
 	for pair in $(BLOCK_BIAS); do \
 	    corner=$${pair%%:*}; bias=$${pair#*:}; \
 	    signoff sim $(EXTRA_CONFIG) tempamp_kick --corner $$corner --at bias=$$bias --out build/block_kicks/tempamp_$$corner || exit 1; \
@@ -134,21 +134,21 @@ block-kicks: $(EXTRA_CONFIG)
 	done
 
 # 20 mismatch samples of the operating point at ss_cold; a sample that does not converge fails the run
-mismatch-cold:
+mismatch-cold: build/gds/core.gds
 	signoff sim $(CONFIG) dc --corner ss_cold --samples 20 --seed 1 -j 2 --out build/mismatch_cold
 
 # the rows with samples (vref_sigma) at typical with 200 samples in place of the sign-off's 40
-mismatch-200:
+mismatch-200: build/gds/core.gds
 	signoff sim $(CONFIG) dc --corner tt --samples 200 --seed 1 -j $(JOBS) --out build/mismatch_200
 
 # every output's untrimmed spread: 40 fixed-seed mismatch samples at typical in both ranges; the
 # summary line of each range gives the sigma of VREF, AGND, REFP, REFN, the span and TOUT
-output-sigma:
+output-sigma: build/gds/core.gds
 	signoff sim $(CONFIG) dc --corner tt --samples 40 --seed 1 --at rng=0,1 -j $(JOBS) --out build/output_sigma
 
 # start-up from supply ramps of 1 us to 1 ms at the three corners
 STARTUP_RAMPS := 1e-6,1e-5,1e-4,1e-3
-startup-sweep:
+startup-sweep: build/gds/core.gds
 	signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot --at tramp=$(STARTUP_RAMPS) -j $(JOBS) --out build/startup_sweep
 
 # each block's shortest bench at the crossed corners, JOBS simulations at a time, then the record

@@ -1,4 +1,4 @@
-* noise: VREF, AGND, REFP and REFN noise density from 1 Hz to 100 MHz, integrated by the post script
+* noise: VREF, AGND, REFP, REFN and span noise density from 1 Hz to 100 MHz, integrated by the post script
 .include ../cells/paitra.spice
 .include fixtures.spice
 .include static_macro.spice
@@ -6,8 +6,8 @@ XDUT vdd_pin 0 range vref agnd refp refn tout paitra
 .include alive.spice
 .include nodeset_125c.spice
 
-* RANGE does not reach VREF. In the 0.8 V range at 125 C ngspice finds no operating point at tt,
-* so the noise run holds the 0.4 V range.
+* VREF, AGND and TOUT do not see RANGE, so they are read in the 0.4 V range alone. REFP, REFN and
+* the span are read in both.
 .param rng=0
 .control
 set wr_singlescale
@@ -26,5 +26,28 @@ wrdata noise_refp.dat onoise_spectrum
 noise v(refn) vsupply dec 20 1 100meg
 setplot noise7
 wrdata noise_refn.dat onoise_spectrum
+
+* the span the converter holds, REFP against REFN, with their common noise taken out
+noise v(refp,refn) vsupply dec 20 1 100meg
+setplot noise9
+wrdata noise_span.dat onoise_spectrum
+
+* 0.8 V range
+alterparam rng=1
+reset
+op
+let vbg_v = v(xdut.vbg)
+let supply_ua = i(vsense) * 1e6
+echo "vbg_v supply_ua" > alive_wide.dat
+echo "$&vbg_v $&supply_ua" >> alive_wide.dat
+noise v(refp) vsupply dec 20 1 100meg
+setplot noise11
+wrdata noise_refp_wide.dat onoise_spectrum
+noise v(refn) vsupply dec 20 1 100meg
+setplot noise13
+wrdata noise_refn_wide.dat onoise_spectrum
+noise v(refp,refn) vsupply dec 20 1 100meg
+setplot noise15
+wrdata noise_span_wide.dat onoise_spectrum
 .endc
 .end

@@ -34,18 +34,29 @@ def powered(vbg, supply_ua, vbg_nominal=1.2, share=0.1, least_supply_ua=50.0):
     return abs(vbg / vbg_nominal - 1) <= share and supply_ua >= least_supply_ua
 
 
-def check_alive():
+def check_alive(table="alive.dat"):
     """Refuse a static run whose operating point is not the powered-up macro."""
-    vbg, supply = measure.read_row(folder() / "alive.dat", ["vbg_v", "supply_ua"])
+    vbg, supply = measure.read_row(folder() / table, ["vbg_v", "supply_ua"])
     if not powered(vbg, supply):
         raise measure.MeasureError(f"the operating point is not the powered-up macro (VBG {vbg:.4g} V, "
                                    f"supply {supply:.4g} uA)")
 
 
+def check_powered_record(vbg, current):
+    """Refuse a transient that starts or ends away from the powered-up macro: ngspice falls back to a
+    transient operating point when Newton fails, and that can leave the bandgap off."""
+    for label, index in (("start", 0), ("end", -1)):
+        if not powered(vbg[index], current[index] * 1e6):
+            raise measure.MeasureError(f"the record's {label} is not the powered-up macro (VBG {vbg[index]:.4g} V, "
+                                       f"supply {current[index] * 1e6:.4g} uA)")
+
+
 def main_bench(arguments):
-    time, gate, gate_b, vref, agnd, refp, refn, tout = measure.read_table(
-        folder() / "main.dat", ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(vref)", "v(agnd)", "v(refp)", "v(refn)", "v(tout)"])
+    time, gate, gate_b, vref, agnd, refp, refn, tout, vbg, current = measure.read_table(
+        folder() / "main.dat", ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(vref)", "v(agnd)", "v(refp)", "v(refn)", "v(tout)",
+                                "v(xdut.vbg)", "i(vsense)"])
     temperature, vdd = environment_number("SIGNOFF_TEMP"), environment_number("SIGNOFF_VDD")
+    check_powered_record(vbg, current)
     openings = measure.switch_events(time, gate, gate_b, vdd, "open")
     worst = (0.0, "")
     windows = [("narrow", 0, arguments.toggle), ("wide", 1, arguments.stop)]
@@ -62,30 +73,30 @@ def main_bench(arguments):
     print(f"err_pct = {worst[0]:.4f}")
 
 
-def settle_bench(arguments):
-    time, gate, gate_b, refp, refn = measure.read_table(
-        folder() / "sampled.dat", ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(refp)", "v(refn)"])
+def sampled_bench(arguments):
+    """Settling of REFP and REFN after the last full kick, and the supply current over the last window."""
+    time, gate, gate_b, refp, refn, vbg, current = measure.read_table(
+        folder() / "sampled.dat", ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(refp)", "v(refn)", "v(xdut.vbg)", "i(vsense)"])
     vdd, wide = environment_number("SIGNOFF_VDD"), int(environment_number("SIGNOFF_RNG"))
+    check_powered_record(vbg, current)
     span = nominal_outputs(wide, 27)["span"]
-    # the last few periods only: the record may begin with a supply ramp that moves the gates
+
+    # the last few periods only
     recent = time >= time[-1] - RECENT_PERIODS * 1e-6
-    time, gate, gate_b, refp, refn = (column[recent] for column in (time, gate, gate_b, refp, refn))
-    closings = measure.switch_events(time, gate, gate_b, vdd, "close")
+    closings = measure.switch_events(time[recent], gate[recent], gate_b[recent], vdd, "close")
     if len(closings) < 2:
         raise measure.MeasureError("fewer than two sampling kicks in the record")
     kick, next_kick = closings[-2], closings[-1]
-    openings = measure.switch_events(time, gate, gate_b, vdd, "open")
+    openings = measure.switch_events(time[recent], gate[recent], gate_b[recent], vdd, "open")
     opening = openings[(openings > kick) & (openings < next_kick)]
     if len(opening) != 1:
         raise measure.MeasureError("the sampling switch does not open once between the last two kicks")
     # settled value: just before the next kick
     settled_at = next_kick - 1e-9
     for name, signal in (("refp", refp), ("refn", refn)):
-        print(f"{name}_ns = {measure.settle_time(time, signal, kick, opening[0], settled_at, span / 2048) * 1e9:.2f}")
+        settling = measure.settle_time(time[recent], signal[recent], kick, opening[0], settled_at, span / 2048)
+        print(f"{name}_ns = {settling * 1e9:.2f}")
 
-
-def idd_bench(arguments):
-    time, current = measure.read_table(folder() / "sampled.dat", ["time", "i(vsense)"])
     start = time[-1] - arguments.window
     if start < time[0]:
         raise measure.MeasureError("the record is shorter than the averaging window")
@@ -102,16 +113,29 @@ def psrr_bench(arguments):
         print(f"refp_{label}_db = {measure.rejection_db(frequency, refp / supply, at):.3f}")
 
 
-# the noise bench's spectra, one table an output
-NOISE_TABLES = {"vref": "noise.dat", "agnd": "noise_agnd.dat", "refp": "noise_refp.dat", "refn": "noise_refn.dat"}
+# the noise bench's spectra, one table an output, in the 0.4 V range and in the 0.8 V range
+NOISE_TABLES = {"vref": "noise.dat", "agnd": "noise_agnd.dat", "refp": "noise_refp.dat", "refn": "noise_refn.dat",
+                "span": "noise_span.dat"}
+WIDE_RANGE_TABLES = {"refp": "noise_refp_wide.dat", "refn": "noise_refn_wide.dat", "span": "noise_span_wide.dat"}
+SAMPLER_BANDWIDTH = 100e6
 
 
 def noise_bench(arguments):
     check_alive()
-    for output, table in NOISE_TABLES.items():
-        frequency, density = measure.read_table(folder() / table, ["frequency", "onoise_spectrum"])
-        print(f"{output}_uv = {measure.rms_noise(frequency, density, 1, 1e6) * 1e6:.3f}")
-        print(f"{output}_wide_uv = {measure.rms_noise(frequency, density, 1, 100e6) * 1e6:.3f}")
+    check_alive("alive_wide.dat")
+    worst = (0.0, "")
+    for wide, tables, suffix in ((0, NOISE_TABLES, ""), (1, WIDE_RANGE_TABLES, "_08")):
+        for output, table in tables.items():
+            frequency, density = measure.read_table(folder() / table, ["frequency", "onoise_spectrum"])
+            print(f"{output}{suffix}_uv = {measure.rms_noise(frequency, density, 1, 1e6) * 1e6:.3f}")
+            total = measure.rms_noise(frequency, density, 1, SAMPLER_BANDWIDTH)
+            print(f"{output}{suffix}_wide_uv = {total * 1e6:.3f}")
+            if output == "span":
+                band = nominal_outputs(wide, 27)["span"] / 2048
+                worst = max(worst, (total / band, "0.8 V range" if wide else "0.4 V range"))
+    # the span's noise against the settling band, span/2048, in the worse range
+    print(f"# span noise largest against span/2048 in the {worst[1]}")
+    print(f"span_over_band = {worst[0]:.4f}")
 
 
 def dc_bench(arguments):
@@ -205,7 +229,7 @@ def stab_bench(arguments):
     print(f"pm_deg = {margin:.3f}")
 
 
-BENCHES = {"main": main_bench, "settle": settle_bench, "idd": idd_bench, "psrr": psrr_bench, "noise": noise_bench, "dc": dc_bench,
+BENCHES = {"main": main_bench, "sampled": sampled_bench, "psrr": psrr_bench, "noise": noise_bench, "dc": dc_bench,
            "tc": tc_bench, "startup": startup_bench, "stab": stab_bench, "powerup": powerup_bench, "kick": kick_bench}
 
 
@@ -214,7 +238,7 @@ def run(argv=None):
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--toggle", type=float, help="main: RANGE change (s)")
     parser.add_argument("--stop", type=float, help="main: end of the run (s)")
-    parser.add_argument("--window", type=float, default=5e-6, help="main, idd: window before each end (s)")
+    parser.add_argument("--window", type=float, default=5e-6, help="main: window before each end; sampled: supply current window (s)")
     parser.add_argument("--delay", type=float, default=0.0, help="startup: start of the supply ramp (s)")
     parser.add_argument("--hold", type=float, default=5e-6, help="startup: settled stretch needed at the end; powerup: stretch over which the drift is read (s)")
     parser.add_argument("--drift", type=float, default=20e-6, help="tc, dc: largest VREF move at the end of a power-up (V)")

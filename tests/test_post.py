@@ -27,16 +27,17 @@ def corner(tmp_path, monkeypatch):
     return tmp_path
 
 
-def write_main(folder, vref_scale=1.0, refn_scale_wide=1.0):
+def write_main(folder, vref_scale=1.0, refn_scale_wide=1.0, vbg_start=1.2):
     time = np.linspace(0, 60e-6, 60 * 200 + 1)
     wide = time >= 30e-6
     narrow_values, wide_values = nominal_outputs(0, 27), nominal_outputs(1, 27)
     columns = {name: np.where(wide, wide_values[name], narrow_values[name]) for name in ("vref", "agnd", "refp", "refn", "tout")}
     columns["vref"] = columns["vref"] * vref_scale
     columns["refn"] = np.where(wide, columns["refn"] * refn_scale_wide, columns["refn"])
-    names = ["time", "v(phi1_gate)", "v(phi1_gate_b)"] + [f"v({name})" for name in columns]
+    columns["xdut.vbg"] = np.where(time < 1e-6, vbg_start, 1.2)
+    names = ["time", "v(phi1_gate)", "v(phi1_gate_b)"] + [f"v({name})" for name in columns] + ["i(vsense)"]
     gate = sampling_gate(time, 3.3)
-    write_table(folder / "main.dat", names, [time, gate, 3.3 - gate, *columns.values()])
+    write_table(folder / "main.dat", names, [time, gate, 3.3 - gate, *columns.values(), np.full_like(time, 120e-6)])
 
 
 def figures(capsys):
@@ -62,6 +63,12 @@ def test_main_finds_the_worst_output_in_either_window(corner, capsys):
     assert float(found["span_wide_v"]) == pytest.approx(0.82, abs=1e-6)
 
 
+def test_main_refuses_a_run_that_starts_with_the_bandgap_off(corner, capsys):
+    write_main(corner, vbg_start=0.02)
+    assert post.run(["main", "--toggle", "30e-6", "--stop", "60e-6"]) == 1
+    assert "not the powered-up macro" in capsys.readouterr().err
+
+
 def test_main_fails_on_a_missing_or_garbled_record(corner, capsys):
     assert post.run(["main", "--toggle", "30e-6", "--stop", "60e-6"]) == 1
     (corner / "main.dat").write_text("time v(phi1_gate)\n0 garbage\n1 2\n")
@@ -69,24 +76,45 @@ def test_main_fails_on_a_missing_or_garbled_record(corner, capsys):
     assert "error:" in capsys.readouterr().err
 
 
-def test_settle_measures_the_last_kick(corner, capsys):
+SAMPLED_COLUMNS = ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(refp)", "v(refn)", "v(xdut.vbg)", "i(vsense)"]
+
+
+def write_sampled(folder, time, gate, gate_b, refp, refn, current=None, vbg=None):
+    current = np.full_like(time, 100e-6) if current is None else current
+    vbg = np.full_like(time, 1.2) if vbg is None else vbg
+    write_table(folder / "sampled.dat", SAMPLED_COLUMNS, [time, gate, gate_b, refp, refn, vbg, current])
+
+
+def test_sampled_measures_the_last_kick(corner, capsys):
     time = np.linspace(0, 5e-6, 50001)
     since = (time % 1e-6) - 10e-9
     kick = np.where(since >= 0, np.exp(-since / 40e-9), 0.0)
     refp = 1.3 - 0.3 * kick
     refn = 0.5 + 0.1 * np.where(since >= 0, np.exp(-since / 80e-9), 0.0)
     gate = sampling_gate(time, 3.3)
-    write_table(corner / "sampled.dat", ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(refp)", "v(refn)", "i(vsense)"],
-                [time, gate, 3.3 - gate, refp, refn, np.full_like(time, 100e-6)])
-    assert post.run(["settle"]) == 0
+    write_sampled(corner, time, gate, 3.3 - gate, refp, refn)
+    assert post.run(["sampled", "--window", "4e-6"]) == 0
     found = figures(capsys)
     band = 0.8 / 2048
     # the gate crosses half supply a little after the 10 ns edge of the sampled square wave
     assert float(found["refp_ns"]) == pytest.approx(40 * np.log(0.3 / band), abs=1.5)
     assert float(found["refn_ns"]) == pytest.approx(80 * np.log(0.1 / band), abs=1.5)
+    assert float(found["total_ua"]) == pytest.approx(100.0, abs=1e-3)
 
 
-def test_settle_ignores_the_switch_injection_after_the_opening(corner, capsys):
+def test_sampled_takes_the_band_of_the_range(corner, capsys, monkeypatch):
+    # the same REFN record settles later against the 0.4 V range's narrower band
+    monkeypatch.setenv("SIGNOFF_RNG", "0")
+    time = np.linspace(0, 5e-6, 50001)
+    since = (time % 1e-6) - 10e-9
+    refn = 0.7 + 0.1 * np.where(since >= 0, np.exp(-since / 60e-9), 0.0)
+    gate = sampling_gate(time, 3.3)
+    write_sampled(corner, time, gate, 3.3 - gate, np.full_like(time, 1.1), refn)
+    assert post.run(["sampled", "--window", "4e-6"]) == 0
+    assert float(figures(capsys)["refn_ns"]) == pytest.approx(60 * np.log(0.1 / (0.4 / 2048)), abs=1.5)
+
+
+def test_sampled_ignores_the_switch_injection_after_the_opening(corner, capsys):
     time = np.linspace(0, 5e-6, 500001)
     phase = time % 1e-6
     # gate with a 2 ns fall from 480 ns, and an injection spike that starts as it leaves the rail
@@ -94,34 +122,54 @@ def test_settle_ignores_the_switch_injection_after_the_opening(corner, capsys):
     since = phase - 10e-9
     refp = 1.3 - 0.3 * np.where(since >= 0, np.exp(-since / 40e-9), 0.0)
     refp = refp - 5e-3 * ((phase > 480.3e-9) & (phase < 486e-9))
-    write_table(corner / "sampled.dat", ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(refp)", "v(refn)", "i(vsense)"],
-                [time, gate, 3.3 - gate, refp, np.full_like(time, 0.5), np.full_like(time, 100e-6)])
-    assert post.run(["settle"]) == 0
+    write_sampled(corner, time, gate, 3.3 - gate, refp, np.full_like(time, 0.5))
+    assert post.run(["sampled", "--window", "4e-6"]) == 0
     found = figures(capsys)
     assert float(found["refp_ns"]) == pytest.approx(40 * np.log(0.3 / (0.8 / 2048)), abs=1.5)
     assert float(found["refn_ns"]) == 0
 
 
-def test_settle_ignores_the_supply_ramp_before_sampling(corner, capsys):
+def test_sampled_ignores_the_gates_before_sampling(corner, capsys):
     time = np.linspace(0, 10e-6, 100001)
     since = (time % 1e-6) - 10e-9
     sampling = time >= 5e-6
     gate = np.where(sampling, sampling_gate(time, 3.3), 0.0)
-    # before sampling the PMOS gate follows the supply ramp up, with no NMOS edge beside it
+    # before sampling the PMOS gate follows a supply ramp up, with no NMOS edge beside it
     gate_b = np.where(sampling, 3.3 - gate, np.minimum(3.3, time / 2e-6 * 3.3))
     refp = 1.3 - 0.3 * np.where(sampling & (since >= 0), np.exp(-since / 40e-9), 0.0)
-    write_table(corner / "sampled.dat", ["time", "v(phi1_gate)", "v(phi1_gate_b)", "v(refp)", "v(refn)", "i(vsense)"],
-                [time, gate, gate_b, refp, np.full_like(time, 0.5), np.full_like(time, 100e-6)])
-    assert post.run(["settle"]) == 0
+    write_sampled(corner, time, gate, gate_b, refp, np.full_like(time, 0.5))
+    assert post.run(["sampled", "--window", "4e-6"]) == 0
     assert float(figures(capsys)["refp_ns"]) == pytest.approx(40 * np.log(0.3 / (0.8 / 2048)), abs=1.5)
 
 
-def test_idd_averages_the_supply_current(corner, capsys):
+def test_sampled_averages_the_supply_current_over_its_window(corner, capsys):
     time = np.linspace(0, 30e-6, 30001)
-    current = 100e-6 + 50e-6 * (sampling_gate(time, 1.0) > 0.5)
-    write_table(corner / "sampled.dat", ["time", "i(vsense)"], [time, current])
-    assert post.run(["idd", "--window", "10e-6"]) == 0
+    gate = sampling_gate(time, 3.3)
+    # 150 uA while phase 1 is high (48% of the period), 100 uA otherwise; 30 uA more before the window
+    current = 100e-6 + 50e-6 * (gate > 1.65) + 30e-6 * (time < 20e-6)
+    write_sampled(corner, time, gate, 3.3 - gate, np.full_like(time, 1.3), np.full_like(time, 0.5), current)
+    assert post.run(["sampled", "--window", "10e-6"]) == 0
     assert float(figures(capsys)["total_ua"]) == pytest.approx(124.0, abs=0.2)
+    assert post.run(["sampled", "--window", "40e-6"]) == 1
+
+
+def test_sampled_refuses_a_record_that_is_not_the_powered_macro(corner, capsys):
+    time = np.linspace(0, 5e-6, 50001)
+    gate = sampling_gate(time, 3.3)
+    flat = np.full_like(time, 1.3)
+    # the bandgap off at the start, as a transient operating point can leave it
+    vbg = np.where(time < 1e-6, 0.05, 1.2)
+    write_sampled(corner, time, gate, 3.3 - gate, flat, flat - 0.8, vbg=vbg)
+    assert post.run(["sampled", "--window", "4e-6"]) == 1
+    write_sampled(corner, time, gate, 3.3 - gate, flat, flat - 0.8, current=np.full_like(time, 1e-9))
+    assert post.run(["sampled", "--window", "4e-6"]) == 1
+    assert "not the powered-up macro" in capsys.readouterr().err
+
+
+def test_sampled_fails_on_a_missing_or_garbled_record(corner, capsys):
+    assert post.run(["sampled"]) == 1
+    (corner / "sampled.dat").write_text(" ".join(SAMPLED_COLUMNS) + "\n0 0 3.3 1.3 0.5 1.2 x\n")
+    assert post.run(["sampled"]) == 1
 
 
 def test_stab_margin_from_two_runs(corner, capsys):
@@ -356,14 +404,17 @@ def test_kick_fails_on_a_missing_or_garbled_record(corner, capsys):
     assert "error:" in capsys.readouterr().err
 
 
-NOISE_DENSITY = {"vref": 10e-9, "agnd": 20e-9, "refp": 5e-9, "refn": 40e-9}
+NOISE_DENSITY = {"vref": 10e-9, "agnd": 20e-9, "refp": 5e-9, "refn": 40e-9, "span": 15e-9}
+WIDE_RANGE_DENSITY = {"refp": 6e-9, "refn": 30e-9, "span": 25e-9}
 
 
-def write_noise(folder, density=NOISE_DENSITY, skip=None):
+def write_noise(folder, density=NOISE_DENSITY, wide_density=WIDE_RANGE_DENSITY, skip=None):
     frequency = np.logspace(0, 8, 161)
-    for output, table in post.NOISE_TABLES.items():
-        if output != skip:
-            write_table(folder / table, ["frequency", "onoise_spectrum"], [frequency, np.full_like(frequency, density[output])])
+    for tables, densities in ((post.NOISE_TABLES, density), (post.WIDE_RANGE_TABLES, wide_density)):
+        for output, table in tables.items():
+            if table != skip:
+                write_table(folder / table, ["frequency", "onoise_spectrum"], [frequency, np.full_like(frequency, densities[output])])
+    (folder / "alive_wide.dat").write_text("vbg_v supply_ua\n1.2001 133.9\n")
 
 
 def test_noise_integrates_each_output_to_1_mhz_and_to_100_mhz(corner, capsys):
@@ -376,11 +427,32 @@ def test_noise_integrates_each_output_to_1_mhz_and_to_100_mhz(corner, capsys):
     assert float(found["agnd_wide_uv"]) == pytest.approx(200.0, rel=1e-3)
     assert float(found["refp_uv"]) == pytest.approx(5.0, rel=1e-3)
     assert float(found["refn_wide_uv"]) == pytest.approx(400.0, rel=1e-3)
+    assert float(found["span_wide_uv"]) == pytest.approx(150.0, rel=1e-3)
+    assert float(found["refp_08_wide_uv"]) == pytest.approx(60.0, rel=1e-3)
+    assert float(found["span_08_uv"]) == pytest.approx(25.0, rel=1e-3)
 
 
-def test_noise_fails_on_a_missing_output_or_a_short_sweep(corner, capsys):
-    write_noise(corner, skip="refn")
+def test_noise_holds_the_span_to_the_band_of_the_worse_range(corner, capsys):
+    # 150 uV against 195.3 uV in the 0.4 V range, 250 uV against 390.6 uV in the 0.8 V range
+    write_noise(corner)
+    assert post.run(["noise"]) == 0
+    assert float(figures(capsys)["span_over_band"]) == pytest.approx(150 / (0.4e6 / 2048), rel=1e-3)
+    # the other order: the 0.8 V range worse
+    write_noise(corner, wide_density={"refp": 6e-9, "refn": 30e-9, "span": 45e-9})
+    assert post.run(["noise"]) == 0
+    assert float(figures(capsys)["span_over_band"]) == pytest.approx(450 / (0.8e6 / 2048), rel=1e-3)
+
+
+def test_noise_fails_on_a_missing_output_a_short_sweep_or_a_dead_range(corner, capsys):
+    write_noise(corner, skip="noise_refn.dat")
     assert post.run(["noise"]) != 0
+    write_noise(corner, skip="noise_span_wide.dat")
+    (corner / "noise_span_wide.dat").unlink(missing_ok=True)
+    assert post.run(["noise"]) != 0
+    write_noise(corner)
+    (corner / "alive_wide.dat").write_text("vbg_v supply_ua\n0.0312 0.01\n")
+    assert post.run(["noise"]) != 0
+    write_noise(corner)
     frequency = np.logspace(0, 6, 121)
     for table in post.NOISE_TABLES.values():
         write_table(corner / table, ["frequency", "onoise_spectrum"], [frequency, np.full_like(frequency, 1e-8)])
