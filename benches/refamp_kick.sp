@@ -2,7 +2,7 @@
 .include ../cells/refamp.spice
 .include ../cells/reftree.spice
 .include fixtures.spice
-.param rng=1 bias=1u
+.param rng=1 bias=1u decap_side=80u
 
 * The bias block's PTAT currents are 0.71 of typical at ss_cold, so run that corner with bias=0.71u.
 
@@ -29,6 +29,10 @@ XREFN vdd_pin 0 tapn refn refn ib_refn refamp
 CWREFP refp 0 50f
 CWFB fb 0 20f
 CWTAPN tapn 0 20f
+
+* output decaps as in the macro
+XCDREFP refp 0 cap_cmim w={decap_side} l={decap_side}
+XCDREFN refn 0 cap_cmim w={decap_side} l={decap_side}
 
 .nodeset v(refp)={1.100+0.2*rng} v(refn)={0.700-0.2*rng} v(fb)=0.9 v(tapn)={0.700-0.2*rng}
 

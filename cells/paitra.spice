@@ -55,6 +55,12 @@ XCAGND4 AGND VSS cap_cmim w=57.7u l=57.7u
 XCTOUT1 TOUT VSS cap_cmim w=40u l=40u
 XCTOUT2 TOUT VSS cap_cmim w=40u l=40u
 
+* REFP and REFN decaps, 9.6 pF each
+* They hold the sampling kick near 100 mV. Much more puts the output pole below the loop's
+* crossover and slows the settling.
+XCREFP REFP VSS cap_cmim w=80u l=80u
+XCREFN REFN VSS cap_cmim w=80u l=80u
+
 * routing between blocks
 XCWVBG VBG VSS cparasitic c=60f
 XCWV09 V09 VSS cparasitic c=40f

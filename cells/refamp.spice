@@ -1,28 +1,28 @@
-* reference buffer, two-stage Miller amplifier with class-AB output
+* reference buffer, two-stage Miller amplifier with class-AB output and a low-noise first stage
 .subckt refamp VDD VSS INP INN OUT IB
 
 * bias input, 1 uA
-* Every PMOS source copies 1u/2u fingers of the bias diode, so the ratios hold at narrow width.
 XMB IB IB VDD VDD sg13_hv_pmos w=2u l=2u ng=2
+XCIB IB VDD cap_cmim w=25u l=25u
 
-* input stage, 5 uA tail
-* W/L of 4 puts the pair in moderate inversion, so the Miller slew rate per unit of loop
-* bandwidth is about twice that of a weak-inversion pair.
-XMT tail IB VDD VDD sg13_hv_pmos w=10u l=2u ng=10
-XMP1 mirror INN tail tail sg13_hv_pmos w=8u l=2u ng=2
-XMP2 first INP tail tail sg13_hv_pmos w=8u l=2u ng=2
+* input stage, 8 uA tail
+* The pair runs near weak inversion for the most gm per microampere, because the loop's noise
+* to 100 MHz scales with the pair's density times the crossover.
+XMT tail IB VDD VDD sg13_hv_pmos w=16u l=2u ng=16
+XMP1 mirror INN tail tail sg13_hv_pmos w=100u l=1u ng=10
+XMP2 first INP tail tail sg13_hv_pmos w=100u l=1u ng=10
 
-* mirror load, 5:7
-* The class-AB control returns its 1 uA into the first-stage node, so the output side of the
-* mirror sinks 3.5 uA against 2.5 uA. That current and the tail come from the same diode at
-* similar VDS, which keeps the systematic offset below a millivolt.
-XMN1 mirror mirror VSS VSS sg13_hv_nmos w=5u l=2u ng=5
-XMN2 first mirror VSS VSS sg13_hv_nmos w=7u l=2u ng=7
+* mirror load, 1:1
+* W/L of 4 keeps the mirror's VGS low enough for REFN's 0.5 V input at 125 C. At 4u/8u the pair
+* lost its headroom there and REFN latched at ground.
+XMN1 mirror mirror VSS VSS sg13_hv_nmos w=16u l=4u ng=2
+XMN2 first mirror VSS VSS sg13_hv_nmos w=16u l=4u ng=2
+
+* control current and its twin
+XMAB gate_p IB VDD VDD sg13_hv_pmos w=4u l=4u ng=2
+XMAB2 mirror IB VDD VDD sg13_hv_pmos w=4u l=4u ng=2
 
 * class-AB bias stacks, 0.5 uA each
-* Each stack copies one finger of an output device in series with a copy of the floating
-* device, so the translinear loop sets 16 times the stack current in either output device.
-* The floating devices see 2 V more VDS than their copies, which lifts that to about 10 uA.
 XMSN vbn IB VDD VDD sg13_hv_pmos w=1u l=2u ng=1
 XMNS2 vbn vbn nref VSS sg13_hv_nmos w=1u l=1u ng=1
 XMNS1 nref nref VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
@@ -31,22 +31,25 @@ XMNB nsink nsink VSS VSS sg13_hv_nmos w=1u l=2u ng=1
 XMPS1 pref pref VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1
 XMPS2 vbp vbp pref VDD sg13_hv_pmos w=3u l=1u ng=1
 XMSP vbp nsink VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XCBN vbn VSS cap_cmim w=30u l=30u
+XCBP vbp VDD cap_cmim w=30u l=30u
 
-* floating class-AB control, 1 uA
-XMAB gate_p IB VDD VDD sg13_hv_pmos w=2u l=2u ng=2
+* floating class-AB control
 XMFN gate_p vbn first VSS sg13_hv_nmos w=1u l=1u ng=1
 XMFP first vbp gate_p VDD sg13_hv_pmos w=3u l=1u ng=1
 
 * PMOS gate clamp
-* The diode from VDD holds gate_p within about 1.1 V of VDD during the kick. Without it the
-* floating control pulls gate_p to the first-stage node, and only its 1 uA brings it back.
 XMCL VDD VDD gate_p VSS sg13_hv_nmos w=2u l=0.5u ng=1
 
-* class-AB output, 10 uA quiescent
+* class-AB output
 XMON OUT first VSS VSS sg13_hv_nmos w=16u l=0.5u ng=16
 XMOP OUT gate_p VDD VDD sg13_hv_pmos w=48u l=0.5u ng=16
 
-* Miller compensation, 0.29 pF
-XRZ first comp VSS rppd w=1u l=60u
-XCC comp OUT cap_cmim w=14u l=14u
+* Miller compensation on both output gates
+* The second cap holds gate_p to the output during the kick. With the first-stage cap alone the
+* floating control swung gate_p by 0.3 V and REFP overshot by 90 mV.
+XRZ first comp VSS rppd w=1u l=80u
+XCC comp OUT cap_cmim w=26u l=26u
+XRZP gate_p comp_p VSS rppd w=1u l=120u
+XCCP comp_p OUT cap_cmim w=22u l=22u
 .ends refamp
