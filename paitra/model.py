@@ -395,3 +395,45 @@ def refp_rejection_db(v09_per_supply, refp_per_v09, refp_per_supply):
 def vref_density(core_density, follower_density):
     """VREF noise density: VBG's through the follower, and the follower's own, uncorrelated."""
     return np.hypot(np.abs(core_density), np.abs(follower_density))
+
+
+def filtered_density(source_density, transfer, own_density):
+    """A node's noise density: a source's density through a transfer, and the node's own, uncorrelated."""
+    source, transfer, own = (np.asarray(value) for value in (source_density, transfer, own_density))
+    if not (source.shape == transfer.shape == own.shape) or source.size == 0:
+        raise ModelError("a density, its transfer and the node's own density must share one frequency grid")
+    for name, value in (("source density", source), ("transfer", transfer), ("own density", own)):
+        if not np.all(np.isfinite(value)):
+            raise ModelError(f"the {name} holds a value that is not finite")
+    if np.any(np.iscomplex(source)) or np.any(np.iscomplex(own)) or np.any(source.real < 0) or np.any(own.real < 0):
+        raise ModelError("a noise density must be real and not negative")
+    return np.hypot(np.abs(transfer) * source.real, own.real)
+
+
+@dataclass
+class ReferenceBlock:
+    """One range of the REFP and REFN refamps with their tree, from an ideal V09.
+
+    refp_gain and refn_gain are the complex transfers from V09. The own densities are the refamps'
+    and the tree's noise at REFP, at REFN and across REFP - REFN.
+    """
+
+    refp_gain: np.ndarray
+    refn_gain: np.ndarray
+    refp_own: np.ndarray
+    refn_own: np.ndarray
+    span_own: np.ndarray
+
+
+def reference_densities(v09_density, block):
+    """REFP, REFN and span noise densities in one range.
+
+    V09's noise reaches REFP and REFN through one loop and one tree, so it is coherent at the two
+    outputs and the span sees it through the difference of the two transfers. The REFP refamp's own
+    noise reaches REFN through the tree as well, which the block's span density already holds.
+    """
+    return {
+        "refp": filtered_density(v09_density, block.refp_gain, block.refp_own),
+        "refn": filtered_density(v09_density, block.refn_gain, block.refn_own),
+        "span": filtered_density(v09_density, np.asarray(block.refp_gain) - np.asarray(block.refn_gain), block.span_own),
+    }

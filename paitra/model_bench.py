@@ -19,7 +19,13 @@ DEVICE_TEMPERATURES = (-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125)
 DEVICE_DECKS = ("pair.sp", "resistors.sp", "load.sp", "follower.sp", "tempamp.sp", "refp_ac.sp", "core_listing.sp", "macro.sp")
 LISTING_TEMPERATURES = (-40, 27, 125)
 CORE_DECKS = ("core_ac.sp", "core_noise.sp")
+NOISE_DECKS = ("divider_noise.sp", "refamp_noise.sp")
 NOISE_TEMPERATURE = 125
+REFERENCE_OUTPUTS = ("refp", "refn", "span")
+
+# REFP and REFN of a refamp block run against V09 over the range's taps; a loop that has not
+# settled on its taps lies far outside
+SETTLED_REFERENCE = 0.05
 
 # VBG of a powered core block, faulted or not; the state near zero current lies far below
 POWERED_VBG = (0.9, 1.5)
@@ -29,6 +35,20 @@ POWERED_VBG = (0.9, 1.5)
 FAILED = re.compile(r"(?im)^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                     r"unknown model type|unable to find definition|no such vector|measure .* failed|can't evaluate|"
                     r"transient op started")
+
+
+def at_noise_temperature(log):
+    """Every analysis in a noise deck's log must run at the noise temperature.
+
+    A reset in a deck brings back the header's .temp, and the noise then comes out at the corner's
+    temperature with no error.
+    """
+    found = re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log.read_text(errors="replace"))
+    if not found:
+        raise model.ModelError(f"{log.name} names no analysis temperature")
+    wrong = sorted({float(value) for value in found} - {float(NOISE_TEMPERATURE)})
+    if wrong:
+        raise model.ModelError(f"{log.name} has analyses at {', '.join(f'{value:g}' for value in wrong)} C, not {NOISE_TEMPERATURE} C")
 
 
 def environment(name):
@@ -166,12 +186,60 @@ def worst_rejection(curves):
     return np.min(np.array(list(curves.values())), axis=0)
 
 
+def same_frequencies(frequency, other, what):
+    if frequency.shape != other.shape or not np.allclose(frequency.real, other.real):
+        raise model.ModelError(f"{what} and the core's noise run have different frequencies")
+
+
 def noise(where):
     frequency, core = read_columns(where / "core_noise", ["frequency", "onoise_spectrum"])
     follower_frequency, follower = read_columns(where / "follower_noise", ["frequency", "onoise_spectrum"])
-    if not np.allclose(frequency, follower_frequency):
-        raise model.ModelError("the core's and the follower's noise runs have different frequencies")
+    same_frequencies(frequency, follower_frequency, "the follower's noise run")
     return frequency, model.vref_density(core, follower), core, follower
+
+
+def write_noise_input(where):
+    """VBG and V09 of the core's noise run, as the DC inputs of the divider and refamp blocks."""
+    try:
+        vbg, v09 = measure.read_row(where / "core_noise_op.dat", ["vbg", "v09"])
+    except measure.MeasureError as error:
+        raise model.ModelError(str(error)) from None
+    powered(vbg, "core_noise_op.dat")
+    (where / "noise_input.spice").write_text(f".param vbg_dc={vbg:.6f} v09_dc={v09:.6f}\n")
+    return v09
+
+
+def settled(path, tree, v09):
+    """REFP and REFN of a refamp block run must sit near V09 over the range's feedback and REFN taps."""
+    try:
+        refp, refn = measure.read_row(path, ["refp", "refn"])
+    except measure.MeasureError as error:
+        raise model.ModelError(str(error)) from None
+    for name, value, target in (("REFP", refp, v09 / tree.feedback), ("REFN", refn, v09 * tree.refn / tree.feedback)):
+        if abs(value / target - 1) > SETTLED_REFERENCE:
+            raise model.ModelError(f"{path.name}: {name} is {value:.4g} V, not near {target:.4g} V of the {tree.name} range")
+
+
+def reference_noise(where):
+    """VBG's density through the V09 filter into V09, then REFP, REFN and span densities in each range."""
+    frequency, vbg = read_columns(where / "core_noise", ["frequency", "onoise_spectrum"])
+    gain_frequency, divider_gain = read_columns(where / "divider_gain", ["frequency", "v(v09)"])
+    own_frequency, divider_own = read_columns(where / "divider_noise", ["frequency", "onoise_spectrum"])
+    same_frequencies(frequency, gain_frequency, "the divider's AC run")
+    same_frequencies(frequency, own_frequency, "the divider's noise run")
+    v09 = model.filtered_density(vbg, divider_gain, divider_own)
+
+    densities, blocks = {}, {}
+    for index, tree in enumerate(model.RANGES):
+        gain_frequency, refp_gain, refn_gain = read_columns(where / f"refamp_gain_{index}", ["frequency", "v(refp)", "v(refn)"])
+        same_frequencies(frequency, gain_frequency, f"the refamps' AC run of the {tree.name} range")
+        own = {}
+        for output in REFERENCE_OUTPUTS:
+            own_frequency, own[output] = read_columns(where / f"refamp_{output}_{index}", ["frequency", "onoise_spectrum"])
+            same_frequencies(frequency, own_frequency, f"the refamps' {output} noise run of the {tree.name} range")
+        blocks[tree.name] = model.ReferenceBlock(refp_gain, refn_gain, own["refp"], own["refn"], own["span"])
+        densities[tree.name] = model.reference_densities(v09, blocks[tree.name])
+    return frequency.real, vbg, v09, densities, blocks
 
 
 def write_table(path, header, rows):
@@ -197,6 +265,14 @@ def main():
     operating_point(where / "core_op.dat")
     operating_point(where / "core_noise_op.dat")
 
+    v09_dc = write_noise_input(where)
+    for deck in NOISE_DECKS:
+        simulate(deck, where)
+    for deck in ("core_noise.sp",) + NOISE_DECKS:
+        at_noise_temperature(where / deck.replace(".sp", ".log"))
+    for index, tree in enumerate(model.RANGES):
+        settled(where / f"refamp_op_{index}", tree, v09_dc)
+
     solvers = core_solvers(where)
     curves = against_temperature(where, solvers)
     residual = model.two_point_residual_c(TEMPERATURES, curves["tout"])
@@ -219,6 +295,13 @@ def main():
     noise_frequency, density, core_density, follower_density = noise(where)
     write_table(where / "model_noise.dat", "frequency vref_density core_density follower_density",
                 zip(noise_frequency, density, np.abs(core_density), np.abs(follower_density)))
+    reference_frequency, vbg_density, v09_density, references, blocks = reference_noise(where)
+    header, columns = ["frequency", "vbg_density", "v09_density"], [reference_frequency, vbg_density, v09_density]
+    for index, tree in enumerate(model.RANGES):
+        for output in REFERENCE_OUTPUTS:
+            header += [f"{output}_density_{index}", f"{output}_own_density_{index}"]
+            columns += [references[tree.name][output], np.abs(getattr(blocks[tree.name], f"{output}_own"))]
+    write_table(where / "model_reference_noise.dat", " ".join(header), zip(*columns))
 
     nominal = TEMPERATURES.index(20)
     print(f"# model against the macro at {os.environ.get('SIGNOFF_CORNER', 'this corner')}, {TEMPERATURES[0]} to {TEMPERATURES[-1]} C")
@@ -242,10 +325,20 @@ def main():
     worst = worst_rejection(psrr)
     for label, hertz in (("10k", 1e4), ("100k", 1e5), ("1m", 1e6)):
         print(f"refp_{label}_db = {np.interp(np.log10(hertz), np.log10(frequency), worst):.3f}")
-    print("# VREF noise at 125 C, 1 Hz to 1 MHz")
+    print("# VREF noise at 125 C, 1 Hz to 1 MHz and to 100 MHz (wide)")
     print(f"vref_noise_uv = {measure.rms_noise(noise_frequency, density, 1, 1e6) * 1e6:.3f}")
     print(f"core_noise_uv = {measure.rms_noise(noise_frequency, core_density, 1, 1e6) * 1e6:.3f}")
     print(f"follower_noise_uv = {measure.rms_noise(noise_frequency, follower_density, 1, 1e6) * 1e6:.3f}")
+    print(f"vref_noise_wide_uv = {measure.rms_noise(noise_frequency, density, 1, 100e6) * 1e6:.3f}")
+
+    print("# V09, REFP, REFN and span noise at 125 C, 1 Hz to 1 MHz and to 100 MHz")
+    print(f"v09_noise_uv = {measure.rms_noise(reference_frequency, v09_density, 1, 1e6) * 1e6:.3f}")
+    print(f"v09_noise_wide_uv = {measure.rms_noise(reference_frequency, v09_density, 1, 100e6) * 1e6:.3f}")
+    for index, tree in enumerate(model.RANGES):
+        for output in REFERENCE_OUTPUTS:
+            spectrum = references[tree.name][output]
+            print(f"{output}_noise_{index}_uv = {measure.rms_noise(reference_frequency, spectrum, 1, 1e6) * 1e6:.3f}")
+            print(f"{output}_noise_wide_{index}_uv = {measure.rms_noise(reference_frequency, spectrum, 1, 100e6) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from paitra import model, model_bench
+from paitra import measure, model, model_bench
 
 CASES = Path(__file__).parent / "cases" / "model"
 
@@ -252,3 +252,148 @@ def test_amplifier_offset_sums_each_device_by_its_gain():
 def test_amplifier_device_refuses_a_garbled_entry(fields):
     with pytest.raises(model.ModelError):
         model.Device(*fields)
+
+
+def test_flat_density_through_a_single_pole():
+    # white VBG noise through 3/4 and a 20 kHz pole integrates to 0.75 e sqrt(pi/2 fp) to a wide band
+    frequency = np.logspace(0, 10, 2001)
+    pole, vbg = 20e3, 100e-9
+    transfer = 0.75 / (1 + 1j * frequency / pole)
+    v09 = model.filtered_density(np.full(frequency.shape, vbg), transfer, np.zeros(frequency.shape))
+    assert v09[0] == pytest.approx(0.75 * vbg, rel=1e-6)
+    assert v09[np.argmin(np.abs(frequency - pole))] == pytest.approx(0.75 * vbg / np.sqrt(2), rel=0.01)
+    total = measure.rms_noise(frequency, v09, 1, 1e10)
+    assert total == pytest.approx(0.75 * vbg * np.sqrt(np.pi / 2 * pole), rel=0.005)
+
+
+def test_own_density_adds_in_power():
+    assert model.filtered_density([3e-6], [1.0], [4e-6]) == pytest.approx([5e-6])
+    assert model.filtered_density([3e-6], [-2.0 + 0j], [0.0]) == pytest.approx([6e-6])
+
+
+def reference_block(refp_gain, refn_gain, own=(0.0, 0.0, 0.0), points=5):
+    flat = [np.full(points, value) for value in own]
+    return model.ReferenceBlock(np.full(points, refp_gain, dtype=complex), np.full(points, refn_gain, dtype=complex), *flat)
+
+
+def test_v09_noise_cancels_in_the_span():
+    # 0.4 V range: REFP = V09 x 11/9, REFN = V09 x 7/9, so the span carries V09 x 4/9 alone
+    v09 = np.full(5, 90e-9)
+    densities = model.reference_densities(v09, reference_block(11 / 9, 7 / 9))
+    assert densities["refp"] == pytest.approx(np.full(5, 110e-9))
+    assert densities["refn"] == pytest.approx(np.full(5, 70e-9))
+    assert densities["span"] == pytest.approx(np.full(5, 40e-9))
+    # equal transfers leave nothing of V09 in the span, only the block's own span noise
+    equal = model.reference_densities(v09, reference_block(0.5 - 0.2j, 0.5 - 0.2j, own=(1e-9, 2e-9, 3e-9)))
+    assert equal["span"] == pytest.approx(np.full(5, 3e-9))
+    assert equal["refn"] == pytest.approx(np.full(5, np.hypot(90e-9 * abs(0.5 - 0.2j), 2e-9)))
+
+
+def test_span_takes_the_transfers_with_their_phase():
+    # REFN a quarter turn behind REFP: the common part does not cancel, the difference is 1 - (-1j)
+    v09 = np.full(5, 10e-9)
+    densities = model.reference_densities(v09, reference_block(1.0, -1j))
+    assert densities["span"] == pytest.approx(np.full(5, 10e-9 * np.sqrt(2)))
+    # and with the transfers swapped the span is the same, REFP and REFN trade places
+    swapped = model.reference_densities(v09, reference_block(-1j, 1.0))
+    assert swapped["span"] == pytest.approx(densities["span"])
+    assert swapped["refp"] == pytest.approx(densities["refn"]) and swapped["refn"] == pytest.approx(densities["refp"])
+
+
+@pytest.mark.parametrize("source, transfer, own", [
+    ([1e-9, 1e-9], [1.0], [0.0]),
+    ([1e-9, np.nan], [1.0, 1.0], [0.0, 0.0]),
+    ([1e-9, 1e-9], [1.0, np.inf], [0.0, 0.0]),
+    ([1e-9, -1e-9], [1.0, 1.0], [0.0, 0.0]),
+    ([1e-9, 1e-9], [1.0, 1.0], [0.0, 1e-9j]),
+    ([], [], []),
+])
+def test_filtered_density_refuses_garbled_input(source, transfer, own):
+    with pytest.raises(model.ModelError):
+        model.filtered_density(source, transfer, own)
+
+
+def write_spectrum(path, frequency, density):
+    path.write_text(" frequency onoise_spectrum\n" + "\n".join(f"{f:.6e} {d:.9e}" for f, d in zip(frequency, density)) + "\n")
+
+
+def write_reference_runs(where, frequency, vbg=100e-9, refp_own=20e-9, refn_own=30e-9, span_own=25e-9):
+    write_spectrum(where / "core_noise", frequency, np.full(frequency.shape, vbg))
+    write_ac(where / "divider_gain", "v(v09)", frequency, np.full(frequency.shape, 0.75 + 0j))
+    write_spectrum(where / "divider_noise", frequency, np.zeros(frequency.shape))
+    for index, tree in enumerate(model.RANGES):
+        rows = "\n".join(f"{f:.6e} {1 / tree.feedback:.9e} 0 {tree.refn / tree.feedback:.9e} 0" for f in frequency)
+        (where / f"refamp_gain_{index}").write_text(" frequency v(refp) v(refp) v(refn) v(refn)\n" + rows + "\n")
+        for output, own in (("refp", refp_own), ("refn", refn_own), ("span", span_own)):
+            write_spectrum(where / f"refamp_{output}_{index}", frequency, np.full(frequency.shape, own))
+
+
+def test_reference_noise_from_the_block_runs(tmp_path):
+    frequency = np.logspace(0, 8, 161)
+    write_reference_runs(tmp_path, frequency)
+    found, vbg, v09, densities, blocks = model_bench.reference_noise(tmp_path)
+    assert np.allclose(found, frequency) and v09 == pytest.approx(np.full(161, 75e-9))
+    wide = densities["0.8 V"]
+    # 0.8 V range: REFP = V09 x 13/9, REFN = V09 x 5/9, the span V09 x 8/9
+    assert wide["refp"][0] == pytest.approx(np.hypot(75e-9 * 13 / 9, 20e-9))
+    assert wide["refn"][0] == pytest.approx(np.hypot(75e-9 * 5 / 9, 30e-9))
+    assert wide["span"][0] == pytest.approx(np.hypot(75e-9 * 8 / 9, 25e-9))
+    assert densities["0.4 V"]["span"][0] == pytest.approx(np.hypot(75e-9 * 4 / 9, 25e-9))
+
+
+def test_reference_noise_needs_every_run_on_one_grid(tmp_path):
+    frequency = np.logspace(0, 8, 161)
+    write_reference_runs(tmp_path, frequency)
+    write_spectrum(tmp_path / "refamp_span_1", frequency[:-1], np.full(160, 25e-9))
+    with pytest.raises(model.ModelError, match="frequencies"):
+        model_bench.reference_noise(tmp_path)
+    write_reference_runs(tmp_path, frequency)
+    (tmp_path / "divider_noise").unlink()
+    with pytest.raises(model.ModelError):
+        model_bench.reference_noise(tmp_path)
+    write_reference_runs(tmp_path, frequency)
+    (tmp_path / "refamp_gain_0").write_text(" frequency v(refp) v(refp)\n1 1.22 0\n10 1.22 0\n")
+    with pytest.raises(model.ModelError):
+        model_bench.reference_noise(tmp_path)
+
+
+def test_refamp_block_must_settle_on_its_taps(tmp_path):
+    narrow, wide = model.RANGES
+    (tmp_path / "narrow").write_text("refp refn\n1.0954 0.6971\n")
+    (tmp_path / "wide").write_text("refp refn\n1.2946 0.4980\n")
+    (tmp_path / "stuck").write_text("refp refn\n3.29 0.6971\n")
+    (tmp_path / "garbled").write_text("refp refn\n1.09x 0.6971\n")
+    model_bench.settled(tmp_path / "narrow", narrow, 0.8963)
+    # the 0.4 V range's outputs are not the 0.8 V range's, in either direction
+    model_bench.settled(tmp_path / "wide", wide, 0.8963)
+    with pytest.raises(model.ModelError):
+        model_bench.settled(tmp_path / "narrow", wide, 0.8963)
+    with pytest.raises(model.ModelError):
+        model_bench.settled(tmp_path / "wide", narrow, 0.8963)
+    for name in ("stuck", "garbled", "missing"):
+        with pytest.raises(model.ModelError):
+            model_bench.settled(tmp_path / name, narrow, 0.8963)
+
+
+def test_noise_input_from_the_core_noise_run(tmp_path):
+    (tmp_path / "core_noise_op.dat").write_text("vbg v09\n1.19512 0.896341\n")
+    assert model_bench.write_noise_input(tmp_path) == pytest.approx(0.896341)
+    assert (tmp_path / "noise_input.spice").read_text() == ".param vbg_dc=1.195120 v09_dc=0.896341\n"
+    (tmp_path / "core_noise_op.dat").write_text("vbg\n1.19512\n")
+    with pytest.raises(model.ModelError):
+        model_bench.write_noise_input(tmp_path)
+    (tmp_path / "core_noise_op.dat").write_text("vbg v09\n0.0121 0.0091\n")
+    with pytest.raises(model.ModelError):
+        model_bench.write_noise_input(tmp_path)
+
+
+def test_noise_decks_run_at_the_noise_temperature(tmp_path):
+    hot = "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
+    (tmp_path / "hot.log").write_text(hot * 3)
+    (tmp_path / "reset.log").write_text(hot + "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n" + hot)
+    (tmp_path / "cold.log").write_text("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n" + hot)
+    (tmp_path / "silent.log").write_text("Note: Simulation executed from .control section\n")
+    model_bench.at_noise_temperature(tmp_path / "hot.log")
+    for name in ("reset.log", "cold.log", "silent.log"):
+        with pytest.raises(model.ModelError):
+            model_bench.at_noise_temperature(tmp_path / name)

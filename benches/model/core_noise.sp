@@ -1,4 +1,4 @@
-* model: the core with its next stages, the noise density at VBG at 125 C
+* model: the core with its next stages, the noise density at VBG at 125 C to 100 MHz
 .include header.spice
 .include cells.spice
 
@@ -14,9 +14,9 @@ set wr_singlescale
 set wr_vecnames
 option temp=125
 op
-echo "vbg" > core_noise_op.dat
-echo "$&v(vbg)" >> core_noise_op.dat
-noise v(vbg) vsupply dec 20 1 1meg
+echo "vbg v09" > core_noise_op.dat
+echo "$&v(vbg) $&v(v09)" >> core_noise_op.dat
+noise v(vbg) vsupply dec 20 1 100meg
 setplot noise1
 wrdata core_noise onoise_spectrum
 .endc

@@ -39,7 +39,7 @@ alter ibias dc = 0.5e-6 * (125 + 273.15) / 300.15
 option temp=125
 set wr_singlescale
 set wr_vecnames
-noise v(vref) vin dec 20 1 1meg
+noise v(vref) vin dec 20 1 100meg
 setplot noise1
 wrdata follower_noise onoise_spectrum
 .endc
