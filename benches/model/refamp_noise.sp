@@ -5,7 +5,7 @@
 .include noise_input.spice
 .include benches/fixtures.spice
 
-* decoupling on REFP and REFN in the macro (none yet)
+* the macro's decoupling on REFP and REFN, in F, taken here as ideal capacitors
 .param refp_decap=0 refn_decap=0
 
 .param rng=0
