@@ -74,11 +74,11 @@ $(CROSSINGS_EXTRA): signoff/crossings.toml
 # both netlists' nodes, the extracted ones first.
 nodeset: $(EXTRA_CONFIG) $(CROSSINGS_EXTRA) build/gds/core.gds
 	rm -rf build/nodeset
-	signoff sim $(EXTRA_CONFIG) listing --corner tt,ss_cold,ff_hot --at rng=0,1 -j 6 --out build/nodeset/corner
-	signoff sim $(EXTRA_CONFIG) listing --schematic --corner tt,ss_cold,ff_hot --at rng=0,1 -j 6 --out build/nodeset/corner_schematic
-	signoff sim $(EXTRA_CONFIG) listing --corner tt,ss_cold,ff_hot --at temp=125 --at rng=0,1 -j 6 --out build/nodeset/hot
-	signoff sim $(EXTRA_CONFIG) listing --schematic --corner tt,ss_cold,ff_hot --at temp=125 --at rng=0,1 -j 6 --out build/nodeset/hot_schematic
-	signoff sim $(CROSSINGS_EXTRA) listing --corner $(subst $(space),$(comma),$(CROSSINGS)) --at rng=0,1 -j 6 --out build/nodeset/crossings
+	signoff sim $(EXTRA_CONFIG) listing --corner tt,ss_cold,ff_hot --at rng=0,1 -j $(JOBS) --out build/nodeset/corner
+	signoff sim $(EXTRA_CONFIG) listing --schematic --corner tt,ss_cold,ff_hot --at rng=0,1 -j $(JOBS) --out build/nodeset/corner_schematic
+	signoff sim $(EXTRA_CONFIG) listing --corner tt,ss_cold,ff_hot --at temp=125 --at rng=0,1 -j $(JOBS) --out build/nodeset/hot
+	signoff sim $(EXTRA_CONFIG) listing --schematic --corner tt,ss_cold,ff_hot --at temp=125 --at rng=0,1 -j $(JOBS) --out build/nodeset/hot_schematic
+	signoff sim $(CROSSINGS_EXTRA) listing --corner $(subst $(space),$(comma),$(CROSSINGS)) --at rng=0,1 -j $(JOBS) --out build/nodeset/crossings
 	PYTHONPATH=. $(PYTHON) tools/nodeset.py build/nodeset/corner build/nodeset/corner_schematic build/nodeset/crossings benches/nodeset.spice
 	PYTHONPATH=. $(PYTHON) tools/nodeset.py --thermal build/nodeset/corner build/nodeset/corner_schematic build/nodeset/crossings benches/nodeset_thermal.spice
 	PYTHONPATH=. $(PYTHON) tools/nodeset.py build/nodeset/hot build/nodeset/hot_schematic benches/nodeset_125c.spice

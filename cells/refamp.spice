@@ -38,18 +38,21 @@ XCBP vbp VDD cap_cmim w=30u l=30u
 XMFN gate_p vbn first VSS sg13_hv_nmos w=1u l=1u ng=1
 XMFP first vbp gate_p VDD sg13_hv_pmos w=3u l=1u ng=1
 
-* PMOS gate clamp
+* PMOS gate clamps
+* The NMOS diode holds gate_p within about 1.1 V of VDD through the kick. The weak PMOS diode adds
+* a VDD-referred path that damps gate_p after the kick, so no Miller cap is needed on gate_p: one
+* from gate_p to the output made the output PMOS follow every supply step and cost 25 dB of REFP's
+* rejection at 1 MHz. It carries about 0.1 uA at rest, which moves REFP and REFN by under 1 mV.
 XMCL VDD VDD gate_p VSS sg13_hv_nmos w=2u l=0.5u ng=1
+XMCLP gate_p gate_p VDD VDD sg13_hv_pmos w=1u l=2u ng=1
 
 * class-AB output
 XMON OUT first VSS VSS sg13_hv_nmos w=16u l=0.5u ng=16
 XMOP OUT gate_p VDD VDD sg13_hv_pmos w=48u l=0.5u ng=16
 
-* Miller compensation on both output gates
-* The second cap holds gate_p to the output during the kick. With the first-stage cap alone the
-* floating control swung gate_p by 0.3 V and REFP overshot by 90 mV.
+* Miller compensation, 1.73 pF
+* The loop crosses at 4 to 9 MHz over the corners, no wider than the settling needs, because the
+* span's noise to 100 MHz goes as the pair's density times the crossover.
 XRZ first comp VSS rppd w=1u l=80u
-XCC comp OUT cap_cmim w=26u l=26u
-XRZP gate_p comp_p VSS rppd w=1u l=120u
-XCCP comp_p OUT cap_cmim w=22u l=22u
+XCC comp OUT cap_cmim w=34u l=34u
 .ends refamp

@@ -5,8 +5,8 @@
 .include noise_input.spice
 .include benches/fixtures.spice
 
-* the macro's decoupling on REFP and REFN, in F, taken here as ideal capacitors
-.param refp_decap=0 refn_decap=0
+* the macro's cmim decap on REFP and REFN, its side in metres
+.param decap_side=80u
 
 .param rng=0
 VSUPPLY vdd 0 dc {vdd}
@@ -24,8 +24,8 @@ IBIASN ib_refn 0 dc {1u*(125+273.15)/300.15}
 XCWREFP refp 0 cparasitic c=50f
 XCWFB fb 0 cparasitic c=20f
 XCWTAPN tapn 0 cparasitic c=20f
-CDECAPP refp 0 {refp_decap}
-CDECAPN refn 0 {refn_decap}
+XCDECAPP refp 0 cap_cmim w={decap_side} l={decap_side}
+XCDECAPN refn 0 cap_cmim w={decap_side} l={decap_side}
 
 * the converter's 2 pF samplers in the sampling phase, as the noise bench holds them
 VSAMPLE sample 0 {vdd}
