@@ -50,9 +50,9 @@ XMCLP gate_p gate_p VDD VDD sg13_hv_pmos w=1u l=2u ng=1
 XMON OUT first VSS VSS sg13_hv_nmos w=16u l=0.5u ng=16
 XMOP OUT gate_p VDD VDD sg13_hv_pmos w=48u l=0.5u ng=16
 
-* Miller compensation, 1.73 pF
-* The loop crosses at 4 to 9 MHz over the corners, no wider than the settling needs, because the
+* Miller compensation, 1.94 pF
+* The loop crosses at 4 to 8 MHz over the corners, no wider than the settling needs, because the
 * span's noise to 100 MHz goes as the pair's density times the crossover.
 XRZ first comp VSS rppd w=1u l=80u
-XCC comp OUT cap_cmim w=34u l=34u
+XCC comp OUT cap_cmim w=36u l=36u
 .ends refamp
