@@ -7,9 +7,10 @@
 
 * The supply ramps in 20 us. With a 1 us ramp the npn13G2 temperature limiter took NaN at ff,
 * 2.97 V, -10 C and stopped the run, and a 50 ns step only moved the failure to tt at 125 C.
-* Keep the 100 ns step limit: with 1 us, steps of 0.5 us in the ramp stopped the npn13G2 with
-* timestep too small at tt 3.3 V and ff_hot 2.97 V, and breakpoints every 150 ns over its first
-* 5 us only moved the failure to 1.6 V.
+* Keep the step limit at 300 ns: a 1 us limit let steps of 0.5 us into the ramp, which stopped
+* the npn13G2 with timestep too small at tt 3.3 V and ff_hot 2.97 V. 300 ns read the same VREF
+* as 100 ns at every temperature at tt, 3.3 V, and each corner's TC within 0.1 ppm/C, in about
+* two thirds of the time.
 VSUPPLY supply_src 0 PWL(0 0 1u 0 21u {vdd})
 .include held_macro.spice
 
@@ -20,7 +21,7 @@ save v(vref) v(xdut.vbg) i(vsense)
 echo "temperature vref vref_early vbg_v supply_ua" > tc.dat
 foreach temperature -40 -25 -10 5 20 35 50 65 80 95 110 115 125
   option temp=$temperature
-  tran 1n 180u 0 100n
+  tran 1n 180u 0 300n
   meas tran vref_early find v(vref) at=170u
   meas tran vref_late find v(vref) at=180u
   meas tran vbg_late find v(xdut.vbg) at=180u

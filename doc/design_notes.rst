@@ -147,6 +147,34 @@ VREF follower noise (2026-12-26)
    in band, and VREF to 100 MHz read 102.7 uV at tt (schematic). The same mirror gave 5.9 mV of the
    old follower's offset sigma, against 0.58 mV for the new one (24 block samples).
 
+Span noise at the sampler (2026-12-26)
+   At 125 C the span REFP - REFN carried 634 uV from 1 Hz to 100 MHz in the 0.4 V range against
+   span/2048 = 195 uV (noise bench, tt, extracted core). .noise of the two buffers and their tree
+   from an ideal V09 (benches/refamp_noise.sp, tt) gave 630 uV and put about 27% of the power in
+   the two 5:7 mirrors of 2 um length, 19% in the 8u/2u pairs, 15% in the class-AB control's
+   sources and 9.5% in the tree, whose TAPN and FB taps saw about 100 kohm with no capacitor. The
+   loop crossed near 20 MHz, so that density ran to tens of MHz. The pair is now 100u/1u near weak
+   inversion on an 8 uA tail, the mirror 1:1 at 16u/4u with a twin of the control source on its
+   diode, the bias lines carry caps, each tap carries a cmim pair in the tree's own ratio, and
+   REFP and REFN carry 9.6 pF each. A decap of 20 pF or more put the output pole below the loop's
+   crossover and slowed the settling to about 460 ns. The span reads 163 to 185 uV in the 0.4 V
+   range and 179 to 203 uV in the 0.8 V range over the corners (block bench, 125 C).
+
+REFP rejection at 1 MHz (2026-12-26)
+   The first low-noise cut held its PMOS output gate with a second Miller cap (0.73 pF with
+   31 kohm) from gate_p to the output, which kept the floating control from swinging gate_p by
+   0.3 V after the kick. It also tied gate_p to the output, so every supply step reached the output
+   PMOS's VGS: REFP's rejection at 1 MHz fell from 44 dB to 18.7 dB at ss_cold in the 0.8 V range
+   (stretch limit 20 dB). Splitting the block's supply showed the output PMOS alone at -17.9 dB
+   and the rest at -38 dB. A cap from gate_p to VDD gave the rejection back (1.35 pF: 20.5 dB,
+   7.35 pF: 28.7 dB) but held gate_p so firmly that the PMOS could no longer turn off after the
+   kick, and REFP missed the settling band. A smaller second Miller cap traded the rejection
+   against the phase margin (0.34 pF: 24.4 dB but 39 degrees at ff_hot). The second cap is now
+   gone, a weak PMOS diode (1u/2u) damps gate_p from VDD, and the first-stage Miller cap is
+   1.94 pF: 43 to 49 dB at 1 MHz, 63 to 76 degrees and 308 to 404 ns (block benches, every corner,
+   schematic). A 2u/1u diode settled 60 ns faster but carried about 0.4 uA at rest and pulled REFP
+   and REFN 2.5 mV to 4.6 mV low.
+
 AGND buffer
 -----------
 
@@ -397,7 +425,22 @@ tc no cheaper
    temperature sweep cannot start from a power-up in the same run, since ngspice seeds a sweep
    only from nodesets read with the deck. tc keeps its 180 us power-ups and gained a point at
    115 C, where VREF's minimum at ff_hot lies (the 15 C grid read it 40 uV high, 0.2 ppm/C low),
-   and each point must now show the powered macro's VBG and supply current as well.
+   and each point must now show the powered macro's VBG and supply current as well. Since the
+   supply ramps in 20 us, a 300 ns step limit runs all nine points (2026-12-26): it reads VREF
+   the same as 100 ns at every temperature at tt, 3.3 V, and 7.20 / 28.61 to 28.71 / 18.74 to
+   18.79 ppm/C at tt / ss_cold / ff_hot, where the sign-off on the 100 ns limit read 7.2 / 28.7 /
+   18.8. The tc bench and the model's macro power-ups now take that limit.
+
+Main bench spent most of its time powering up (2026-12-26)
+   main ran 145 us at every corner, of which the power-up and VREF's last 0.5% took 110 us, and
+   it held the sign-off's longest run (16 to 21 minutes of CPU a corner). The startup, startup_ends
+   and powerup rows judge the power-up, so main now starts at the operating point from the
+   static benches' nodesets, samples in the 0.4 V range to 7 us, changes RANGE and reads the
+   0.8 V range up to 22 us. At tt it read the same outputs as the 145 us run to 0.1 mV (REFN
+   0.696698 V against 0.6967 V, err_pct 0.472% against 0.48%). Windows that end 2 us to 5 us
+   earlier move an output by up to 0.1 mV, the ripple's own spread, so REFN's 10 us after the
+   RANGE change are kept. The settle and idd benches start from the operating point as well, and
+   a run whose VBG or supply current at its start or end is not the powered macro's is refused.
 
 Switch injection read as a settling error
    The opening of the sampling switch was first taken where its NMOS gate crossed half supply.

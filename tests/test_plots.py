@@ -131,6 +131,9 @@ def recorded_run(folder, benches=("tc", "psrr", "noise", "settle"), model=()):
         for point in names:
             (spec / bench / point).mkdir(parents=True)
             shutil.copy(CASES / data, spec / bench / point / data)
+            if bench == "noise":
+                for span_data in plots.SPAN_TABLES.values():
+                    shutil.copy(CASES / "noise_span.dat", spec / bench / point / span_data)
     if "settle" in benches:
         for corner, vdd in plots.CORNERS.items():
             time, gate, gate_b = sampled_record(vdd=vdd)
@@ -141,7 +144,7 @@ def recorded_run(folder, benches=("tc", "psrr", "noise", "settle"), model=()):
                            header="time v(phi1_gate) v(phi1_gate_b) v(refp) v(refn) i(vsense)", comments="")
     for corner in model:
         (spec / "model" / corner).mkdir(parents=True)
-        for data in ("model.dat", "model_psrr.dat", "model_noise.dat"):
+        for data in ("model.dat", "model_psrr.dat", "model_noise.dat", "model_reference_noise.dat"):
             shutil.copy(CASES / data, spec / "model" / corner / data)
     output = folder / "plots"
     output.mkdir()
@@ -174,8 +177,8 @@ def test_run_draws_every_plot_of_a_whole_run(tmp_path, capsys):
     arguments = [str(spec.parent), str(output), "--label", "test run", "--layout", str(CASES / "layout.json")]
     assert plots.run(arguments) == 0
     drawn = sorted(path.name for path in output.iterdir())
-    assert drawn == ["core_layout.png", "main.png", "refp_psrr.png", "settle.png", "tout.png", "vref_model.png",
-                     "vref_noise.png", "vref_tc.png"]
+    assert drawn == ["core_layout.png", "main.png", "refp_psrr.png", "settle.png", "span_noise.png", "tout.png",
+                     "vref_model.png", "vref_noise.png", "vref_tc.png"]
     assert all((output / name).stat().st_size < 100e3 for name in drawn)
     assert "not found" not in capsys.readouterr().out
 
@@ -187,6 +190,14 @@ def test_model_curves_are_optional(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "model PSRR curve not found" in printed and "model noise curve not found" in printed
     assert (output / "refp_psrr.png").is_file() and (output / "vref_noise.png").is_file()
+
+
+def test_span_noise_needs_both_ranges_at_every_corner(tmp_path):
+    spec, output = recorded_run(tmp_path, benches=("noise",))
+    (spec / "noise" / "ff_hot_temp_125" / "noise_span_wide.dat").unlink()
+    with pytest.raises(plots.PlotError, match="ff_hot_temp_125"):
+        plots.span_noise(spec, output, "test run")
+    assert not list(output.iterdir())
 
 
 def test_no_model_dat_is_reported_and_skipped(tmp_path, capsys):

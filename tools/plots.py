@@ -205,6 +205,39 @@ def vref_noise(spec, output, label):
     save(figure, output, "vref_noise.png")
 
 
+# the span's noise density at 125 C, both ranges
+
+SPAN_TABLES = {0: "noise_span.dat", 1: "noise_span_wide.dat"}
+
+
+def span_noise(spec, output, label):
+    points = [f"{corner}_temp_125" for corner in CORNERS]
+    tables = {wide: point_tables(spec, "noise", data, points, ["frequency", "onoise_spectrum"])
+              for wide, data in SPAN_TABLES.items()}
+    model = model_tables(spec, "model_reference_noise.dat", ["frequency", "span_density_0", "span_density_1"],
+                         "span noise")
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.4))
+    for corner in CORNERS:
+        for wide, style in RANGE_STYLES.items():
+            frequency, density = tables[wide][f"{corner}_temp_125"]
+            total = measure.rms_noise(frequency, density, 1, 100e6)
+            axes.loglog(frequency, np.abs(density), color=COLOURS[corner], linestyle=style, linewidth=1.0,
+                        label=f"{corner}, {SPANS[wide]:g} V span, {total * 1e6:.0f} uV rms")
+    for corner, (frequency, *densities) in model.items():
+        for density in densities:
+            axes.loglog(frequency, np.abs(density), color=COLOURS[corner], linestyle=":", linewidth=0.8)
+    if model:
+        axes.plot([], [], color="grey", linestyle=":", label="model")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("REFP - REFN noise (V/sqrt(Hz))")
+    axes.grid(True, which="both", alpha=0.3)
+    outside_legend(axes, title="1 Hz to 100 MHz", title_fontsize=7)
+    source = "extracted core .noise and model (dotted)" if model else "extracted core .noise"
+    title(axes, "Span noise density at 125 C", source, label)
+    save(figure, output, "span_noise.png")
+
+
 # REFP and REFN after the sampling kick
 
 def last_kick(time, gate, gate_b, vdd, signals):
@@ -366,7 +399,7 @@ def main_transient(spec, output, label):
     axes.set_ylabel("V at each sampling instant")
     axes.grid(True, alpha=0.3)
     outside_legend(axes)
-    title(axes, "Whole macro at tt, power-up and RANGE change", "extracted core", label)
+    title(axes, "Whole macro at tt from its operating point, RANGE change at 7 us", "extracted core", label)
     save(figure, output, "main.png")
 
 
@@ -436,7 +469,7 @@ def run(argv=None):
         return 1
     arguments.output.mkdir(parents=True, exist_ok=True)
 
-    drawings = [vref_against_temperature, refp_rejection, vref_noise, settling, model_plots, main_transient]
+    drawings = [vref_against_temperature, refp_rejection, vref_noise, span_noise, settling, model_plots, main_transient]
     failed = 0
     for draw in drawings:
         try:

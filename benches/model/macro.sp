@@ -5,7 +5,8 @@
 .include macro_top.spice
 .include benches/fixtures.spice
 
-* as in the tc bench: a DC sweep of temperature finds no operating point at some corners
+* as in the tc bench: a DC sweep of temperature finds no operating point at some corners, and the
+* power-ups take steps of at most 300 ns
 VSUPPLY supply_src 0 PWL(0 0 1u 0 21u {vdd})
 .include benches/held_macro.spice
 
@@ -15,7 +16,7 @@ save v(vref) v(tout) v(xdut.vbg) v(xdut.xblocks.vptat)
 echo "temperature vref_uv vbg_uv vptat tout" > macro.dat
 foreach temperature -40 -25 -10 5 20 35 50 65 80 95 110 125
   option temp=$temperature
-  tran 1n 180u 0 100n
+  tran 1n 180u 0 300n
   meas tran vref find v(vref) at=180u
   meas tran vbg find v(xdut.vbg) at=180u
   meas tran vptat find v(xdut.xblocks.vptat) at=180u
