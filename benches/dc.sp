@@ -4,14 +4,15 @@
 .include ../cells/paitra.spice
 .include fixtures.spice
 
-* The supply ramps in 20 us, as in tc: with a 1 us ramp one mismatch sample of 200 stopped at
-* 1.76 us with NaN in an npn13G2's temperature limiter.
+* The supply ramps in 20 us: with a 1 us ramp one mismatch sample of 200 stopped at 1.76 us with
+* NaN in an npn13G2's temperature limiter. Steps of up to 300 ns read VREF as 100 ns did, to the
+* microvolt, at tt in the nominal sample and eight others (2026-12-26).
 VSUPPLY supply_src 0 PWL(0 0 1u 0 21u {vdd})
 .include held_macro.spice
 
 .control
 save v(vref) v(agnd) v(refp) v(refn) v(tout) v(xdut.vbg) i(vsense)
-tran 1n 180u 0 100n
+tran 1n 180u 0 300n
 meas tran vref_early find v(vref) at=170u
 meas tran vref_late find v(vref) at=180u
 meas tran vbg_v find v(xdut.vbg) at=180u

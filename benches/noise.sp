@@ -6,6 +6,10 @@ XDUT vdd_pin 0 range vref agnd refp refn tout paitra
 .include alive.spice
 .include nodeset_125c.spice
 
+* At 125 C Newton fails from the nodesets at every corner, and gmin stepping finds the operating
+* point of each of the ten analyses in half the time without that first attempt.
+.option noopiter
+
 * VREF, AGND and TOUT do not see RANGE, so they are read in the 0.4 V range alone. REFP, REFN and
 * the span are read in both.
 .param rng=0

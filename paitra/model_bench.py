@@ -93,6 +93,44 @@ def by_temperature(path, names, temperatures=TEMPERATURES):
     return [column[order] for column in columns]
 
 
+# the tc bench's tolerance where the cold and hot sweeps of the macro meet
+SWEEP_MEETING = 20e-6
+MACRO_COLUMNS = ["temp-sweep", "v(vref)", "v(tout)", "v(xdut.vbg)", "v(xdut.xblocks.vptat)"]
+
+
+def macro_sweeps(where, temperatures=TEMPERATURES):
+    """The macro's VREF, VBG, VPTAT and TOUT at each temperature, from its cold and hot DC sweeps.
+
+    Each sweep's first point may be ngspice's transient operating point and is dropped. The two
+    sweeps must meet at one VREF, and each temperature is taken where a sweep landed on it.
+    """
+    sweeps = []
+    for name in ("macro_cold.dat", "macro_hot.dat"):
+        columns = read_columns(where / name, MACRO_COLUMNS)
+        if len(columns[0]) < 3:
+            raise model.ModelError(f"{name} holds fewer than three temperatures")
+        sweeps.append([column[1:] for column in columns])
+    (cold_t, cold_vref, *_), (hot_t, hot_vref, *_) = sweeps
+    shared = np.intersect1d(cold_t, hot_t)
+    if not len(shared):
+        raise model.ModelError("the macro's cold and hot sweeps share no temperature")
+    for at in shared:
+        apart = abs(cold_vref[cold_t == at][0] - hot_vref[hot_t == at][0])
+        if apart > SWEEP_MEETING:
+            raise model.ModelError(f"the macro's sweeps read VREF {apart * 1e6:.1f} uV apart at {at:g} C")
+
+    temperature, vref, tout, vbg, vptat = (np.concatenate(columns) for columns in zip(*sweeps))
+    rows = []
+    for wanted in temperatures:
+        found = np.nonzero(np.isclose(temperature, wanted, atol=1e-6))[0]
+        if not len(found):
+            raise model.ModelError(f"the macro's sweeps do not reach {wanted:g} C")
+        index = found[0]
+        powered(vbg[index], f"the macro at {wanted:g} C")
+        rows.append((wanted, (vref[index] - 1.2) * 1e6, (vbg[index] - 1.2) * 1e6, vptat[index], tout[index]))
+    write_table(where / "macro.dat", "temperature vref_uv vbg_uv vptat tout", rows)
+
+
 def powered(vbg, where):
     """VBG of a block run must be the powered core's, not a state near zero current.
 
@@ -257,6 +295,7 @@ def main():
     prepare(root, where, corner_temperature)
     for deck in DEVICE_DECKS:
         simulate(deck, where)
+    macro_sweeps(where)
 
     write_core_nodeset(where, int(corner_temperature), "core_nodeset.spice")
     write_core_nodeset(where, NOISE_TEMPERATURE, "core_noise_nodeset.spice")

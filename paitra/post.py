@@ -146,23 +146,33 @@ def dc_bench(arguments):
 
 
 def tc_bench(arguments):
-    temperature, vref, vref_early, vbg, supply = measure.read_table(
-        folder() / "tc.dat", ["temperature", "vref", "vref_early", "vbg_v", "supply_ua"])
+    """Box TC of VREF from the cold and the hot sweep, each less its first point."""
+    sweeps = []
+    for name in ("tc_cold.dat", "tc_hot.dat"):
+        temperature, vref, vbg, current = measure.read_table(
+            folder() / name, ["temp-sweep", "v(vref)", "v(xdut.vbg)", "i(vsense)"])
+        if len(temperature) < 3:
+            raise measure.MeasureError(f"{name} holds fewer than three temperatures")
+        sweeps.append((temperature[1:], vref[1:], vbg[1:], current[1:]))
+
+    # two sweeps that each found the powered macro meet at one VREF
+    (cold_t, cold_v, *_), (hot_t, hot_v, *_) = sweeps
+    shared = np.intersect1d(cold_t, hot_t)
+    if not len(shared):
+        raise measure.MeasureError("the cold and hot sweeps share no temperature")
+    apart = max(abs(np.interp(at, cold_t[::-1], cold_v[::-1]) - np.interp(at, hot_t, hot_v)) for at in shared)
+    if apart > arguments.drift:
+        raise measure.MeasureError(f"the cold and hot sweeps read VREF {apart * 1e6:.1f} uV apart where they meet")
+
+    temperature, vref, vbg, current = (np.concatenate(columns) for columns in zip(*sweeps))
     low, high = arguments.span
     if temperature.min() > low or temperature.max() < high:
-        raise measure.MeasureError(f"the power-ups cover {temperature.min():g} C to {temperature.max():g} C, "
+        raise measure.MeasureError(f"the sweeps cover {temperature.min():g} C to {temperature.max():g} C, "
                                    f"not {low:g} C to {high:g} C")
-
-    # every point must be the settled, powered-up macro
-    for at, vbg_at, supply_at in zip(temperature, vbg, supply):
-        if not powered(vbg_at, supply_at):
-            raise measure.MeasureError(f"the power-up at {at:g} C has not started the macro (VBG {vbg_at:.4g} V, "
-                                       f"supply {supply_at:.4g} uA)")
-    drift = np.abs(vref - vref_early)
-    if np.any(drift > arguments.drift):
-        worst = int(np.argmax(drift))
-        raise measure.MeasureError(f"VREF still moves {drift[worst] * 1e6:.1f} uV in the last 10 us at "
-                                   f"{temperature[worst]:g} C")
+    for at, vbg_at, current_at in zip(temperature, vbg, current):
+        if not powered(vbg_at, current_at * 1e6):
+            raise measure.MeasureError(f"the sweep at {at:g} C is not the powered macro (VBG {vbg_at:.4g} V, "
+                                       f"supply {current_at * 1e6:.4g} uA)")
     print(f"vref_tc_ppm = {measure.box_tc_ppm(temperature, vref):.3f}")
 
 
@@ -241,8 +251,8 @@ def run(argv=None):
     parser.add_argument("--window", type=float, default=5e-6, help="main: window before each end; sampled: supply current window (s)")
     parser.add_argument("--delay", type=float, default=0.0, help="startup: start of the supply ramp (s)")
     parser.add_argument("--hold", type=float, default=5e-6, help="startup: settled stretch needed at the end; powerup: stretch over which the drift is read (s)")
-    parser.add_argument("--drift", type=float, default=20e-6, help="tc, dc: largest VREF move at the end of a power-up (V)")
-    parser.add_argument("--span", type=float, nargs=2, default=[-40.0, 125.0], help="tc: temperatures the power-ups must cover (C)")
+    parser.add_argument("--drift", type=float, default=20e-6, help="dc: largest VREF move at the end of a power-up; tc: largest VREF difference where the sweeps meet (V)")
+    parser.add_argument("--span", type=float, nargs=2, default=[-40.0, 125.0], help="tc: temperatures the sweeps must cover (C)")
     parser.add_argument("--vce", nargs="*", default=[], help="startup: collector-emitter vectors")
     parser.add_argument("--at", type=float, default=80e-6, help="powerup: instant at which VREF is compared (s)")
     parser.add_argument("--record", choices=["tempamp_kick", "refamp_kick"], default="tempamp_kick", help="kick: the block bench's record")

@@ -397,3 +397,49 @@ def test_noise_decks_run_at_the_noise_temperature(tmp_path):
     for name in ("reset.log", "cold.log", "silent.log"):
         with pytest.raises(model.ModelError):
             model_bench.at_noise_temperature(tmp_path / name)
+
+
+def write_macro_sweeps(folder, vref=lambda temperature: 1.2 + 1e-6 * (temperature - 27), vbg=1.21, hot_offset=0.0):
+    for name, temperature in (("macro_cold.dat", np.arange(30.0, -45.0, -5.0)), ("macro_hot.dat", np.arange(20.0, 130.0, 5.0))):
+        values = vref(temperature) + (hot_offset if name == "macro_hot.dat" else 0.0)
+        values[0] += 5e-3
+        columns = [temperature, values, 0.95 + 3e-3 * (temperature - 27), np.full_like(temperature, vbg),
+                   0.3 + 1e-3 * (temperature - 27)]
+        table = "\n".join(" ".join(f"{value:.9g}" for value in row) for row in zip(*columns))
+        (folder / name).write_text(" ".join(model_bench.MACRO_COLUMNS) + "\n" + table + "\n")
+
+
+def test_macro_sweeps_give_each_temperature_once(tmp_path):
+    write_macro_sweeps(tmp_path)
+    model_bench.macro_sweeps(tmp_path)
+    temperature, vref_uv, vbg_uv, vptat, tout = measure.read_table(
+        tmp_path / "macro.dat", ["temperature", "vref_uv", "vbg_uv", "vptat", "tout"])
+    assert list(temperature) == list(model_bench.TEMPERATURES)
+    # 1 uV/C about 27 C, and neither sweep's displaced first point
+    assert vref_uv == pytest.approx(temperature - 27, abs=1e-3)
+    assert vbg_uv == pytest.approx(np.full_like(temperature, 1e4), abs=1e-3)
+    assert tout[list(temperature).index(125)] == pytest.approx(0.95 + 3e-3 * 98)
+
+
+def test_macro_sweeps_that_disagree_fail(tmp_path):
+    write_macro_sweeps(tmp_path, hot_offset=50e-6)
+    with pytest.raises(model.ModelError, match="50.0 uV apart at 25 C"):
+        model_bench.macro_sweeps(tmp_path)
+    write_macro_sweeps(tmp_path, hot_offset=-50e-6)
+    with pytest.raises(model.ModelError, match="apart"):
+        model_bench.macro_sweeps(tmp_path)
+
+
+def test_macro_sweeps_that_miss_a_temperature_or_the_core_fail(tmp_path):
+    write_macro_sweeps(tmp_path)
+    with pytest.raises(model.ModelError, match="do not reach 130 C"):
+        model_bench.macro_sweeps(tmp_path, temperatures=(-40, 130))
+    write_macro_sweeps(tmp_path, vbg=0.05)
+    with pytest.raises(model.ModelError, match="not the powered core"):
+        model_bench.macro_sweeps(tmp_path)
+    (tmp_path / "macro_hot.dat").write_text(" ".join(model_bench.MACRO_COLUMNS) + "\n20 1.2 0.95 1.2 x\n")
+    with pytest.raises(model.ModelError):
+        model_bench.macro_sweeps(tmp_path)
+    (tmp_path / "macro_hot.dat").unlink()
+    with pytest.raises(model.ModelError):
+        model_bench.macro_sweeps(tmp_path)

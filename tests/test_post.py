@@ -221,74 +221,80 @@ def test_dc_needs_both_readings(corner, text):
     assert post.run(["dc"]) == 1
 
 
-TC_TEMPERATURES = np.array([-40.0, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 115, 125])
+COLD_SWEEP = np.arange(30.0, -45.0, -5.0)
+HOT_SWEEP = np.arange(20.0, 130.0, 5.0)
+TC_COLUMNS = ["temp-sweep", "v(vref)", "v(xdut.vbg)", "i(vsense)"]
 
 
-def write_tc(folder, temperature, vref, vref_early, vbg=None, supply_ua=None):
-    vbg = np.full_like(temperature, 1.2) if vbg is None else vbg
-    supply_ua = np.full_like(temperature, 130.0) if supply_ua is None else supply_ua
-    write_table(folder / "tc.dat", ["temperature", "vref", "vref_early", "vbg_v", "supply_ua"],
-                [temperature, vref, vref_early, vbg, supply_ua])
+def write_tc(folder, law, vbg=1.2, supply_a=130e-6, skip=None):
+    """The two sweeps of the tc deck, VREF = law(temperature), each with its first point off the law."""
+    for name, temperature in (("tc_cold.dat", COLD_SWEEP), ("tc_hot.dat", HOT_SWEEP)):
+        if name == skip:
+            continue
+        vref = law(temperature)
+        vref[0] += 3e-3
+        write_table(folder / name, TC_COLUMNS,
+                    [temperature, vref, np.full_like(temperature, vbg), np.full_like(temperature, supply_a)])
 
 
-def test_tc_box_method_from_the_power_ups(corner, capsys):
-    temperature = TC_TEMPERATURES
-    vref = 1.2 + 1.2e-6 * (temperature - 27)  # a straight line of 1 ppm/C
-    write_tc(corner, temperature, vref, vref + 5e-6)
+def test_tc_box_method_from_the_sweeps(corner, capsys):
+    # a straight line of 1 ppm/C; the 3 mV on each sweep's first point must not count
+    write_tc(corner, lambda temperature: 1.2 + 1.2e-6 * (temperature - 27))
     assert post.run(["tc"]) == 0
     assert float(figures(capsys)["vref_tc_ppm"]) == pytest.approx(1.0, rel=0.01)
 
 
 def test_tc_box_takes_an_inner_minimum(corner, capsys):
     # a bow falling 330 uV from its ends to 110 C: (max - min) / 1.2 V / 165 C = 1.667 ppm/C
-    temperature = TC_TEMPERATURES
-    vref = 1.2 + 330e-6 * ((temperature - 110) / 150) ** 2
-    vref[-1] = vref[0]
-    write_tc(corner, temperature, vref, vref)
+    def law(temperature):
+        return 1.2 + 330e-6 * ((temperature - 110) / 150) ** 2 * (temperature < 124) + 330e-6 * (temperature >= 124)
+
+    write_tc(corner, law)
     assert post.run(["tc"]) == 0
-    expected = (vref.max() - vref.min()) / ((vref.max() + vref.min()) / 2) / 165 * 1e6
-    assert float(figures(capsys)["vref_tc_ppm"]) == pytest.approx(expected, rel=1e-3)
-    assert expected == pytest.approx(1.667, rel=0.01)
+    found = float(figures(capsys)["vref_tc_ppm"])
+    assert found == pytest.approx(330e-6 / 1.200165 / 165 * 1e6, rel=1e-3)
+    assert found == pytest.approx(1.667, rel=0.01)
 
 
-def test_tc_refuses_a_power_up_that_has_not_settled(corner, capsys):
-    temperature = TC_TEMPERATURES
-    vref = np.full_like(temperature, 1.2)
-    early = vref.copy()
-    early[3] -= 50e-6
-    write_tc(corner, temperature, vref, early)
+def test_tc_refuses_sweeps_that_disagree_or_fall_short(corner, capsys):
+    # the hot sweep 50 uV above the cold one where they meet: two states, or no settled one
+    write_tc(corner, lambda temperature: 1.2 + 50e-6 * (temperature >= 25) * (np.diff(temperature, prepend=0) > 0))
     assert post.run(["tc"]) == 1
-    (corner / "tc.dat").unlink()
+    assert "50.0 uV apart" in capsys.readouterr().err
+    write_tc(corner, lambda temperature: np.full_like(temperature, 1.2), skip="tc_hot.dat")
+    (corner / "tc_hot.dat").unlink()
     assert post.run(["tc"]) == 1
+    write_table(corner / "tc_hot.dat", TC_COLUMNS, [HOT_SWEEP[:10], np.full(10, 1.2), np.full(10, 1.2), np.full(10, 1e-4)])
+    assert post.run(["tc"]) == 1
+    assert "not -40 C to 125 C" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("column, value", [("vbg", 0.02), ("vbg", 1.45), ("supply_ua", 3.0)])
-def test_tc_refuses_a_point_that_is_not_the_powered_macro(corner, capsys, column, value):
-    # a macro that stayed off is as still as a settled one
-    temperature = TC_TEMPERATURES
-    vref = np.full_like(temperature, 1.2)
-    readings = {"vbg": np.full_like(temperature, 1.2), "supply_ua": np.full_like(temperature, 130.0)}
-    readings[column][5] = value
-    write_tc(corner, temperature, vref, vref, **readings)
+@pytest.mark.parametrize("vbg, supply_a", [(0.02, 130e-6), (1.45, 130e-6), (1.2, 3e-6)])
+def test_tc_refuses_a_sweep_that_is_not_the_powered_macro(corner, capsys, vbg, supply_a):
+    # a macro that stayed off reads a flat VREF too
+    write_tc(corner, lambda temperature: np.full_like(temperature, 1.2), vbg=vbg, supply_a=supply_a)
     assert post.run(["tc"]) == 1
+    assert "not the powered macro" in capsys.readouterr().err
 
 
 def test_tc_refuses_a_sweep_short_of_the_range(corner, capsys):
-    temperature = TC_TEMPERATURES[:-2]
-    vref = 1.2 + 1.2e-6 * (temperature - 27)
-    write_tc(corner, temperature, vref, vref)
+    write_tc(corner, lambda temperature: 1.2 + 1.2e-6 * (temperature - 27))
+    hot = HOT_SWEEP[HOT_SWEEP <= 110]
+    write_table(corner / "tc_hot.dat", TC_COLUMNS, [hot, 1.2 + 1.2e-6 * (hot - 27), np.full_like(hot, 1.2),
+                                                  np.full_like(hot, 130e-6)])
     assert post.run(["tc"]) == 1
     assert post.run(["tc", "--span", "-40", "110"]) == 0
 
 
 @pytest.mark.parametrize("text", [
-    "temperature vref vref_early\n-40 1.2 1.2\n125 1.2 1.2\n",
-    "temperature vref vref_early vbg_v supply_ua\n-40 1.2 1.2 1.2 130\n125 nan 1.2 1.2 130\n",
-    "temperature vref vref_early vbg_v supply_ua\n-40 1.2 1.2 1.2 130\n125 1.2 1.2\n",
-    "temperature vref vref_early vbg_v supply_ua\n",
+    "temp-sweep v(vref) v(xdut.vbg)\n30 1.2 1.2\n25 1.2 1.2\n20 1.2 1.2\n",
+    "temp-sweep v(vref) v(xdut.vbg) i(vsense)\n30 1.2 1.2 1e-4\n25 nan 1.2 1e-4\n20 1.2 1.2 1e-4\n",
+    "temp-sweep v(vref) v(xdut.vbg) i(vsense)\n30 1.2 1.2 1e-4\n25 1.2 1.2\n",
+    "temp-sweep v(vref) v(xdut.vbg) i(vsense)\n",
 ])
 def test_tc_refuses_a_garbled_table(corner, capsys, text):
-    (corner / "tc.dat").write_text(text)
+    write_tc(corner, lambda temperature: np.full_like(temperature, 1.2))
+    (corner / "tc_cold.dat").write_text(text)
     assert post.run(["tc"]) == 1
 
 
