@@ -139,10 +139,18 @@ def noise_bench(arguments):
 
 
 def dc_bench(arguments):
-    check_alive()
-    vref_early, vref_late = measure.read_row(folder() / "dc.dat", ["vref_early", "vref_late"])
-    if abs(vref_late - vref_early) > arguments.drift:
-        raise measure.MeasureError(f"VREF still moves {abs(vref_late - vref_early) * 1e6:.1f} uV in the last 10 us")
+    """The supply sweep's last point must be the powered macro at the corner's supply, and still."""
+    supply, vref, vbg, current = measure.read_table(folder() / "dc.dat", ["v-sweep", "v(vref)", "v(xdut.vbg)", "i(vsense)"])
+    if len(supply) < 2:
+        raise measure.MeasureError("the supply sweep holds fewer than two points")
+    vdd = environment_number("SIGNOFF_VDD")
+    if abs(supply[-1] - vdd) > 1e-3:
+        raise measure.MeasureError(f"the supply sweep ends at {supply[-1]:.4g} V, not at the corner's {vdd:g} V")
+    if not powered(vbg[-1], current[-1] * 1e6):
+        raise measure.MeasureError(f"the operating point is not the powered-up macro (VBG {vbg[-1]:.4g} V, "
+                                   f"supply {current[-1] * 1e6:.4g} uA)")
+    if abs(vref[-1] - vref[-2]) > arguments.drift:
+        raise measure.MeasureError(f"VREF moves {abs(vref[-1] - vref[-2]) * 1e6:.1f} uV over the sweep's last step")
 
 
 def tc_bench(arguments):
@@ -251,7 +259,7 @@ def run(argv=None):
     parser.add_argument("--window", type=float, default=5e-6, help="main: window before each end; sampled: supply current window (s)")
     parser.add_argument("--delay", type=float, default=0.0, help="startup: start of the supply ramp (s)")
     parser.add_argument("--hold", type=float, default=5e-6, help="startup: settled stretch needed at the end; powerup: stretch over which the drift is read (s)")
-    parser.add_argument("--drift", type=float, default=20e-6, help="dc: largest VREF move at the end of a power-up; tc: largest VREF difference where the sweeps meet (V)")
+    parser.add_argument("--drift", type=float, default=20e-6, help="dc: largest VREF move over the supply sweep's last step; tc: largest VREF difference where the sweeps meet (V)")
     parser.add_argument("--span", type=float, nargs=2, default=[-40.0, 125.0], help="tc: temperatures the sweeps must cover (C)")
     parser.add_argument("--vce", nargs="*", default=[], help="startup: collector-emitter vectors")
     parser.add_argument("--at", type=float, default=80e-6, help="powerup: instant at which VREF is compared (s)")

@@ -23,8 +23,16 @@ def corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_RNG", "1")
     (tmp_path / "alive.dat").write_text("vbg_v supply_ua\n1.2001 133.6\n")
-    (tmp_path / "dc.dat").write_text("vref_early vref_late\n1.19801 1.19800\n")
+    write_dc(tmp_path)
     return tmp_path
+
+
+DC_COLUMNS = ["v-sweep", "v(vref)", "v(xdut.vbg)", "i(vsense)"]
+
+
+def write_dc(folder, vref=(1.198010, 1.198012, 1.198013), supply=(3.28, 3.29, 3.30), vbg=1.2, current=120e-6):
+    write_table(folder / "dc.dat", DC_COLUMNS,
+                [np.array(supply), np.array(vref), np.full(len(supply), vbg), np.full(len(supply), current)])
 
 
 def write_main(folder, vref_scale=1.0, refn_scale_wide=1.0, vbg_start=1.2):
@@ -187,32 +195,41 @@ def test_stab_margin_from_two_runs(corner, capsys):
 
 
 @pytest.mark.parametrize("row", ["0.0019 0.0000095", "1.2001 3.1", "0.88 120", "1.2 nan", "1.2"])
-def test_static_benches_refuse_a_dead_operating_point(corner, capsys, row):
+def test_static_benches_refuse_a_dead_operating_point(corner, row):
     (corner / "alive.dat").write_text("vbg_v supply_ua\n" + row + "\n")
-    assert post.run(["dc"]) == 1
-    assert "error:" in capsys.readouterr().err
+    with pytest.raises(post.measure.MeasureError):
+        post.check_alive()
 
 
-def test_static_benches_need_the_operating_point(corner, capsys):
-    assert post.run(["dc"]) == 0
+def test_static_benches_need_the_operating_point(corner):
+    post.check_alive()
     (corner / "alive.dat").unlink()
-    assert post.run(["dc"]) == 1
+    with pytest.raises(post.measure.MeasureError):
+        post.check_alive()
 
 
-@pytest.mark.parametrize("early, late", [(1.19800, 1.19803), (1.19803, 1.19800)])
-def test_dc_refuses_a_power_up_still_moving(corner, capsys, early, late):
-    (corner / "dc.dat").write_text(f"vref_early vref_late\n{early} {late}\n")
+def test_dc_accepts_the_powered_macro_at_the_corner_supply(corner):
+    assert post.run(["dc"]) == 0
+
+
+@pytest.mark.parametrize("last", [1.198043, 1.197983])
+def test_dc_refuses_a_sweep_still_moving(corner, capsys, last):
+    write_dc(corner, vref=(1.198010, 1.198013, last))
     assert post.run(["dc"]) == 1
     assert "30.0 uV" in capsys.readouterr().err
 
 
-def test_dc_accepts_a_settled_power_up(corner):
-    (corner / "dc.dat").write_text("vref_early vref_late\n1.198015 1.198000\n")
-    assert post.run(["dc"]) == 0
+@pytest.mark.parametrize("changes", [{"supply": (3.27, 3.28, 3.29)}, {"vbg": 0.03}, {"current": 2e-9}, {"vbg": 1.4}])
+def test_dc_refuses_another_supply_or_a_dead_macro(corner, capsys, changes):
+    write_dc(corner, **changes)
+    assert post.run(["dc"]) == 1
+    assert "error:" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("text", [None, "vref_early vref_late\n1.198\n", "vref_early vref_late\n1.198 nan\n"])
-def test_dc_needs_both_readings(corner, text):
+@pytest.mark.parametrize("text", [None, "v-sweep v(vref) v(xdut.vbg) i(vsense)\n3.3 1.198 1.2 1e-4\n",
+                                  "v-sweep v(vref) v(xdut.vbg) i(vsense)\n3.29 1.198 1.2 1e-4\n3.3 nan 1.2 1e-4\n",
+                                  "v-sweep v(vref)\n3.29 1.198\n3.3 1.198\n"])
+def test_dc_needs_a_whole_sweep(corner, text):
     path = corner / "dc.dat"
     if text is None:
         path.unlink()
