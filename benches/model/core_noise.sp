@@ -9,6 +9,10 @@ VSUPPLY vdd 0 dc {vdd} ac 1
 * core: the model bench writes every node's value at the end of core_listing.sp's power-up.
 .include core_noise_nodeset.spice
 
+* At 125 C Newton fails from those guesses and gmin stepping finds the operating point, in half the
+* time without the failed first attempt.
+.option noopiter
+
 .control
 set wr_singlescale
 set wr_vecnames
