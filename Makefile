@@ -55,7 +55,7 @@ $(EXTRA_CONFIG): $(CONFIG)
 	mkdir -p build
 	cp $(CONFIG) $@
 	printf $(LISTING_BENCH) >> $@
-	printf '\n[[bench]]\nname = "main_4pf"\ndeck = "benches/main_4pf.sp"\npost = "python3 -m paitra.post main --toggle 7e-6 --stop 22e-6"\nminutes = 40\n' >> $@
+	printf '\n[[bench]]\nname = "main_4pf"\ndeck = "benches/main_4pf.sp"\npost = "python3 -m paitra.post main --toggle 7e-6 --stop 17e-6"\nminutes = 40\n' >> $@
 	printf '\n[[bench]]\nname = "tempamp_kick"\ndeck = "benches/tempamp_kick.sp"\npost = "python3 -m paitra.post kick --record tempamp_kick"\nminutes = 20\n' >> $@
 	printf '\n[[bench]]\nname = "refamp_kick"\ndeck = "benches/refamp_kick.sp"\npost = "python3 -m paitra.post kick --record refamp_kick"\nminutes = 20\n' >> $@
 	printf '\n[[bench]]\nname = "agnd_kick"\ndeck = "benches/agnd_kick.sp"\nminutes = 20\n' >> $@

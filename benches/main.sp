@@ -1,11 +1,17 @@
 * main: whole macro from its operating point, supply ripple, sampled outputs, RANGE change at 7 us
 * The power-up is judged by the startup and powerup benches, so main starts at the operating point
-* and keeps only its two windows: the 0.4 V range up to 7 us, the 0.8 V range up to 22 us.
+* and keeps only its two windows: the 0.4 V range up to 7 us, the 0.8 V range up to 17 us.
 .include ../cells/paitra.spice
 .include fixtures.spice
 .include ripple.spice
 .include nodeset.spice
 .param rng=0
+
+* as in the static benches: at ff_hot gmin stepping finds the operating point, without the failed
+* first Newton
+.if (vdd > 3.5)
+.option noopiter
+.endif
 
 * shared rail: DSP ripple, board path
 VSUPPLY supply_dc 0 dc {vdd}
@@ -24,7 +30,7 @@ XDUT vdd_pin 0 range vref agnd refp refn tout paitra
 set wr_singlescale
 set wr_vecnames
 save v(phi1_gate) v(phi1_gate_b) v(vref) v(agnd) v(refp) v(refn) v(tout) v(xdut.vbg) i(vsense)
-tran 2n 22u 0 10n
+tran 2n 17u 0 10n
 wrdata main.dat v(phi1_gate) v(phi1_gate_b) v(vref) v(agnd) v(refp) v(refn) v(tout) v(xdut.vbg) i(vsense)
 .endc
 .end

@@ -436,10 +436,12 @@ Main bench spent most of its time powering up (2026-12-26)
    it held the sign-off's longest run (16 to 21 minutes of CPU a corner). The startup, startup_ends
    and powerup rows judge the power-up, so main now starts at the operating point from the
    static benches' nodesets, samples in the 0.4 V range to 7 us, changes RANGE and reads the
-   0.8 V range up to 22 us. At tt it read the same outputs as the 145 us run to 0.1 mV (REFN
-   0.696698 V against 0.6967 V, err_pct 0.472% against 0.48%). Windows that end 2 us to 5 us
-   earlier move an output by up to 0.1 mV, the ripple's own spread, so REFN's 10 us after the
-   RANGE change are kept. The settle and idd benches start from the operating point as well, and
+   0.8 V range up to 17 us. At tt it read the same outputs as the 145 us run to 0.1 mV (REFN
+   0.696698 V against 0.6967 V, err_pct 0.472% against 0.48%). Windows that end a few us earlier
+   or later move an output by up to 0.1 mV, the ripple's own spread: ending the 0.8 V range at
+   17 us rather than 22 us moved err_pct by 0.0003% at tt and 0.0017% at ff_hot. At ff_hot main
+   still took 17 minutes of CPU for 22 us, against 8 at tt, because each step of the fast, hot
+   devices needs more Newton iterations. The settle and idd benches start from the operating point as well, and
    a run whose VBG or supply current at its start or end is not the powered macro's is refused.
 
 Switch injection read as a settling error
