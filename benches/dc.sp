@@ -12,9 +12,6 @@ VSUPPLY supply_src 0 dc {vdd}
 * and ff_hot, in about five times the time (2026-12-26).
 .csparam supply_first={vdd-0.02}
 .csparam supply_last={vdd}
-.if (vdd > 3.5)
-.option noopiter
-.endif
 
 .control
 set wr_singlescale

@@ -7,12 +7,6 @@
 .include nodeset.spice
 .param rng=0
 
-* as in the static benches: at ff_hot gmin stepping finds the operating point, without the failed
-* first Newton
-.if (vdd > 3.5)
-.option noopiter
-.endif
-
 * shared rail: DSP ripple, board path
 VSUPPLY supply_dc 0 dc {vdd}
 XPATH supply_src vdd_sense supply_path

@@ -6,12 +6,6 @@
 .include nodeset.spice
 .param rng=1
 
-* as in the static benches: at ff_hot gmin stepping finds the operating point, without the failed
-* first Newton
-.if (vdd > 3.5)
-.option noopiter
-.endif
-
 VSUPPLY supply_src 0 dc {vdd}
 XPATH supply_src vdd_sense supply_path
 VSENSE vdd_sense vdd_pin 0

@@ -2,11 +2,6 @@
 * The deck places the macro as XDUT between vdd_pin and 0. A transient powers it up from 0 V.
 .param rng=1
 
-* At ff_hot, 125 C, Newton fails from the nodesets and ngspice goes on to gmin stepping, which
-* finds the operating point; skipping the failed first attempt halves the time of each one there.
-.if (vdd > 3.5)
-.option noopiter
-.endif
 VSUPPLY supply_src 0 dc {vdd} ac 0 PWL(0 0 1u 0 2u {vdd})
 XPATH supply_src vdd_sense supply_path
 VSENSE vdd_sense vdd_pin 0

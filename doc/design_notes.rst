@@ -444,6 +444,18 @@ Main bench spent most of its time powering up (2026-12-26)
    devices needs more Newton iterations. The settle and idd benches start from the operating point as well, and
    a run whose VBG or supply current at its start or end is not the powered macro's is refused.
 
+Operating points at 125 C (2026-12-26)
+   At 125 C Newton fails from the nodesets at every corner, and ngspice's dynamic gmin stepping
+   then finds the operating point in about 50 s, against 5 s where Newton converges. The noise
+   bench solves ten operating points, so it took 11 minutes at ff_hot. With ``.option noopiter``
+   ngspice goes to gmin stepping at once: 29 s against 56 s for one operating point of psrr at
+   ff_hot, to the same VBG and supply current, and the noise bench now carries it. The same option
+   inside ``.if (vdd > 3.5)`` in the shared static macro, meant for ff_hot alone, was applied at
+   every corner, since ngspice does not gate an option card with .if: at tt the gmin stepping of
+   stab_refn met NaN in the npn13G2 temperature limiter and ran past its time, where Newton alone
+   converges in 25 s, and stab_tamp did the same at ff_hot (CI sign-off on a clean clone,
+   2026-12-26). Every other bench keeps Newton's first attempt.
+
 Switch injection read as a settling error
    The opening of the sampling switch was first taken where its NMOS gate crossed half supply.
    The PMOS gate, one inverter earlier, had already kicked REFN by 1.8 mV by then, so REFN read

@@ -317,10 +317,9 @@ CORE_AMPLIFIER = (pair_of(Device("n", 20, 10, 1.0)) + pair_of(Device("p", 6, 10,
 # VREF follower: pair, 1:1 mirror, and the control source with its twin on the mirror diode
 VREF_FOLLOWER = (pair_of(Device("p", 200, 1, 1.0)) + pair_of(Device("n", 8, 16, 0.297))
                  + pair_of(Device("p", 8, 8, 0.086)))
-# REFP and REFN refamps: pair, 5:7 mirror, tail and the class-AB control source, whose currents
-# reach the first-stage node unequally
-REFAMP = (pair_of(Device("p", 8, 2, 1.0)) + [Device("n", 5, 2, 1.559), Device("n", 7, 2, 1.572),
-                                              Device("p", 10, 2, 0.271), Device("p", 2, 2, 0.286)])
+# REFP and REFN refamps: pair, 1:1 mirror, and the control source with its twin on the mirror diode
+REFAMP = (pair_of(Device("p", 100, 1, 1.0)) + pair_of(Device("n", 16, 4, 0.619))
+          + pair_of(Device("p", 4, 4, 0.079)))
 # AGND buffer: pair and mirror
 AGND_BUFFER = pair_of(Device("p", 160, 0.5, 1.0)) + pair_of(Device("n", 4, 2, 0.258))
 

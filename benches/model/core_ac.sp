@@ -9,10 +9,6 @@ VSUPPLY vdd 0 dc {vdd} ac 1
 * core: the model bench writes every node's value at the end of core_listing.sp's power-up.
 .include core_nodeset.spice
 
-* at ff_hot, 125 C, as in core_noise.sp
-.if (vdd > 3.5)
-.option noopiter
-.endif
 
 .control
 set wr_singlescale
