@@ -121,7 +121,7 @@ def test_port_labels_that_would_overprint_are_joined():
 
 def recorded_run(folder, benches=("tc", "psrr", "noise", "settle"), model=()):
     spec = folder / "run" / "spec"
-    points = {"tc": ([f"{corner}_vdd_{supply}" for corner in plots.CORNERS for supply in plots.SUPPLIES], "tc.dat"),
+    points = {"tc": ([f"{corner}_vdd_{supply}" for corner in plots.CORNERS for supply in plots.SUPPLIES], "tc_cold.dat"),
               "psrr": ([f"{corner}_rng_{wide}" for corner in plots.CORNERS for wide in plots.SPANS], "psrr.dat"),
               "noise": ([f"{corner}_temp_125" for corner in plots.CORNERS], "noise.dat")}
     for bench in benches:
@@ -131,6 +131,8 @@ def recorded_run(folder, benches=("tc", "psrr", "noise", "settle"), model=()):
         for point in names:
             (spec / bench / point).mkdir(parents=True)
             shutil.copy(CASES / data, spec / bench / point / data)
+            if bench == "tc":
+                shutil.copy(CASES / "tc_hot.dat", spec / bench / point / "tc_hot.dat")
             if bench == "noise":
                 for span_data in plots.SPAN_TABLES.values():
                     shutil.copy(CASES / "noise_span.dat", spec / bench / point / span_data)
@@ -227,3 +229,14 @@ def test_missing_layout_fails(tmp_path):
     with pytest.raises(plots.PlotError, match="missing"):
         plots.core_layout(tmp_path / "core_layout.json", tmp_path, "test run")
     assert not list(tmp_path.iterdir())
+
+
+def test_tc_curve_drops_each_sweeps_first_point_and_merges_them(tmp_path):
+    shutil.copy(CASES / "tc_cold.dat", tmp_path / "tc_cold.dat")
+    shutil.copy(CASES / "tc_hot.dat", tmp_path / "tc_hot.dat")
+    temperature, vref = plots.tc_curve(tmp_path)
+    assert list(temperature) == [-40, 25, 40, 125]
+    assert list(vref) == pytest.approx([1.19455, 1.19588, 1.19548, 1.19512])
+    (tmp_path / "tc_hot.dat").unlink()
+    with pytest.raises(plots.PlotError, match="tc_hot.dat"):
+        plots.tc_curve(tmp_path)

@@ -122,9 +122,26 @@ def supply_style(supply):
     return dict(linewidth=0.8, linestyle="--" if float(supply) < float(NOMINAL_SUPPLY) else ":")
 
 
+TC_SWEEPS = ("tc_cold.dat", "tc_hot.dat")
+
+
+def tc_curve(folder):
+    """VREF against temperature from the tc bench's two sweeps, each less its first point, as the
+    tc row reads them."""
+    parts = []
+    for name in TC_SWEEPS:
+        if not (folder / name).is_file():
+            raise PlotError(f"no {name} in {folder}")
+        temperature, vref = table(folder / name, ["temp-sweep", "v(vref)"])
+        parts.append((temperature[1:], vref[1:]))
+    temperature, vref = (np.concatenate(columns) for columns in zip(*parts))
+    temperature, first = np.unique(temperature, return_index=True)
+    return temperature, vref[first]
+
+
 def vref_against_temperature(spec, output, label):
     points = [f"{corner}_vdd_{supply}" for corner in CORNERS for supply in SUPPLIES]
-    tables = point_tables(spec, "tc", "tc.dat", points, ["temperature", "vref"])
+    tables = {point: tc_curve(spec / "tc" / point) for point in points}
 
     figure, axes = plt.subplots(figsize=(6.4, 3.4))
     # the nominal supply first, so the thin lines of the others stay visible on top of it
@@ -194,15 +211,21 @@ def vref_noise(spec, output, label):
         if corner in model:
             frequency, density = model[corner]
             axes.loglog(frequency, np.abs(density), color=COLOURS[corner], linestyle="--", linewidth=1.0)
-    if model:
-        axes.plot([], [], color="grey", linestyle="--", label="model")
+    finish_density(figure, axes, output, "vref_noise.png", "VREF output noise density at 125 C", "VREF noise",
+                   "1 Hz to 1 MHz", ("--", "dashed") if model else None, label)
+
+
+def finish_density(figure, axes, output, name, what, quantity, band, model_line, label):
+    """Axes, legend and title of a noise density plot; model_line is (linestyle, its name) when drawn."""
+    if model_line:
+        axes.plot([], [], color="grey", linestyle=model_line[0], label="model")
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("VREF noise (V/sqrt(Hz))")
+    axes.set_ylabel(f"{quantity} (V/sqrt(Hz))")
     axes.grid(True, which="both", alpha=0.3)
-    outside_legend(axes, title="1 Hz to 1 MHz", title_fontsize=7)
-    source = "extracted core .noise and model (dashed)" if model else "extracted core .noise"
-    title(axes, "VREF output noise density at 125 C", source, label)
-    save(figure, output, "vref_noise.png")
+    outside_legend(axes, title=band, title_fontsize=7)
+    source = f"extracted core .noise and model ({model_line[1]})" if model_line else "extracted core .noise"
+    title(axes, what, source, label)
+    save(figure, output, name)
 
 
 # the span's noise density at 125 C, both ranges
@@ -227,15 +250,8 @@ def span_noise(spec, output, label):
     for corner, (frequency, *densities) in model.items():
         for density in densities:
             axes.loglog(frequency, np.abs(density), color=COLOURS[corner], linestyle=":", linewidth=0.8)
-    if model:
-        axes.plot([], [], color="grey", linestyle=":", label="model")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("REFP - REFN noise (V/sqrt(Hz))")
-    axes.grid(True, which="both", alpha=0.3)
-    outside_legend(axes, title="1 Hz to 100 MHz", title_fontsize=7)
-    source = "extracted core .noise and model (dotted)" if model else "extracted core .noise"
-    title(axes, "Span noise density at 125 C", source, label)
-    save(figure, output, "span_noise.png")
+    finish_density(figure, axes, output, "span_noise.png", "Span noise density at 125 C", "REFP - REFN noise",
+                   "1 Hz to 100 MHz", (":", "dotted") if model else None, label)
 
 
 # REFP and REFN after the sampling kick
