@@ -6,7 +6,8 @@ in the netlist or bench. Figures are from schematic simulations in the block's o
 sign-off run is named. The entries under "Operating point at the default gmin", "Class-AB
 reference buffer" and "Core layout" come from the second cut (2026-12-25). The entries dated
 2026-12-26 come from the third cut, which widened the margins of noise, spread, AGND under load
-and TOUT's bow.
+and TOUT's bow, and from the fourth, which quieted the reference buffers at the sampler and cut
+the sign-off's time.
 
 Bandgap core
 ------------
@@ -158,7 +159,8 @@ Span noise at the sampler (2026-12-26)
    diode, the bias lines carry caps, each tap carries a cmim pair in the tree's own ratio, and
    REFP and REFN carry 9.6 pF each. A decap of 20 pF or more put the output pole below the loop's
    crossover and slowed the settling to about 460 ns. The span reads 163 to 185 uV in the 0.4 V
-   range and 179 to 203 uV in the 0.8 V range over the corners (block bench, 125 C).
+   range and 179 to 203 uV in the 0.8 V range over the corners (block bench, 125 C), and 163.6 to
+   186.5 uV and 182.7 to 206.1 uV in the macro (CI sign-off of commit 838e0c5, extracted core).
 
 REFP rejection at 1 MHz (2026-12-26)
    The first low-noise cut held its PMOS output gate with a second Miller cap (0.73 pF with
@@ -171,9 +173,10 @@ REFP rejection at 1 MHz (2026-12-26)
    kick, and REFP missed the settling band. A smaller second Miller cap traded the rejection
    against the phase margin (0.34 pF: 24.4 dB but 39 degrees at ff_hot). The second cap is now
    gone, a weak PMOS diode (1u/2u) damps gate_p from VDD, and the first-stage Miller cap is
-   1.94 pF: 43 to 49 dB at 1 MHz, 63 to 76 degrees and 308 to 404 ns (block benches, every corner,
-   schematic). A 2u/1u diode settled 60 ns faster but carried about 0.4 uA at rest and pulled REFP
-   and REFN 2.5 mV to 4.6 mV low.
+   1.94 pF. In the CI sign-off on a clean clone of commit 838e0c5 (extracted core) REFP's rejection
+   at 1 MHz reads 47.6 to 55.6 dB, the two loops 65.3 to 78.2 degrees and the settling 284 to
+   382 ns over the corners and ranges. A 2u/1u diode settled 60 ns faster in the block bench but
+   carried about 0.4 uA at rest and pulled REFP and REFN 2.5 mV to 4.6 mV low.
 
 AGND buffer
 -----------

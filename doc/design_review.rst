@@ -16,7 +16,9 @@ blocks from their schematics), run X, ``signoff sim`` of the static benches on t
 the sign-off of the CI run on commit cd10ecc (2026-12-26, extracted core), run D, the same on commit
 abf6186, whose temperature amplifier still carried a leakage replica on its input, and runs M2, O
 and L: ``make mismatch-200``, ``make output-sigma`` and ``make load-margin`` on the circuit of run D
-(extracted, 2026-12-26). Where a finding is open, the row says so, and signoff/pending lists what is not built.
+(extracted, 2026-12-26). Rows R37 to R45 cite run S, the CI sign-off on a clean clone of commit 838e0c5
+(2026-12-26, extracted core), named in the README. Where a finding is open, the row says so, and
+signoff/pending lists what is not built.
 
 .. list-table::
    :header-rows: 1
@@ -345,3 +347,113 @@ in them and read only the specification, the plan and the changes. Rows R31 to R
        no operating point at the sf crossing, so it was taken out. tout_nonlin stays pending.
      - tout_nonlin 0.94 / 0.96 / 0.94 C (run E); TOUT in main -0.13 / +1.49 / -1.21% at tt / ss_cold / ff_hot (run E); the sf crossing's static benches
        with the final cell: every entry of the sf crossing passes, and all 84 of ``make crossings`` (schematic, 2026-12-26).
+
+The plan of the modes (power-down of the buffers, the trimmed reference current, the logic and the
+level shifters) went to one more reviewer, who had no part in it and read only the specification
+and the plan. Rows R37 to R43 are that review. The modes are not built yet, so each of these rows is
+open, and signoff/pending lists them as parts not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Tag
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with figures
+   * - R37
+     - serious
+     - READY rises 18 us after reset with no knowledge of VDD or the core, while V09 still needs
+       50 to 60 us to settle within span/2048 at tt, and it stays high through a VDD dip.
+     - CORE_OK from a detector on a copy of the core's current, through an hv-input cell that
+       reads 0 without VDD; READY and TREADY wait POWERUP_CYCLES (128 at 1 MHz) after it and fall
+       with it.
+     - open: ready_margin after power-up in both supply orders, and the logic bench with CORE_OK
+       dips, come with the modes.
+   * - R38
+     - serious
+     - One READY for every group stays 0 while the temperature amplifier is off, and overlapping
+       wakes were undefined.
+     - READY (REFP and REFN) and TREADY (TOUT), each from its own group's enable and wake count.
+     - open: the logic bench (PD_TEMP alone, overlapping wakes, a request during the other's wake).
+   * - R39
+     - serious
+     - A refamp pair whose tail turns off gives up its channel charge to V09 (about 19 fC for the
+       landed 8u/2u pair; the pair is now 100u/1u), three times span/2048 on AGND.
+     - The input pairs stay biased in power-down or take their inputs through always-on
+       followers, with at most 5 fC per edge into V09 and 50 uV on VBG at a PD_TEMP edge.
+     - open: wake and pd_disturb at every corner.
+   * - R40
+     - serious
+     - A level shifter keeps its state when DVDD is removed with VDD up.
+     - A DVDD-present detector forces every shifter to its default while DVDD is low.
+     - open: nodvdd at tt and ss_cold.
+   * - R41
+     - moderate
+     - The wake and nodvdd benches add about 80 CPU minutes at 0.3 CPU minutes per simulated
+       microsecond.
+     - nodvdd from the operating point, wake ending a few cycles after READY, the gate-level
+       netlist in a recorded make target, and a table of CPU minutes per bench and corner.
+     - The table stands in the README (run S); the new benches are open.
+   * - R42
+     - moderate
+     - A new IREF pin would share its name with the net that carries the core's current into the
+       bias block.
+     - The internal net becomes ICORE in core and bias.
+     - open: the first operating point of the macro with the new pins.
+   * - R43
+     - moderate
+     - The trim register loads two to four CLK cycles after TRIM_WE rises, so TRIM may change
+       inside that window.
+     - TRIM steady from one cycle before TRIM_WE rises until it falls, TRIM_WE high for at least
+       four cycles, written in the port table.
+     - open: the logic bench changing TRIM at both ends of its window.
+
+A design review of the landed macro read its benches and ran its CI (R44 and R45). Both rows are
+closed in run S, the CI sign-off on a clean clone named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Tag
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, with figures
+   * - R44
+     - serious
+     - The references that the converter samples were noisier than the accuracy they settle to.
+       At tt and 125 C, from 1 Hz to 100 MHz, REFP - REFN carried 634 uV in the 0.4 V range and
+       672 uV in the 0.8 V range against span/2048 (195 uV and 390 uV), because both refamps
+       showed about 100 nV/rtHz to 10 MHz behind a loop at about 20 MHz.
+     - The project row span_noise (REFP - REFN to 100 MHz at 125 C from .noise, over span/2048,
+       the worse range, every corner). The refamps' contributors were found first (their 2 um
+       mirrors 27% of the power, the pairs 19%, the control's sources 15%, the tree's unfiltered
+       taps 9.5%): a 100u/1u pair near weak inversion on 8 uA, a 1:1 16u/4u mirror, cmim pairs on
+       the taps, a 1.94 pF Miller cap for a loop at 4 to 8 MHz, and 9.6 pF on REFP and REFN. The
+       second Miller cap on the PMOS gate of the first cut cost 25 dB of rejection at 1 MHz and was
+       replaced by a weak PMOS clamp (design notes).
+     - span_noise 0.890 / 0.837 / 0.955 at tt / ss_cold / ff_hot, so the span carries 173.9 /
+       163.6 / 186.5 uV in the 0.4 V range and 193.3 / 182.7 / 206.1 uV in the 0.8 V range (run S).
+       Held at every corner in run S: refp_settle 319 / 353 / 289 ns, refn_settle 335 / 382 / 310 ns,
+       pm_refp 68.9 / 69.8 / 65.8 and pm_refn 68.6 / 70.5 / 65.3 degrees, REFP's rejection at least
+       60.2, 54.4 and 47.6 dB at 10 kHz, 100 kHz and 1 MHz, main 0.48 / 1.50 / 1.22%, idd 132.8 uA.
+       The cmim added is about 30,100 um2 (9.6 pF on each of REFP and REFN, the taps' pairs and
+       each refamp's bias-line and Miller caps).
+   * - R45
+     - moderate
+     - CI took 2791 s and 235 CPU minutes; tc ran 28 times, main spent 110 of its 145 us powering
+       up, and the faults check ran nine tc runs after the spec check.
+     - main from the operating point with its two windows only (17 us); settle and idd from one
+       deck and post; r1_short aimed at the new project row vref_op (the dc bench at every
+       corner); tc and the model's macro from DC sweeps of temperature, 0.1 to 0.3 ppm/C from the
+       power-ups; dc from a supply sweep at the operating point; the benches at 125 C skip the
+       failing first Newton. signoff runs each bench name on its own, so idd still repeats two of
+       settle's runs.
+     - CI on a clean clone with an empty HOME, run S: 1767 s of wall time, the macro's spec check
+       1299 s and its faults 299 s, 150 minutes of one core in the spec check (the table in the
+       README). tc 9.7 minutes in 19 runs, main 24.4 in 3, dc 5.4 in 43. vref_tc reads 7.2 / 28.7 /
+       18.9 ppm/C against 7.2 / 28.7 / 18.8 from the power-ups, and every other row as before
+       within its own spread.
