@@ -459,6 +459,17 @@ Operating points at 125 C (2026-12-26)
    converges in 25 s, and stab_tamp did the same at ff_hot (CI sign-off on a clean clone,
    2026-12-26). Every other bench keeps Newton's first attempt.
 
+Operating point at the ff, 2.97 V, 125 C crossing (2026-12-26, open)
+   With main, settle, idd, tc and dc starting from the nodesets instead of a power-up, ``make
+   crossings`` on the schematic found no operating point within the benches' time at ff, 2.97 V
+   and 125 C for tc's first sweep point, settle in the 0.4 V range (where ngspice's transient
+   operating point failed as well), psrr, stab_refp and stab_refn in the 0.8 V range, stab_agnd and
+   stab_vref. The same benches converge at the locked corners and at the five other crossings, and
+   dc converged there (VREF 1188.2 mV). A rerun of that crossing with the machine otherwise idle
+   left the same benches without a result after 13 minutes. The crossing's nodesets (opset 2) come
+   from a power-up of the same netlist, so the trouble lies in Newton and gmin stepping at 125 C
+   from them, as at ff_hot; it is listed in signoff/pending and not mended.
+
 Switch injection read as a settling error
    The opening of the sampling switch was first taken where its NMOS gate crossed half supply.
    The PMOS gate, one inverter earlier, had already kicked REFN by 1.8 mV by then, so REFN read

@@ -41,83 +41,113 @@ stages whose Miller capacitors also refer to VSS.
 
 ## Results
 
-Every row of the specification at the three corners. Where a row runs at several points
-(supplies, ranges, ramps), the worst one is given. Corners: tt is 3.3 V and 27 C, ss_cold 2.97 V and
--40 C with slow MOS and worst-case passives and npn13G2, ff_hot 3.63 V and 125 C with fast MOS and
-best-case ones. Every transistor figure comes from the macro with the core's extracted layout
-(capacitance only) and the other blocks from their schematic netlists, at ngspice's default gmin;
-signoff labels such a row "met on the schematic", since not all its blocks are drawn. The run is
-the `signoff run signoff/paitra.toml` of the clean-clone CI run on commit cd10ecc (2026-12-26),
-called run E. Its spec check passed 24 of 24 items. Its faults check caught r1_short by vref_tc
-but could not build r2_short: the two faults
-rebuild the core at once, and the kit's PCell library deletes a preprocessed module under a fixed
-name in the temp folder, which the other build had already removed. layout/core.py now gives each
-build a temp folder of its own (commit fbe4668, the GDS unchanged). In run D both faults were caught
-(r1_short by vref_tc, 89.8 ppm/C at ff_hot and 2.97 V; r2_short by model_vref, 138.3 mV at ss_cold). The CI run on that commit (run F, clean clone, empty HOME) ended in SIGNOFF PASS with exit 0 after 2761 s: spec 24 of 24, both faults caught. The last column gives run C, the same sign-off on commit 5d24d78
-(2026-12-25), the circuit before VREF had its own follower, AGND its 30 uA buffer and the
-temperature amplifier its rhigh share.
+Every row of the specification and the project's own rows, at the three corners. Where a row runs at
+several points (supplies, ranges, ramps, samples), the worst one is given. Corners: tt is 3.3 V and
+27 C, ss_cold 2.97 V and -40 C with slow MOS and worst-case passives and npn13G2, ff_hot 3.63 V and
+125 C with fast MOS and best-case ones. Every figure comes from the macro with the core's extracted
+layout (capacitance only) and the other blocks from their schematic netlists, at ngspice's default
+gmin; signoff labels such a row "met on the schematic", since not every block is drawn. The run is
+the `signoff run` of both configurations in the CI run on a clean clone with an empty HOME (commit
+838e0c5, 2026-12-26), called run S below and in the datasheet; it ended in SIGNOFF PASS for the core
+and for the macro, with every fault caught, in 1767 s of wall time.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status | Run C (tt / ss_cold / ff_hot) |
-|---|---|---|---|---|---|---|
-| main_tt: largest output error at the sampling instants | at most 1% | 0.48% (REFN) | | | met | 0.62% |
-| main: the same at every corner | at most 3% | 0.48% | 1.50% (TOUT) | 1.22% (TOUT) | met | 0.62 / 1.58 / 1.57% |
-| vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 7.2 | 28.7 | 18.8 | met | 5.9 / 31.1 / 16.8 |
-| vref_tc_mismatch: the same in each of 10 samples at tt | at most 60 ppm/C | 39.8 (sample 6) | | | met | 41.4 (sample 7) |
-| vref_sigma: 40 mismatch samples | at most 10 mV | 6.74 mV | | | met | 8.42 mV |
-| refp_psrr_10k, both ranges | at least 40 dB | 61.6 | 59.6 | 59.8 | met | 62.6 / 60.2 / 60.7 |
-| refp_psrr_100k | at least 26 dB | 53.8 | 53.7 | 52.6 | met | 53.8 / 53.7 / 52.6 |
-| refp_psrr_1m (stretch) | at least 20 dB | 44.8 | 44.3 | 45.7 | met | 45.0 / 44.5 / 46.0 |
-| vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 93.4 | 92.0 | 93.6 | met | 141.1 / 143.4 / 139.1 |
-| noise_wideband (project row): VREF, 1 Hz to 100 MHz at 125 C | at most 150 uV | 100.4 | 94.5 | 108.0 | met | 421.3 / 410.2 / 437.8 (same bench on commit 3e21f6b) |
-| refp_settle: to span/2048 after the kick, both ranges | at most 500 ns | 197 | 247 | 172 | met | 191 / 247 / 174 |
-| refn_settle | at most 500 ns | 207 | 228 | 201 | met | 207 / 229 / 205 |
-| idd: sampled loads running | at most 150 uA | 123.8 uA | | | met | 112.0 uA |
-| startup: VREF within 0.5% after a 1 us or 100 us ramp | at most 200 us | 63.7 | 75.3 | 54.7 | met | 62.7 / 74.2 / 53.6 |
-| npn_vce: largest VCE of any npn13G2 | at most 1.5 V | 0.97 | 1.06 | 0.75 | met | 0.97 / 1.06 / 0.75 |
-| pm_core | at least 45 deg | 92.6 | 89.8 | 94.2 | met | 93.1 / 90.1 / 94.7 |
-| pm_agnd | at least 45 deg | 90.1 | 90.0 | 90.2 | met | 90.2 / 90.2 / 90.3 |
-| pm_vref | at least 45 deg | 85.4 | 84.8 | 81.2 | met | 62.5 / 64.1 / 60.3 |
-| pm_refp, both ranges | at least 45 deg | 70.8 | 73.0 | 68.1 | met | 70.8 / 73.0 / 68.1 |
-| pm_refn, both ranges | at least 45 deg | 59.0 | 59.7 | 57.2 | met | 59.0 / 59.7 / 57.2 |
-| pm_tamp | at least 45 deg | 59.4 | 58.7 | 58.4 | met | 59.9 / 58.8 / 59.4 |
-| powerup (project row): VREF from -0.1 V against 0 V | at most 0.5 mV | 0.0019 | 0.0083 | 0.0003 | met | 0.0017 / 0.0075 / 0.0002 |
-| startup_margin (project row): operating VBG less the start-up's trip, 2.97 V / 3.63 V | at least 200 mV | 454.9 / 416.8 | 310.5 / 274.1 | 682.4 / 642.7 | met | 455.8/417.4, 311.2/274.6, 683.4/643.5 |
-| startup_ends (project row): startup after a 1 us ramp, 2.97 V / 3.63 V | at most 200 us | 68.3 / 60.0 | 75.3 / 65.3 | 61.3 / 54.7 | met | 67.1/59.0, 74.2/64.3, 60.0/53.6 |
-| model_vref: largest model minus macro VREF, -40 C to 125 C | at most 1.5 mV | 0.31 | 0.31 | 0.26 | met | 0.32 / 0.33 / 0.28 |
-| tout_nonlin (stretch): TOUT after a line through -40 C and 125 C | at most 0.5 C | 0.94 | 0.96 | 0.94 | missed (stretch, signoff/pending) | 1.69 / 1.77 / 1.63 (missed) |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| main_tt: largest output error at the sampling instants | at most 1% | 0.48% (REFN) | | | met |
+| main: the same at every corner | at most 3% | 0.48% | 1.50% (TOUT) | 1.22% (TOUT) | met |
+| vref_tc: box TC, -40 C to 125 C, 2.97 V to 3.63 V | at most 60 ppm/C | 7.2 | 28.7 | 18.9 | met |
+| vref_tc_mismatch: the same in each of 10 samples at tt | at most 60 ppm/C | 39.9 (sample 6) | | | met |
+| vref_sigma: 40 mismatch samples | at most 10 mV | 6.74 mV | | | met |
+| refp_psrr_10k, both ranges | at least 40 dB | 63.2 | 60.2 | 64.2 | met |
+| refp_psrr_100k | at least 26 dB | 55.1 | 55.0 | 54.4 | met |
+| refp_psrr_1m (stretch) | at least 20 dB | 48.6 | 47.6 | 49.5 | met |
+| vref_noise: 1 Hz to 1 MHz at 125 C, from .noise | at most 150 uV | 93.4 | 92.0 | 93.6 | met |
+| noise_wideband (project row): VREF, 1 Hz to 100 MHz at 125 C | at most 150 uV | 100.4 | 94.5 | 108.1 | met |
+| span_noise (project row): REFP - REFN, 1 Hz to 100 MHz at 125 C, over span/2048, worse range | at most 1 | 0.890 | 0.837 | 0.955 | met |
+| refp_settle: to span/2048 after the kick, both ranges | at most 500 ns | 319 | 353 | 289 | met |
+| refn_settle | at most 500 ns | 335 | 382 | 310 | met |
+| idd: sampled loads running | at most 150 uA | 132.8 uA | | | met |
+| startup: VREF within 0.5% after a 1 us or 100 us ramp | at most 200 us | 63.8 | 75.3 | 54.7 | met |
+| npn_vce: largest VCE of any npn13G2 | at most 1.5 V | 0.97 | 1.06 | 0.75 | met |
+| pm_core | at least 45 deg | 92.6 | 89.8 | 94.2 | met |
+| pm_agnd | at least 45 deg | 90.1 | 90.0 | 90.2 | met |
+| pm_vref | at least 45 deg | 85.4 | 84.8 | 81.2 | met |
+| pm_refp, both ranges | at least 45 deg | 68.9 | 69.8 | 65.8 | met |
+| pm_refn, both ranges | at least 45 deg | 68.6 | 70.5 | 65.3 | met |
+| pm_tamp | at least 45 deg | 59.4 | 58.7 | 58.4 | met |
+| model_vref: largest model minus macro VREF, -40 C to 125 C | at most 1.5 mV | 0.31 | 0.31 | 0.26 | met |
+| vref_op (project row): VREF at the operating point | 1182 to 1218 mV | 1195.9 | 1200.2 | 1188.5 | met |
+| powerup (project row): VREF from -0.1 V against 0 V | at most 0.5 mV | 0.0019 | 0.0083 | 0.0003 | met |
+| startup_margin (project row): operating VBG less the start-up's trip, worse supply | at least 200 mV | 416.8 | 274.1 | 642.7 | met |
+| startup_ends (project row): startup after a 1 us ramp, worse supply | at most 200 us | 68.3 | 75.3 | 61.3 | met |
+| tout_nonlin (stretch): TOUT after a line through -40 C and 125 C (model) | at most 0.5 C | 0.94 | 0.96 | 0.94 | missed (stretch, signoff/pending) |
 
-The core alone (signoff/core.toml, same CI run) passes DRC and LVS (202 devices and 6 ports match) and reads core_vbg 1189.4 to 1200.5 mV on its extraction. idd rose by 11.8 uA: the AGND buffer's tail went from 18 to 30 uA and VREF's follower from
-about 8 to 15 uA. vref_sigma's 40 samples read 6.74 mV here and 8.08 mV in `make output-sigma`, whose
-seed is another; the 200-sample run below is the firmer figure.
+The span's noise in uV is given for each output and range in the datasheet (span_noise 0.955 at
+ff_hot is 186.5 uV against 195.3 uV in the 0.4 V range). The core alone (signoff/core.toml, same
+run) passes DRC and LVS and reads core_vbg 1196.2 / 1200.5 / 1189.4 mV on its extraction. The
+planted faults are caught: r1_short moves VREF to 1171.9 / 1181.8 / 1156.2 mV, outside vref_op at
+every corner, and r2_short puts model_vref at 137.8 / 138.3 / 137.3 mV.
 
-Outside the sign-off. "Extracted" means the core's extraction in the macro, as in run E. Run D is the
-same sign-off on commit abf6186, whose circuit differs from run E's only in the temperature
-amplifier: it then carried a leakage replica on its input (doc/design_notes.rst), so the TOUT figures
-of the runs on that circuit belong to it. Runs on earlier circuits are marked so and were not
-repeated:
+signoff/pending lists what gates nothing but is not done. Under the project's own key vref_upturn,
+VREF still turns up above 110 C, so vref_tc at ss_cold is about 28.7 ppm/C against the 22 ppm/C
+aimed at (the specification's limit is 60 ppm/C). The stretch row tout_nonlin is missed after
+three attempts (doc/design_notes.rst, Temperature output nonlinearity). crossing_ff_low_hot keeps
+the benches that find no operating point at ff, 2.97 V, 125 C outside CI, and modes the later
+work (power-down, trimmed reference current and their logic), which is not built.
 
-| Run | Command | Result |
-|---|---|---|
-| every output's spread | `make output-sigma` (dc, 40 samples at tt, seed 1, both ranges; extracted, 2026-12-26) | sigma of VREF 8.08, AGND 6.12, REFP 10.8 / 12.7, REFN 8.49 / 7.02, span 6.49 / 9.31, TOUT 16.3 mV (0.4 / 0.8 V range); supply 105 to 124 uA |
-| mismatch at tt, 200 samples | `make mismatch-200` (dc, seed 1; extracted, 2026-12-26) | all 200 converge; sigma of VREF 7.19 mV (model 7.51 mV), AGND 5.55, REFP 8.51, REFN 7.00, span 5.52, TOUT 16.3 mV (0.4 V range); 9.26 mV for VREF on the landed design |
-| load margin | `make load-margin` (4 pF loads; extracted, 2026-12-26) | tt 0.67% (VREF), ss_cold 0.94% (TOUT), ff_hot 1.57% (TOUT); AGND -0.35 / -0.24 / -0.78%, where the landed design read 1.32 / 2.04 / 1.34% with AGND the worst output |
-| noise of the former circuit | the noise bench of run D on commit 3e21f6b (extracted, 2026-12-26) | VREF to 100 MHz 421.3 / 410.2 / 437.8 uV at tt / ss_cold / ff_hot, to 1 MHz 141.1 / 143.4 / 139.1 uV |
-| leakage units on Q1's collector | tc at ss_cold and ff_hot, 2.97 V and 3.63 V, with 21 Nx=10 units (extracted, 2026-12-26, not kept) | vref_tc 20.2 / 20.5 ppm/C at ss_cold and 24.4 / 24.1 ppm/C at ff_hot; no static bench found its operating point at 125 C (doc/design_notes.rst) |
-| start-up at the tilted corner | `make startup-tilt` (ss, 3.63 V, -40 C, best-case npn13G2, worst-case rppd; 20 samples, seed 1; schematic, circuit of run C) | VREF 0 mV peak to peak over the last 150 us in every sample (limit 0.1 mV) |
-| start-up trip at the crossings | `signoff sim signoff/crossings.toml startup_trip --corner tilt,ss_high_cold,ff_low_hot` (schematic, circuit of run C) | margin 278.1 / 278.3 / 689.1 mV, trip at 36%, 36% and 14% of the operating current |
-| rshunt on the schematic | listing, psrr, noise and the stab benches with and without rshunt=1e13, `--schematic`, three corners, circuit of run C | VREF moves 14.4 / 15.5 / 13.5 uV at tt / ss_cold / ff_hot; PSRR, noise and margins within 0.001 dB, 0.01 uV and 0.001 deg where both converge |
-| rshunt on the schematic, this circuit | listing and noise with and without rshunt=1e13, `--schematic`, tt and ff_hot (2026-12-26, circuit of run D) | VREF moves 14 / 13 uV at tt / ff_hot (1195.711 against 1195.697 mV at tt); every output's noise to 1 MHz and to 100 MHz within 0.01 uV |
-| gmin and reltol | listing, psrr (rng=0) and noise at tt, extracted, with gmin 1e-13 S and with reltol 1e-5 (2026-12-26, circuit of run D) | VREF 1195.867 mV, 1195.831 mV (gmin) and 1195.867 mV (reltol); REFP PSRR 62.837 / 56.341 / 51.873 dB at 10 kHz / 100 kHz / 1 MHz and VREF noise 93.159 uV to 1 MHz and 100.26 uV to 100 MHz in all three |
-| mismatch at ss_cold | `make mismatch-cold` (20 samples, extracted, 2026-12-26) | every sample converged; sigma of VREF 6.98 mV (8.00 mV on the landed design), AGND 5.36, REFP 8.68, REFN 6.70, TOUT 15.9 mV |
-| crossed corners | `make crossings` (schematic, 2026-12-26, the circuit of run E) | 84 entries pass, none missed or failed to run: doc/crossings.rst. With the temperature amplifier's leakage replica (commit abf6186), four static benches found no operating point at the sf crossing |
-| start-up sweep | `make startup-sweep`, landed design | every ramp at every corner within 200 us; worst 68.5 us |
-| block benches | `make block-kicks` (schematic blocks with ideal inputs and bias, 2026-12-26, circuit of run D) | REFP and REFN held within 0.3% of nominal at the switch openings; AGND at 4 pF -0.05 / -0.27 / +0.01% at tt / ss_cold / ff_hot; VREF's follower held within 0.37%, its loop at 86.6 / 86.2 / 80.7 deg, its own noise 35.6 / 32.7 / 43.9 uV to 1 MHz and 55.0 / 45.0 / 66.6 uV to 100 MHz at the corner's temperature; TOUT held +0.06 / +2.82 / -3.11% off the nominal law from an ideal VPTAT, because the gain now moves with the rhigh corners against the core's VPTAT (in that circuit's macro main read TOUT -0.17 / +1.30 / -1.48%) |
+## Running it
 
-signoff/pending lists two misses, which gate nothing. Under the project's own key vref_upturn: VREF
-still turns up above 110 C (1.47 mV from 110 C to 125 C at ss_cold, 2.97 V in run E), so vref_tc at
-ss_cold is 28.7 ppm/C against the 22 ppm/C aimed at; the specification's limit is 60 ppm/C. And the
-stretch row tout_nonlin, missed after three attempts (doc/design_notes.rst): the third met it, but
-took the operating point at the sf crossing with it and was taken out.
+A fresh clone needs ngspice 45, the `signoff` command and the IHP SG13G2 kit under `$PDK_ROOT`, with
+numpy, scipy, pytest, matplotlib and klayout for Python. Two commands cover most work:
+
+| Command | What it does |
+|---|---|
+| `make main` | the main job: builds the core's GDS, then runs the whole macro at typical (main bench, tt) |
+| `make check` | the tests: unit tests, generated-file check, the core's GDS and rule check, `signoff run` of the core and of the macro |
+
+`make bench BENCH=psrr CORNER=ss_cold` runs one bench at one corner while designing, and also builds
+the GDS first.
+
+## CPU time
+
+.ci/run installs what it uses and calls `make check`. In run S it took 1767 s of wall time on this
+machine's 8 cores: about 3 minutes for the installs, the unit tests, the core's GDS and its rule
+check, 4 minutes for the core's sign-off, 1299 s for the macro's spec check and 299 s for its two
+faults. The table gives each bench's minutes of one core at each corner in that run, read from the
+file times of each run's folder while eight runs shared the machine, with the number of runs in
+brackets. main at ff_hot is the longest single run; the hot corner's devices take more Newton
+iterations a step.
+
+| Bench | tt | ss_cold | ff_hot | Total |
+|---|---|---|---|---|
+| tc (vref_tc at three supplies, and vref_tc_mismatch) | 5.4 (13) | 2.3 (3) | 1.9 (3) | 9.7 |
+| dc (vref_sigma in 40 samples, vref_op) | 3.8 (41) | 0.3 (1) | 1.4 (1) | 5.4 |
+| main | 5.1 | 5.5 | 13.8 | 24.4 |
+| settle | 3.3 (2) | 3.4 (2) | 5.5 (2) | 12.2 |
+| idd | 3.3 (2) | | | 3.3 |
+| noise | 6.6 | 5.1 | 7.9 | 19.7 |
+| psrr | 0.5 (2) | 0.3 (2) | 3.6 (2) | 4.4 |
+| stab_core, stab_agnd, stab_vref, stab_tamp | 2.3 (4) | 1.3 (4) | 12.4 (4) | 16.0 |
+| stab_refp, stab_refn | 1.7 (4) | 1.2 (4) | 16.0 (4) | 18.9 |
+| startup (startup, npn_vce, startup_ends) | 3.8 (4) | 4.2 (4) | 3.9 (4) | 11.8 |
+| startup_trip | 4.1 (2) | 3.7 (2) | 3.8 (2) | 11.6 |
+| powerup | 1.3 | 1.8 | 1.5 | 4.6 |
+| model | 1.7 | 1.7 | 4.3 | 7.8 |
+| spec check | | | | 149.6 |
+| fault r1_short (dc) | 0.1 | 0.3 | 1.0 | 1.4 |
+| fault r2_short (model) | 2.0 | 1.7 | 4.8 | 8.6 |
+
+The CI run of the design review on commit f16bf70 (on another machine, 2791 s of wall time and
+235 CPU minutes) gave tc 58.5 CPU minutes in 19 runs, main 53.4 in 3, dc 10.5, settle 7.0, noise 5.6,
+startup 3.9, the stability benches 13.2 together and the rest under 4 each, and its faults check
+reran tc nine times for r1_short. Since then main starts at the operating point and keeps its two
+windows, tc and the model's macro sweep temperature in DC, dc sweeps the supply at the operating
+point, r1_short is caught by vref_op on three dc runs, and the noise bench skips the failing first
+Newton at 125 C. The noise bench now solves ten operating points (every output, the span, and
+REFP, REFN and the span in the 0.8 V range), and one ngspice run on this machine takes two to three
+times as long as on the review's (the dc bench's power-up took 16 s there and 40 s here), so the two
+columns do not compare bench for bench. signoff runs each bench name on its own, so the idd rows
+still repeat two of settle's runs, from the same deck and post.
 
 ## The error model
 
@@ -126,15 +156,20 @@ devices (one npn13G2 unit swept in VBE, the core's rppd resistors at their bias)
 follower's offset from its own block run, and drives TOUT through the temperature amplifier's
 block transfer. It also carries the kit's mismatch figures through the circuit's gains to untrimmed
 sigmas of every output but TOUT, counting each amplifier's pair, mirror and current sources by their
-gm, combines the core's, the V09 filter's and the REFP loop's supply paths into
-REFP's rejection, and adds the core's and the follower's noise densities. paitra/model_bench.py is
-the model bench: one command bench that runs the block decks of benches/model/ through the
-sign-off's header and netlist at its corner, powers the macro up at 12 temperatures (the tc bench's 15 C grid),
-and prints the model against the macro. doc/datasheet.rst sets each model figure beside the
-transistor figure it predicts. A planted slip in the core (tests/faults/r2_short.patch, R2 drawn
-140 um for 168 um in the schematic and in layout/core.py alike, so LVS still matches) leaves the
-model at its design values and moves the extracted macro's VREF by about 138 mV, so model_vref
-catches it. The r1_short slip is drawn both ways too, and both faults rebuild the core's GDS.
+gm, and combines the core's, the V09 filter's and the REFP loop's supply paths into REFP's
+rejection. For noise it takes the core's VBG density, passes it through the V09 filter and each
+range's gains to REFP and REFN (where it is common to both, so the span sees only the difference of
+the two transfers), and adds the follower's own density to VREF and the refamps' and tree's own
+densities to REFP, REFN and the span. paitra/model_bench.py is the model bench: one command bench
+that runs the block decks of benches/model/ through the sign-off's header and netlist at its
+corner, sweeps the macro's temperature as the tc bench does, and prints the model against the
+macro. doc/datasheet.rst sets each model figure beside the transistor figure it predicts.
+
+Two planted slips in the core are drawn in the schematic and in layout/core.py alike, so LVS still
+matches, and both faults rebuild the core's GDS. tests/faults/r2_short.patch draws R2 140 um for
+168 um: the model keeps its design values while the extracted macro's VREF moves by about 138 mV, so
+model_vref catches it. tests/faults/r1_short.patch draws R1 5% short, which moves VREF by 2% to 3%
+at every corner, and the project row vref_op catches it.
 
 ## Cells
 
@@ -143,18 +178,18 @@ catches it. The r1_short slip is drawn both ways too, and both faults rebuild th
 | core | cells/core.spice, cells/core_pair.spice | Brokaw pair (16 and 128 unit npn13G2 in a 12 x 12 common centroid), rppd R1, R2 and base divider, degenerated diode loads, NMOS cascodes, folded Miller amplifier, start-up (injector on sense2, disabled by a quarter copy of load1 against a weak leak), IREF copy |
 | bias | cells/bias.spice | cascoded NMOS mirrors of IREF for each amplifier |
 | divider | cells/divider.spice | rppd divider from VBG to V09 = 0.90 V, 32.4 pF cmim filter (pole 21.5 kHz at tt) |
-| refamp | cells/refamp.spice | two-stage Miller amplifier, PMOS input, class-AB output (NMOS and PMOS common-source devices under a floating control, about 10 uA quiescent), PMOS gate clamp; used for REFP and REFN |
+| refamp | cells/refamp.spice | two-stage Miller amplifier with a 100u/1u PMOS pair near weak inversion on an 8 uA tail, a 1:1 16u/4u mirror with a twin of the control source, class-AB output (NMOS and PMOS common-source devices under a floating control, about 10 uA quiescent), NMOS and weak PMOS gate clamps, 1.94 pF Miller capacitor; loop at 4 to 8 MHz; used for REFP and REFN |
 | vrefamp | cells/vrefamp.spice | VREF's follower: two-stage Miller amplifier with a 200u/1u weak-inversion PMOS pair, 1:1 8u/16u mirror, a twin of the class-AB control source on the mirror diode, 12 pF Miller capacitor, about 15 uA; compensated for the 55 pF on VREF, so its loop crosses near 0.7 MHz |
-| reftree | cells/reftree.spice | 13-unit and 11-unit rppd trees from REFP, RANGE inverter, transmission gates into the refamp inputs |
+| reftree | cells/reftree.spice | 13-unit and 11-unit rppd trees from REFP, a cmim pair in the tree's own ratio on each tap, RANGE inverter, transmission gates into the refamp inputs |
 | agndbuf | cells/agndbuf.spice | one-stage PMOS-input OTA, 30 uA cascoded tail, 160u/0.5u pair, about 31 uA |
 | tempamp | cells/tempamp.spice | two-stage PMOS-input Miller amplifier with a class-AB output like the refamp's (about 4 uA quiescent), TOUT = G x VPTAT with G = 2.248 at 27 C falling about 200 ppm/K (a seventh of RF in rhigh), 4.8 pF on TOUT |
-| paitra | cells/paitra.spice | the macro, with cmim decaps on VBG (20 pF), VREF (55 pF), AGND (20 pF) and TOUT (4.8 pF) and the estimated wire loads between blocks |
+| paitra | cells/paitra.spice | the macro, with cmim decaps on VBG (20 pF), VREF (55 pF), AGND (20 pF), REFP and REFN (9.6 pF each) and TOUT (4.8 pF) and the estimated wire loads between blocks |
 
 cells/core_pair.spice is typed out by cells/core_pair.py, and benches/ripple.spice by
 tools/ripple.py; `make generated-check` compares both with their generators. benches/nodeset.spice,
-nodeset_thermal.spice and nodeset_125c.spice hold the static benches' starting guesses, written by
-tools/nodeset.py (`make nodeset`) from power-ups of benches/listing.sp at each locked corner and
-each crossing. Every other netlist is written by hand.
+nodeset_thermal.spice and nodeset_125c.spice hold the starting guesses of every bench that begins
+at the operating point, written by tools/nodeset.py (`make nodeset`) from power-ups of
+benches/listing.sp at each locked corner and each crossing. Every other netlist is written by hand.
 
 ## Layout
 
@@ -187,27 +222,31 @@ paitra/measure.py holds the measurements, with unit tests in tests/.
 
 | Bench | What it runs |
 |---|---|
-| main | power-up, 130 us in the 0.4 V range, RANGE toggled, 15 us in the 0.8 V range; each output read where its sampling switch starts to open, over the last 5 cycles of each range |
-| settle, idd | power-up with the clock held, then 12 us of sampling from 100 us; settling of REFP and REFN to span/2048 after the last kick, and the average supply current over the last 8 us |
-| tc | power-up transient with the clock held at 13 temperatures from -40 C to 125 C (every 15 C, and 115 C), box-method TC of VREF; a temperature where VREF still moves over 20 uV in the last 10 us, or where VBG or the supply current is not the powered macro's, is refused |
-| dc | VREF 180 us after a power-up from 0 V, one fixed-seed mismatch sample a run |
+| main | from the operating point: 7 us of sampling in the 0.4 V range, RANGE toggled, 10 us in the 0.8 V range; each output read where its sampling switch starts to open, over the last 5 cycles of each range |
+| settle, idd | one deck and one post: 12 us of sampling from the operating point; settling of REFP and REFN to span/2048 after the last full kick, and the average supply current over the last 8 us |
+| tc | DC sweeps of temperature, 5 C apart, from 30 C down to -40 C and from 20 C up to 125 C, clocks held; box-method TC of VREF. Each sweep's first point is dropped, every point must show the powered macro's VBG and supply current, and the two sweeps must agree at 25 C |
+| dc | every output at the operating point, from a supply sweep over the last 20 mV, one fixed-seed mismatch sample a run |
 | powerup | two power-ups, from rest at 0 V and at -0.1 V, with a 2 us ramp; the difference of VREF 80 us after the ramp starts |
 | psrr | AC from the supply source, REFP over the VDD pin |
-| noise | .noise of VREF, 1 Hz to 1 MHz, integrated |
+| noise | .noise at 125 C of VREF, AGND, REFP, REFN and the span REFP - REFN, 1 Hz to 100 MHz, integrated to 1 MHz and to 100 MHz; REFP, REFN and the span in both ranges |
 | startup | supply ramps of 1 us and 100 us with the sampling clock held; VREF within 0.5% and the largest npn13G2 VCE |
 | startup_trip | two cores with the macro's loads: one in its loop for the operating VBG, one with VBG and VSENSE driven together from 0.3 V to 1.4 V, where startup_gate falling through half the supply marks the trip; the margin between the two and the trip's share of the operating current |
 | still | (signoff/crossings.toml) a 400 us power-up with the clocks held; VREF, VBG and TOUT peak to peak over the last 150 us |
 | stab_* | loop gain by Tian's method at each feedback loop with its real load |
 
-ngspice has no periodic noise analysis, so vref_noise is an estimate from .noise at the operating
-point. Every bench runs at ngspice's default gmin (1e-12 S). The static benches (psrr, noise, stab)
-start Newton from nodesets taken at the end of a power-up at their own corner (the locked corners
-pick their set by supply, and each crossing of signoff/crossings.toml by its parameter opset). Each
-set holds the nodes of the extracted macro and of its schematic, so one file serves both netlists
-(ngspice ignores, with a warning, a nodeset on a node that its netlist lacks). They refuse a run
-whose operating point is not the powered-up macro (VBG off by more than 10% or less than 50 uA of
-supply current), since ngspice falls back to a transient operating point when Newton fails. A
-converging static run takes under a minute, so they time out after 2 minutes.
+ngspice has no periodic noise analysis, so every noise figure is an estimate from .noise at the
+operating point. Every bench runs at ngspice's default gmin (1e-12 S). The static benches (psrr,
+noise, stab) and the benches that start at the operating point (main, settle, idd, tc, dc) start
+Newton from nodesets taken at the end of a power-up at their own corner (the locked corners pick
+their set by supply, and each crossing of signoff/crossings.toml by its parameter opset). Each set
+holds the nodes of the extracted macro and of its schematic, so one file serves both netlists
+(ngspice ignores, with a warning, a nodeset on a node that its netlist lacks). At 125 C Newton fails
+from those guesses and gmin stepping finds the operating point, so the noise bench, which runs at
+125 C at every corner and solves ten operating points, skips the first attempt
+(`.option noopiter`); that halves its time and leaves every figure as it was.
+ngspice falls back to a transient operating point when gmin and source stepping fail too, which can
+leave the bandgap in any state, so a run whose VBG or supply current is not the powered macro's is
+refused, at the start and end of a transient and at every point of a sweep.
 
 ## Sign-off and commands
 
@@ -219,29 +258,36 @@ means that everything that failed stands in signoff/pending, with its reason.
 
 | Command | What it does |
 |---|---|
-| `make main` | the main job: the whole macro at typical (main bench, tt) |
-| `make check` | the tests: unit tests, generated-file check, the core's GDS and rule check, `signoff run` of the core and of the macro |
-| `make bench BENCH=psrr CORNER=ss_cold` | one bench at one corner while designing |
+| Command | What it does |
+|---|---|
 | `make plots RUN=... LABEL=...` | the datasheet's plots (doc/plots) from a recorded `signoff run` folder, each naming the run |
 | `make gds`, `make layout-rules` | the core's GDS, and our own check of LU.b and wide-line spacing on it |
-| `make powerup`, `make mismatch-cold`, `make load-margin` | the powerup bench at the corners, dc with 20 samples at ss_cold, main with 4 pF loads |
-| `make crossings` | each block's shortest bench at the crossed corners, written to doc/crossings.rst |
+| `make powerup` | the powerup bench at the three corners |
+| `make mismatch-cold` | the dc bench with 20 samples at ss_cold |
 | `make mismatch-200` | the rows with samples (vref_sigma) with 200 samples at tt, seed 1 |
 | `make output-sigma` | the dc bench in 40 samples at tt, seed 1, in both ranges; its summary line gives each output's and the span's sigma |
+| `make load-margin` | main with every sampled load at 4 pF, at the three corners |
 | `make startup-sweep` | the startup bench with supply ramps of 1 us, 10 us, 100 us and 1 ms at the three corners |
 | `make startup-tilt` | 20 fixed-seed samples of a 400 us power-up at ss, 3.63 V, -40 C with best-case npn13G2 and worst-case rppd; VREF must sit still (under 0.1 mV peak to peak) |
 | `make block-kicks` | the temperature amplifier, the REFP/REFN buffers, the AGND buffer (4 pF) and the VREF follower alone with their sampled loads |
-| `make nodeset` | the static benches' nodesets from power-ups of the extracted macro and of its schematic at each corner, merged into one file a set |
+| `make crossings` | each block's shortest bench at the crossed corners, written to doc/crossings.rst |
+| `make nodeset` | the nodesets from power-ups of the extracted macro and of its schematic at each corner, merged into one file a set |
 
-.ci/run installs what it uses and calls `make check`. A whole .ci/run on a clean clone with an
-empty HOME took 2645 s of wall time (44 minutes) and 230 CPU minutes on 8 cores on 2026-12-26
-(commit abf6186, run D), against the 30 minutes that CI aims at; run E took 2819 s with the crossed
-corners running beside it. In run D the macro's spec check took 1961 s and its two faults 596 s. The main bench holds it: with the extracted core and the RANGE
-change at 130 us, its three corners ran 16, 20 and 14 minutes at tt, ss_cold and ff_hot, in
-parallel, starting about 10 minutes into the macro's check. tc runs 28 times (vref_tc at
-three supplies, vref_tc_mismatch in 10 samples, and the r1_short fault at every corner and supply),
-each 180 us power-ups at 13 temperatures; no cheaper tc held its figure (doc/design_notes.rst, tc
-no cheaper).
+Results of these targets on this circuit (extracted core unless the row says schematic), made on
+2026-12-26 from commit 838e0c5 or its plot and document successors, which do not change a circuit
+or a bench:
+
+| Target | Result |
+|---|---|
+| `make output-sigma` (run O) | sigma of VREF 8.08, AGND 6.12, REFP 7.38 / 8.92, REFN 4.92 / 3.52, span 2.85 / 5.70, TOUT 16.1 mV in the 0.4 / 0.8 V range |
+| `make mismatch-200` (run M2) | all 200 samples converge; sigma of VREF 7.19 mV (model 7.51 mV), AGND 5.55, REFP 6.72, REFN 4.42, span 2.67, TOUT 14.8 mV |
+| `make mismatch-cold` (run MC) | all 20 samples converge; sigma of VREF 6.98 mV, AGND 5.36, REFP 6.31, REFN 4.24, span 2.63, TOUT 13.3 mV |
+| `make load-margin` (run L) | main at 4 pF: 0.68% (VREF) / 1.12% (TOUT) / 1.33% (TOUT) at tt / ss_cold / ff_hot, within 3% |
+| `make startup-sweep` (run SW) | every ramp at every corner within 200 us; worst 75.3 us (ss_cold, 1 us ramp); the largest npn13G2 VCE 1.06 V |
+| `make startup-tilt` (run T, schematic) | every one of 20 samples holds VREF at 0 mV peak to peak over the last 150 us (limit 0.1 mV) |
+| `make crossings` (schematic) | doc/crossings.rst: 74 entries pass, none miss, and 10 failed to run, all at ff, 2.97 V, 125 C, where tc, settle (0.4 V range), psrr, stab_refp and stab_refn (0.8 V range), stab_agnd and stab_vref find no operating point from the nodesets in their time; every other crossing passes whole (signoff/pending, crossing_ff_low_hot) |
+| gmin and reltol (run G) | at tt, gmin 1e-13 S moves VREF by 37 uV and leaves REFP's rejection and every noise figure within 0.001 dB and 0.01 uV; reltol 1e-5 moves none of them in its printed digits |
+| `make block-kicks` (schematic blocks, ideal inputs and bias) | REFP and REFN held within 0.26% of nominal at the switch openings; AGND at 4 pF -0.05 / -0.27 / +0.01% at tt / ss_cold / ff_hot; VREF's follower loop at 86.6 / 86.2 / 80.7 degrees and its own noise 35.6 / 32.7 / 43.9 uV to 1 MHz; TOUT held +0.06 / +2.83 / -2.88% off the nominal law from an ideal VPTAT, because the gain moves with the rhigh corners against the core's VPTAT (main reads TOUT within 1.5% in the macro) |
 
 ## Documents
 
