@@ -466,9 +466,11 @@ Operating point at the ff, 2.97 V, 125 C crossing (2026-12-26, open)
    operating point failed as well), psrr, stab_refp and stab_refn in the 0.8 V range, stab_agnd and
    stab_vref. The same benches converge at the locked corners and at the five other crossings, and
    dc converged there (VREF 1188.2 mV). A rerun of that crossing with the machine otherwise idle
-   left the same benches without a result after 13 minutes. The crossing's nodesets (opset 2) come
-   from a power-up of the same netlist, so the trouble lies in Newton and gmin stepping at 125 C
-   from them, as at ff_hot; it is listed in signoff/pending and not mended.
+   left the same benches without a result after 13 minutes. tc and settle fail there because they
+   no longer power up; psrr and the stability benches started from the nodesets before as well,
+   and passed at that crossing with the former refamp. The crossing's nodesets (opset 2) come from
+   a power-up of the same netlist, so the trouble lies in Newton and gmin stepping at 125 C from
+   them with the new refamp; it is listed in signoff/pending and not mended.
 
 Switch injection read as a settling error
    The opening of the sampling switch was first taken where its NMOS gate crossed half supply.
