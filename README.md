@@ -49,7 +49,8 @@ layout (capacitance only) and the other blocks from their schematic netlists, at
 gmin; signoff labels such a row "met on the schematic", since not every block is drawn. The run is
 the `signoff run` of both configurations in the CI run on a clean clone with an empty HOME (commit
 838e0c5, 2026-12-26), called run S below and in the datasheet; it ended in SIGNOFF PASS for the core
-and for the macro, with every fault caught, in 1767 s of wall time.
+and for the macro, with every fault caught, in 1767 s of wall time. The same CI on commit 3eb5862,
+whose changes since are documents, plots and the plot tool, ended the same way in 1721 s.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
